@@ -1,3 +1,244 @@
-* daub_ladder: placeholder, not built yet
+* daub_ladder: DAUB threshold ladder and 16:1 tap selector (DAUB architecture, section Blocks).
+* 60 equal rppd half-units (10 mV each at 0.600 V) from vref to vss: 15 below tap 0, 2 between taps,
+* 15 above tap 15, so tap k = 150 + 20k mV and the string draws 0.6 V / 203 kOhm = 2.95 uA (1.8 uW).
+* Each unit is its own instance so that each draws its own mismatch (kit rsh 1.5 %/um^2, w 10 nm):
+* ~1.1 % a unit gives ~0.45 mV sigma at tap 5. A series hv NMOS at the ground end opens the string
+* when en is low. A binary tree of 1.2 V transmission gates (code0 picks the pair, code3 the half)
+* takes the tap to vth; the code inverters live here, so each code pin sees one inverter input.
+* vth feeds the comparator's hv isolation switch (~25 nA into the tap, ~10 fF).
 .subckt daub_ladder vref vss vdd en code0 code1 code2 code3 vth
+
+* ---- the string: unit n runs from node s(n-1) to s(n); s0 = sb (switch drain), s60 = vref ----
+* rppd w=0.5u l=6.4u = 3.39 kOhm at typ: 3.2 um^2 a unit for ~1.1 % mismatch, 60 units = 203 kOhm
+XR01 sb s01 vss rppd w=0.5u l=6.4u
+XR02 s01 s02 vss rppd w=0.5u l=6.4u
+XR03 s02 s03 vss rppd w=0.5u l=6.4u
+XR04 s03 s04 vss rppd w=0.5u l=6.4u
+XR05 s04 s05 vss rppd w=0.5u l=6.4u
+XR06 s05 s06 vss rppd w=0.5u l=6.4u
+XR07 s06 s07 vss rppd w=0.5u l=6.4u
+XR08 s07 s08 vss rppd w=0.5u l=6.4u
+XR09 s08 s09 vss rppd w=0.5u l=6.4u
+XR10 s09 s10 vss rppd w=0.5u l=6.4u
+XR11 s10 s11 vss rppd w=0.5u l=6.4u
+XR12 s11 s12 vss rppd w=0.5u l=6.4u
+XR13 s12 s13 vss rppd w=0.5u l=6.4u
+XR14 s13 s14 vss rppd w=0.5u l=6.4u
+XR15 s14 s15 vss rppd w=0.5u l=6.4u
+XR16 s15 s16 vss rppd w=0.5u l=6.4u
+XR17 s16 s17 vss rppd w=0.5u l=6.4u
+XR18 s17 s18 vss rppd w=0.5u l=6.4u
+XR19 s18 s19 vss rppd w=0.5u l=6.4u
+XR20 s19 s20 vss rppd w=0.5u l=6.4u
+XR21 s20 s21 vss rppd w=0.5u l=6.4u
+XR22 s21 s22 vss rppd w=0.5u l=6.4u
+XR23 s22 s23 vss rppd w=0.5u l=6.4u
+XR24 s23 s24 vss rppd w=0.5u l=6.4u
+XR25 s24 s25 vss rppd w=0.5u l=6.4u
+XR26 s25 s26 vss rppd w=0.5u l=6.4u
+XR27 s26 s27 vss rppd w=0.5u l=6.4u
+XR28 s27 s28 vss rppd w=0.5u l=6.4u
+XR29 s28 s29 vss rppd w=0.5u l=6.4u
+XR30 s29 s30 vss rppd w=0.5u l=6.4u
+XR31 s30 s31 vss rppd w=0.5u l=6.4u
+XR32 s31 s32 vss rppd w=0.5u l=6.4u
+XR33 s32 s33 vss rppd w=0.5u l=6.4u
+XR34 s33 s34 vss rppd w=0.5u l=6.4u
+XR35 s34 s35 vss rppd w=0.5u l=6.4u
+XR36 s35 s36 vss rppd w=0.5u l=6.4u
+XR37 s36 s37 vss rppd w=0.5u l=6.4u
+XR38 s37 s38 vss rppd w=0.5u l=6.4u
+XR39 s38 s39 vss rppd w=0.5u l=6.4u
+XR40 s39 s40 vss rppd w=0.5u l=6.4u
+XR41 s40 s41 vss rppd w=0.5u l=6.4u
+XR42 s41 s42 vss rppd w=0.5u l=6.4u
+XR43 s42 s43 vss rppd w=0.5u l=6.4u
+XR44 s43 s44 vss rppd w=0.5u l=6.4u
+XR45 s44 s45 vss rppd w=0.5u l=6.4u
+XR46 s45 s46 vss rppd w=0.5u l=6.4u
+XR47 s46 s47 vss rppd w=0.5u l=6.4u
+XR48 s47 s48 vss rppd w=0.5u l=6.4u
+XR49 s48 s49 vss rppd w=0.5u l=6.4u
+XR50 s49 s50 vss rppd w=0.5u l=6.4u
+XR51 s50 s51 vss rppd w=0.5u l=6.4u
+XR52 s51 s52 vss rppd w=0.5u l=6.4u
+XR53 s52 s53 vss rppd w=0.5u l=6.4u
+XR54 s53 s54 vss rppd w=0.5u l=6.4u
+XR55 s54 s55 vss rppd w=0.5u l=6.4u
+XR56 s55 s56 vss rppd w=0.5u l=6.4u
+XR57 s56 s57 vss rppd w=0.5u l=6.4u
+XR58 s57 s58 vss rppd w=0.5u l=6.4u
+XR59 s58 s59 vss rppd w=0.5u l=6.4u
+XR60 s59 vref vss rppd w=0.5u l=6.4u
+
+* ground-end switch: hv NMOS, 64-118 Ohm over corners (en at vdd), moves tap 0 by <= 0.26 mV and
+* tap 15 by <= 0.09 mV; as an hv device it leaks ~0.1 nA at fast 70 C (a 1.2 V NMOS of like Ron
+* leaks ~10 nA there). Gate load on en ~130 fF.
+XMSW sb en vss vss sg13_hv_nmos w=60u l=0.45u ng=6
+
+* ---- code buffers: cN_b = not codeN, cN_t = codeN (two kit inverters a bit) ----
+XIB0 c0_b code0 vdd vss sg13g2_inv_1
+XIT0 c0_t c0_b vdd vss sg13g2_inv_1
+XIB1 c1_b code1 vdd vss sg13g2_inv_1
+XIT1 c1_t c1_b vdd vss sg13g2_inv_1
+XIB2 c2_b code2 vdd vss sg13g2_inv_1
+XIT2 c2_t c2_b vdd vss sg13g2_inv_1
+XIB3 c3_b code3 vdd vss sg13g2_inv_1
+XIT3 c3_t c3_b vdd vss sg13g2_inv_1
+
+* ---- tap selector: transmission gates, 1.2 V devices ----
+* At code 15, slow (1.08 V, 0 C) the tap is 0.45 V: the NMOS has 0.63 V of Vgs and the PMOS 0.45 V,
+* so both halves are kept. W 2 um each: ~3 kOhm a level there, ~12 kOhm for four levels in series with
+* the ladder's 38-51 kOhm Thevenin resistance, so the comparator's 25 nA moves the tap by <= 1.6 mV
+* (1 um gates left code 15 at slow 0.9 mV higher). Settling after a code step < 150 ns.
+* Level 1 (code0): taps 2j, 2j+1 -> m1_j
+XN1_0 s15 c0_b m1_0 vss sg13_lv_nmos w=2u l=0.13u
+XP1_0 s15 c0_t m1_0 vdd sg13_lv_pmos w=2u l=0.13u
+XN1_1 s17 c0_t m1_0 vss sg13_lv_nmos w=2u l=0.13u
+XP1_1 s17 c0_b m1_0 vdd sg13_lv_pmos w=2u l=0.13u
+XN1_2 s19 c0_b m1_1 vss sg13_lv_nmos w=2u l=0.13u
+XP1_2 s19 c0_t m1_1 vdd sg13_lv_pmos w=2u l=0.13u
+XN1_3 s21 c0_t m1_1 vss sg13_lv_nmos w=2u l=0.13u
+XP1_3 s21 c0_b m1_1 vdd sg13_lv_pmos w=2u l=0.13u
+XN1_4 s23 c0_b m1_2 vss sg13_lv_nmos w=2u l=0.13u
+XP1_4 s23 c0_t m1_2 vdd sg13_lv_pmos w=2u l=0.13u
+XN1_5 s25 c0_t m1_2 vss sg13_lv_nmos w=2u l=0.13u
+XP1_5 s25 c0_b m1_2 vdd sg13_lv_pmos w=2u l=0.13u
+XN1_6 s27 c0_b m1_3 vss sg13_lv_nmos w=2u l=0.13u
+XP1_6 s27 c0_t m1_3 vdd sg13_lv_pmos w=2u l=0.13u
+XN1_7 s29 c0_t m1_3 vss sg13_lv_nmos w=2u l=0.13u
+XP1_7 s29 c0_b m1_3 vdd sg13_lv_pmos w=2u l=0.13u
+XN1_8 s31 c0_b m1_4 vss sg13_lv_nmos w=2u l=0.13u
+XP1_8 s31 c0_t m1_4 vdd sg13_lv_pmos w=2u l=0.13u
+XN1_9 s33 c0_t m1_4 vss sg13_lv_nmos w=2u l=0.13u
+XP1_9 s33 c0_b m1_4 vdd sg13_lv_pmos w=2u l=0.13u
+XN1_10 s35 c0_b m1_5 vss sg13_lv_nmos w=2u l=0.13u
+XP1_10 s35 c0_t m1_5 vdd sg13_lv_pmos w=2u l=0.13u
+XN1_11 s37 c0_t m1_5 vss sg13_lv_nmos w=2u l=0.13u
+XP1_11 s37 c0_b m1_5 vdd sg13_lv_pmos w=2u l=0.13u
+XN1_12 s39 c0_b m1_6 vss sg13_lv_nmos w=2u l=0.13u
+XP1_12 s39 c0_t m1_6 vdd sg13_lv_pmos w=2u l=0.13u
+XN1_13 s41 c0_t m1_6 vss sg13_lv_nmos w=2u l=0.13u
+XP1_13 s41 c0_b m1_6 vdd sg13_lv_pmos w=2u l=0.13u
+XN1_14 s43 c0_b m1_7 vss sg13_lv_nmos w=2u l=0.13u
+XP1_14 s43 c0_t m1_7 vdd sg13_lv_pmos w=2u l=0.13u
+XN1_15 s45 c0_t m1_7 vss sg13_lv_nmos w=2u l=0.13u
+XP1_15 s45 c0_b m1_7 vdd sg13_lv_pmos w=2u l=0.13u
+* Level 2 (code1): m1_2j, m1_2j+1 -> m2_j
+XN2_0 m1_0 c1_b m2_0 vss sg13_lv_nmos w=2u l=0.13u
+XP2_0 m1_0 c1_t m2_0 vdd sg13_lv_pmos w=2u l=0.13u
+XN2_1 m1_1 c1_t m2_0 vss sg13_lv_nmos w=2u l=0.13u
+XP2_1 m1_1 c1_b m2_0 vdd sg13_lv_pmos w=2u l=0.13u
+XN2_2 m1_2 c1_b m2_1 vss sg13_lv_nmos w=2u l=0.13u
+XP2_2 m1_2 c1_t m2_1 vdd sg13_lv_pmos w=2u l=0.13u
+XN2_3 m1_3 c1_t m2_1 vss sg13_lv_nmos w=2u l=0.13u
+XP2_3 m1_3 c1_b m2_1 vdd sg13_lv_pmos w=2u l=0.13u
+XN2_4 m1_4 c1_b m2_2 vss sg13_lv_nmos w=2u l=0.13u
+XP2_4 m1_4 c1_t m2_2 vdd sg13_lv_pmos w=2u l=0.13u
+XN2_5 m1_5 c1_t m2_2 vss sg13_lv_nmos w=2u l=0.13u
+XP2_5 m1_5 c1_b m2_2 vdd sg13_lv_pmos w=2u l=0.13u
+XN2_6 m1_6 c1_b m2_3 vss sg13_lv_nmos w=2u l=0.13u
+XP2_6 m1_6 c1_t m2_3 vdd sg13_lv_pmos w=2u l=0.13u
+XN2_7 m1_7 c1_t m2_3 vss sg13_lv_nmos w=2u l=0.13u
+XP2_7 m1_7 c1_b m2_3 vdd sg13_lv_pmos w=2u l=0.13u
+* Level 3 (code2): m2_2j, m2_2j+1 -> m3_j
+XN3_0 m2_0 c2_b m3_0 vss sg13_lv_nmos w=2u l=0.13u
+XP3_0 m2_0 c2_t m3_0 vdd sg13_lv_pmos w=2u l=0.13u
+XN3_1 m2_1 c2_t m3_0 vss sg13_lv_nmos w=2u l=0.13u
+XP3_1 m2_1 c2_b m3_0 vdd sg13_lv_pmos w=2u l=0.13u
+XN3_2 m2_2 c2_b m3_1 vss sg13_lv_nmos w=2u l=0.13u
+XP3_2 m2_2 c2_t m3_1 vdd sg13_lv_pmos w=2u l=0.13u
+XN3_3 m2_3 c2_t m3_1 vss sg13_lv_nmos w=2u l=0.13u
+XP3_3 m2_3 c2_b m3_1 vdd sg13_lv_pmos w=2u l=0.13u
+* Level 4 (code3): m3_0, m3_1 -> vth
+XN4_0 m3_0 c3_b vth vss sg13_lv_nmos w=2u l=0.13u
+XP4_0 m3_0 c3_t vth vdd sg13_lv_pmos w=2u l=0.13u
+XN4_1 m3_1 c3_t vth vss sg13_lv_nmos w=2u l=0.13u
+XP4_1 m3_1 c3_b vth vdd sg13_lv_pmos w=2u l=0.13u
+
+* ---- estimated wire loads (plain capacitors, removed once drawn) ----
+* string nodes 1 fF each (short straps between abutted units), taps 2 fF (strap to the selector),
+* selector nodes 2 fF, code nets 3 fF (run along the selector).
+cw_s01 s01 vss 1f
+cw_s02 s02 vss 1f
+cw_s03 s03 vss 1f
+cw_s04 s04 vss 1f
+cw_s05 s05 vss 1f
+cw_s06 s06 vss 1f
+cw_s07 s07 vss 1f
+cw_s08 s08 vss 1f
+cw_s09 s09 vss 1f
+cw_s10 s10 vss 1f
+cw_s11 s11 vss 1f
+cw_s12 s12 vss 1f
+cw_s13 s13 vss 1f
+cw_s14 s14 vss 1f
+cw_s15 s15 vss 2f
+cw_s16 s16 vss 1f
+cw_s17 s17 vss 2f
+cw_s18 s18 vss 1f
+cw_s19 s19 vss 2f
+cw_s20 s20 vss 1f
+cw_s21 s21 vss 2f
+cw_s22 s22 vss 1f
+cw_s23 s23 vss 2f
+cw_s24 s24 vss 1f
+cw_s25 s25 vss 2f
+cw_s26 s26 vss 1f
+cw_s27 s27 vss 2f
+cw_s28 s28 vss 1f
+cw_s29 s29 vss 2f
+cw_s30 s30 vss 1f
+cw_s31 s31 vss 2f
+cw_s32 s32 vss 1f
+cw_s33 s33 vss 2f
+cw_s34 s34 vss 1f
+cw_s35 s35 vss 2f
+cw_s36 s36 vss 1f
+cw_s37 s37 vss 2f
+cw_s38 s38 vss 1f
+cw_s39 s39 vss 2f
+cw_s40 s40 vss 1f
+cw_s41 s41 vss 2f
+cw_s42 s42 vss 1f
+cw_s43 s43 vss 2f
+cw_s44 s44 vss 1f
+cw_s45 s45 vss 2f
+cw_s46 s46 vss 1f
+cw_s47 s47 vss 1f
+cw_s48 s48 vss 1f
+cw_s49 s49 vss 1f
+cw_s50 s50 vss 1f
+cw_s51 s51 vss 1f
+cw_s52 s52 vss 1f
+cw_s53 s53 vss 1f
+cw_s54 s54 vss 1f
+cw_s55 s55 vss 1f
+cw_s56 s56 vss 1f
+cw_s57 s57 vss 1f
+cw_s58 s58 vss 1f
+cw_s59 s59 vss 1f
+cw_sb sb vss 1f
+cw_m1_0 m1_0 vss 2f
+cw_m1_1 m1_1 vss 2f
+cw_m1_2 m1_2 vss 2f
+cw_m1_3 m1_3 vss 2f
+cw_m1_4 m1_4 vss 2f
+cw_m1_5 m1_5 vss 2f
+cw_m1_6 m1_6 vss 2f
+cw_m1_7 m1_7 vss 2f
+cw_m2_0 m2_0 vss 2f
+cw_m2_1 m2_1 vss 2f
+cw_m2_2 m2_2 vss 2f
+cw_m2_3 m2_3 vss 2f
+cw_m3_0 m3_0 vss 2f
+cw_m3_1 m3_1 vss 2f
+cw_c0b c0_b vss 3f
+cw_c0t c0_t vss 3f
+cw_c1b c1_b vss 3f
+cw_c1t c1_t vss 3f
+cw_c2b c2_b vss 3f
+cw_c2t c2_t vss 3f
+cw_c3b c3_b vss 3f
+cw_c3t c3_t vss 3f
 .ends daub_ladder
