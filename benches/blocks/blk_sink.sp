@@ -1,0 +1,54 @@
+* blk_sink: the bench sink part (daub_sink) at one corner, transistor level (schematic).
+* Three copies at codes 6, 0 and 15 share one drain source vo through 0 V ammeters. Logic pins come from
+* 1.2 V sources through 1 kOhm; on through a 1 kOhm source with 2 ns edges (high at t = 0, so the DC sweep
+* sees the sink on). Prints:
+*   i_ua       current at code 6 (50 uA nominal) at V_out = 1 V
+*   knee_mv    V_out where the code-6 current is 95 % of its value at 1 V
+*   i0_ua      current at code 0 (20 uA nominal) at 1 V;  i15_ua at code 15 (95 uA nominal)
+*   ton_ns     on rising to the code-6 current reaching 90 % (V_out = 1 V); toff_ns: on falling to 10 %
+Vpr pr 0 {vdd}                                  ; .control reads {vdd} here
+Vd vdd 0 {vdd}
+Von son 0 pwl(0 {vdd} 200n {vdd} 202n 0 1000n 0 1002n {vdd} 2000n {vdd} 2002n 0)
+Ron son on 1k
+Vhi shi 0 {vdd}
+Rhi shi hi 1k
+Rlo lo 0 1k
+Vo vo 0 1
+Va6 vo o6 0
+Va0 vo o0 0
+Va15 vo o15 0
+XS6 o6 0 vdd on lo hi hi lo daub_sink           ; code 6 = 0110 (c0 c1 c2 c3)
+XS0 o0 0 vdd on lo lo lo lo daub_sink           ; code 0
+XS15 o15 0 vdd on hi hi hi hi daub_sink         ; code 15
+.include benches/parts/sink.spice
+.control
+* measures go to /dev/null: only the echoed lines are figures
+op
+let i6 = i(Va6)*1e6
+let i0 = i(Va0)*1e6
+let i15 = i(Va15)*1e6
+echo "i_ua = $&i6"
+echo "i0_ua = $&i0"
+echo "i15_ua = $&i15"
+set i6ref = "$&i6"
+dc Vo 0 1.2 0.005
+let i6v = i(Va6)*1e6
+let lim = 0.95*$i6ref
+meas dc vk when i6v=lim cross=1 > /dev/null
+let kmv = vk*1000
+echo "knee_mv = $&kmv"
+tran 0.5n 2.5u
+let i6t = i(Va6)*1e6
+let hi90 = 0.9*$i6ref
+let lo10 = 0.1*$i6ref
+let vh = v(pr)[0]/2
+meas tran tonr when v(on)=vh rise=1 > /dev/null
+meas tran ti90 when i6t=hi90 rise=1 from=tonr > /dev/null
+meas tran tonf when v(on)=vh fall=1 from=1.5u > /dev/null
+meas tran ti10 when i6t=lo10 fall=1 from=tonf > /dev/null
+let ton = (ti90 - tonr)*1e9
+let toff = (ti10 - tonf)*1e9
+echo "ton_ns = $&ton"
+echo "toff_ns = $&toff"
+.endc
+.end
