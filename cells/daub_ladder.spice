@@ -2,15 +2,20 @@
 * 60 equal rppd half-units (10 mV each at 0.600 V) from vref to vss: 15 below tap 0, 2 between taps,
 * 15 above tap 15, so tap k = 150 + 20k mV and the string draws 0.6 V / 203 kOhm = 2.95 uA (1.8 uW).
 * Each unit is its own instance so that each draws its own mismatch (kit rsh 1.5 %/um^2, w 10 nm):
-* ~1.1 % a unit gives ~0.45 mV sigma at tap 5. A series hv NMOS at the ground end opens the string
-* when en is low. A binary tree of 1.2 V transmission gates (code0 picks the pair, code3 the half)
-* takes the tap to vth; the code inverters live here, so each code pin sees one inverter input.
+* ~1.1 % a unit gives ~0.45 mV sigma at tap 5. The string's one switch is a series PMOS at the vref
+* end, open when en is low and also when vdd is absent (its gate is then driven to vref from vref
+* itself). The ground end is tied to vss: a second switch there would only let the cut string float.
+* So a disabled string and vth rest at vss and never follow vref up (DAUB architecture, section Modes
+* and states: vth never above vdd + 0.1 V). A binary tree of 1.2 V transmission gates (code0 picks the
+* pair, code3 the half) takes the tap to vth. The code inverters live here, so each code pin sees one
+* inverter input. Disabled at fast 70 C it draws ~26 nA from vdd: the code inverters, plus ~9 nA of
+* gate tunnelling in the tree's 15 on NMOS, whose channels sit at vss. It draws ~1 nA from vref.
 * vth feeds the comparator's hv isolation switch (~25 nA into the tap, ~10 fF).
 .subckt daub_ladder vref vss vdd en code0 code1 code2 code3 vth
 
-* ---- the string: unit n runs from node s(n-1) to s(n); s0 = sb (switch drain), s60 = vref ----
+* ---- the string: unit n runs from node s(n-1) to s(n); s0 = vss, s60 = st (the vref switch's drain) ----
 * rppd w=0.5u l=6.4u = 3.39 kOhm at typ: 3.2 um^2 a unit for ~1.1 % mismatch, 60 units = 203 kOhm
-XR01 sb s01 vss rppd w=0.5u l=6.4u
+XR01 vss s01 vss rppd w=0.5u l=6.4u
 XR02 s01 s02 vss rppd w=0.5u l=6.4u
 XR03 s02 s03 vss rppd w=0.5u l=6.4u
 XR04 s03 s04 vss rppd w=0.5u l=6.4u
@@ -69,12 +74,45 @@ XR56 s55 s56 vss rppd w=0.5u l=6.4u
 XR57 s56 s57 vss rppd w=0.5u l=6.4u
 XR58 s57 s58 vss rppd w=0.5u l=6.4u
 XR59 s58 s59 vss rppd w=0.5u l=6.4u
-XR60 s59 vref vss rppd w=0.5u l=6.4u
+* top unit 0.39 um short: 3192 instead of 3390 Ohm at typ, the vref switch's 198 Ohm folded in, so the
+* string's total is unchanged; what is left over corners is +87 Ohm (slow) / -41 Ohm (fast), which
+* moves tap 15 by -0.18 / +0.10 mV
+XR60 s59 st vss rppd w=0.5u l=6.01u
 
-* ground-end switch: hv NMOS, 64-118 Ohm over corners (en at vdd), moves tap 0 by <= 0.26 mV and
-* tap 15 by <= 0.09 mV; as an hv device it leaks ~0.1 nA at fast 70 C (a 1.2 V NMOS of like Ron
-* leaks ~10 nA there). Gate load on en ~130 fF.
-XMSW sb en vss vss sg13_hv_nmos w=60u l=0.45u ng=6
+* ---- vref-end switch, its gate and n-well drive, vth pull-down ----
+* The switch is an lv PMOS alone. Its gate pg is driven from vref itself (0 when en is high, vref when
+* en is low at any vdd, 0 included), so its off state needs no vdd. Its n-well nw sits at vref when
+* enabled (no body effect) and at vmx = the higher of vdd and vref when disabled (raises |Vt|).
+* Why a PMOS: at 0.6 V it has the whole 0.6 V of Vsg and, with nw at vref, no body effect. An lv NMOS
+* there has only vdd - 0.6 V of gate drive and 0.6 V of Vsb: 18 kOhm per 10 um at slow against 0.19
+* kOhm at fast (100:1), and 13 nA per 10 um off-leak at fast 70 C. A TG would bring that spread and
+* leak, and its NMOS half adds nothing at slow.
+* W 60u L 0.18u ng 6: Ron 304 / 198 / 139 Ohm slow/typ/fast at 3 uA (typ folded into XR60; unfolded,
+* slow would move tap 15 by 0.6 mV). L 0.18u, not 0.13u: the same Ron at slow (halo), 2.2:1 over
+* corners instead of 3.3:1 (less left after folding), 2.6x less off-leak. Off with the gate at vref,
+* it leaks ~1 nA at fast 70 C with nw at vdd and ~25 nA with nw at vref (vdd absent, no budget there).
+* Gate ~0.1 pF.
+XMSW st pg vref nw sg13_lv_pmos w=60u l=0.18u ng=6
+* pg pull-up from vref, own n-well at vref: off while en is high (Vgs = en - 0.6 V >= +0.48 V); at
+* en low it takes pg to vref in ~40 ns at slow
+XMGP pg en vref vref sg13_lv_pmos w=0.5u l=0.13u
+* pg pull-down: thick oxide so its off-leak into pg is pA (an lv 1 um NMOS leaks ~1 nA at fast 70 C)
+XMGN pg en vss vss sg13_hv_nmos w=1u l=0.45u
+* nw drive: an inverter of en between vmx and vref. The pull-up to vmx while en is low needs little
+* (nw has no DC load); the pull-down to vref has only en - 0.6 V of Vgs, so 6 um brings nw to vref
+* within ~40 ns of enable at slow; off at Vgs = -0.6 V while disabled
+XMWP nw en vmx vmx sg13_lv_pmos w=0.5u l=0.13u
+XMWN nw en vref vss sg13_lv_nmos w=6u l=0.13u
+* vmx: two cross-gated PMOS (n-well at vmx): from vdd while vdd is above vref + |Vtp|, from vref once
+* vdd is below vref - |Vtp|; nothing passes vref into a dead vdd. Between the two vmx only floats,
+* which costs leakage, never the switch's off state. XMXR long and narrow: its reverse leak into vref
+* while vdd is up is ~0.1 nA at fast 70 C
+XMXD vmx vref vdd vmx sg13_lv_pmos w=1u l=0.13u
+XMXR vmx vdd vref vmx sg13_lv_pmos w=0.5u l=0.5u
+* vth pull-down, gated by pg: holds vth at vss whenever the string is off, also with the tree
+* unpowered (vdd absent, where vth would float); off when enabled, its leak from the tap (<= 0.4 nA at
+* fast 70 C) moves vth by < 0.03 mV
+XMPD vth pg vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * ---- code buffers: cN_b = not codeN, cN_t = codeN (two kit inverters a bit) ----
 XIB0 c0_b code0 vdd vss sg13g2_inv_1
@@ -218,7 +256,10 @@ cw_s56 s56 vss 1f
 cw_s57 s57 vss 1f
 cw_s58 s58 vss 1f
 cw_s59 s59 vss 1f
-cw_sb sb vss 1f
+cw_st st vss 1f
+cw_pg pg vss 2f
+cw_nw nw vss 1f
+cw_vmx vmx vss 1f
 cw_m1_0 m1_0 vss 2f
 cw_m1_1 m1_1 vss 2f
 cw_m1_2 m1_2 vss 2f

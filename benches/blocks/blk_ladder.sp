@@ -8,27 +8,33 @@
 * and the tap is read at the end of its slot; at 18 us the code steps 15 -> 0, at 19 us 0 -> 15
 * (settling to 1 mV after each step, from the code pins' 50 % crossing); en falls at 20 us and the
 * disabled currents are averaged over 38-40 us.
+* vdd absent or browned out with vref up (DAUB architecture, section Modes and states: vth never above
+* vdd + 0.1 V): code 15 from 40 us and en high at 40.5-42 us (vth at tap 15); at 42 us en falls and vdd
+* collapses to 0 in 100 ns, the code drivers' supply with it (in the chip they share vdd); vth is read
+* 3.8 us later as vth_vddoff_mv. vdd comes back at 46-46.5 us, en is high again at 47-48.5 us; at
+* 48.5 us en falls and vdd drops to 0.7 V in 100 ns (brown-out); vth is read 3.3 us later as
+* vth_brown_mv. The comparator stand-in follows en, as daub_cmp does through daub_lsup.
 .include benches/parts/vref.spice
 
-Vdd vdd_s 0 pwl(0 0 1u {vdd})
+Vdd vdd_s 0 pwl(0 0 1u {vdd} 42u {vdd} 42.1u 0 46u 0 46.5u {vdd} 48.5u {vdd} 48.6u 0.7)
 Vmdd vdd_s vdd 0                          ; ammeter: the ladder's vdd current
 Vrl vrl 0 pwl(0 0 1u {vrail})
 Xref vref_s 0 daub_vref_src
 Vmref vref_s vref 0                       ; ammeter: the current drawn from vref
-Vdrv vdrv 0 pwl(0 0 1u {vdd})             ; the drivers' own supply (not in i_vdd_na)
+Vdrv vdrv 0 pwl(0 0 1u {vdd} 42u {vdd} 42.1u 0 46u 0 46.5u {vdd} 48.5u {vdd} 48.6u 0.7)   ; the drivers' own supply (not in i_vdd_na)
 Vpr pr 0 {vdd}                            ; {vdd} as a node, for the control section
 
-* en: high from 1.5 to 20 us
-Ven en_g 0 pwl(0 0 1.5u 0 1.502u {vdd} 20u {vdd} 20.002u 0)
+* en: high from 1.5 to 20 us, 40.5 to 42 us and 47 to 48.5 us
+Ven en_g 0 pwl(0 0 1.5u 0 1.502u {vdd} 20u {vdd} 20.002u 0 40.5u 0 40.502u {vdd} 42u {vdd} 42.002u 0 47u 0 47.002u {vdd} 48.5u {vdd} 48.502u 0)
 Ren en_g en_a 1k
 Xen1 en_b en_a vdrv 0 sg13g2_inv_1
 Xen2 en en_b vdrv 0 sg13g2_inv_1
 
-* code bits: code k in slot [2+k, 3+k] us, 0 at 18 us, 15 at 19 us, 0 at 20 us
-Vc0 c0_g 0 pwl(0 0 3u 0 3.002u {vdd} 4u {vdd} 4.002u 0 5u 0 5.002u {vdd} 6u {vdd} 6.002u 0 7u 0 7.002u {vdd} 8u {vdd} 8.002u 0 9u 0 9.002u {vdd} 10u {vdd} 10.002u 0 11u 0 11.002u {vdd} 12u {vdd} 12.002u 0 13u 0 13.002u {vdd} 14u {vdd} 14.002u 0 15u 0 15.002u {vdd} 16u {vdd} 16.002u 0 17u 0 17.002u {vdd} 18u {vdd} 18.002u 0 19u 0 19.002u {vdd} 20u {vdd} 20.002u 0)
-Vc1 c1_g 0 pwl(0 0 4u 0 4.002u {vdd} 6u {vdd} 6.002u 0 8u 0 8.002u {vdd} 10u {vdd} 10.002u 0 12u 0 12.002u {vdd} 14u {vdd} 14.002u 0 16u 0 16.002u {vdd} 18u {vdd} 18.002u 0 19u 0 19.002u {vdd} 20u {vdd} 20.002u 0)
-Vc2 c2_g 0 pwl(0 0 6u 0 6.002u {vdd} 10u {vdd} 10.002u 0 14u 0 14.002u {vdd} 18u {vdd} 18.002u 0 19u 0 19.002u {vdd} 20u {vdd} 20.002u 0)
-Vc3 c3_g 0 pwl(0 0 10u 0 10.002u {vdd} 18u {vdd} 18.002u 0 19u 0 19.002u {vdd} 20u {vdd} 20.002u 0)
+* code bits: code k in slot [2+k, 3+k] us, 0 at 18 us, 15 at 19 us, 0 at 20 us, 15 from 40 us
+Vc0 c0_g 0 pwl(0 0 3u 0 3.002u {vdd} 4u {vdd} 4.002u 0 5u 0 5.002u {vdd} 6u {vdd} 6.002u 0 7u 0 7.002u {vdd} 8u {vdd} 8.002u 0 9u 0 9.002u {vdd} 10u {vdd} 10.002u 0 11u 0 11.002u {vdd} 12u {vdd} 12.002u 0 13u 0 13.002u {vdd} 14u {vdd} 14.002u 0 15u 0 15.002u {vdd} 16u {vdd} 16.002u 0 17u 0 17.002u {vdd} 18u {vdd} 18.002u 0 19u 0 19.002u {vdd} 20u {vdd} 20.002u 0 40u 0 40.002u {vdd})
+Vc1 c1_g 0 pwl(0 0 4u 0 4.002u {vdd} 6u {vdd} 6.002u 0 8u 0 8.002u {vdd} 10u {vdd} 10.002u 0 12u 0 12.002u {vdd} 14u {vdd} 14.002u 0 16u 0 16.002u {vdd} 18u {vdd} 18.002u 0 19u 0 19.002u {vdd} 20u {vdd} 20.002u 0 40u 0 40.002u {vdd})
+Vc2 c2_g 0 pwl(0 0 6u 0 6.002u {vdd} 10u {vdd} 10.002u 0 14u 0 14.002u {vdd} 18u {vdd} 18.002u 0 19u 0 19.002u {vdd} 20u {vdd} 20.002u 0 40u 0 40.002u {vdd})
+Vc3 c3_g 0 pwl(0 0 10u 0 10.002u {vdd} 18u {vdd} 18.002u 0 19u 0 19.002u {vdd} 20u {vdd} 20.002u 0 40u 0 40.002u {vdd})
 Rc0 c0_g c0_a 1k
 Rc1 c1_g c1_a 1k
 Rc2 c2_g c2_a 1k
@@ -45,15 +51,15 @@ Xd3b code3 c3_b vdrv 0 sg13g2_inv_1
 XDUT vref 0 vdd en code0 code1 code2 code3 vth daub_ladder
 
 * the comparator's input as the ladder sees it (a bench stand-in for daub_cmp's reference side)
-* (enabled with en: switch gate at the rail and 25 nA from 1.6 to 20 us, both off when disabled)
-Viso iso 0 pwl(0 0 1.5u 0 1.51u {vrail} 20u {vrail} 20.01u 0)
+* (enabled with en: switch gate at the rail and 25 nA while en is high, both off when disabled)
+Viso iso 0 pwl(0 0 1.5u 0 1.51u {vrail} 20u {vrail} 20.01u 0 40.5u 0 40.51u {vrail} 42u {vrail} 42.01u 0 47u 0 47.01u {vrail} 48.5u {vrail} 48.51u 0)
 XMiso vth iso m2s 0 sg13_hv_nmos w=1u l=0.45u           ; isolation switch
 XM2 m2g m2g m2s 0 sg13_hv_nmos w=4u l=2u                ; reference device, diode-connected
-Ild vrl m2g pwl(0 0 1.5u 0 1.6u 25n 20u 25n 20.01u 0)   ; its load's current from the rail
+Ild vrl m2g pwl(0 0 1.5u 0 1.6u 25n 20u 25n 20.01u 0 40.5u 0 40.6u 25n 42u 25n 42.01u 0 47u 0 47.1u 25n 48.5u 25n 48.51u 0)   ; its load's current from the rail
 cw_vth vth 0 5f
 
 .control
-tran 2n 40u 0 5n
+tran 2n 52u 0 5n
 let vh = v(pr)[10]/2
 * ---- supply currents: enabled at code 5 (7.5-7.95 us), disabled at 38-40 us ----
 meas tran ien avg i(Vmref) from=7.5u to=7.95u > /dev/null
@@ -225,5 +231,12 @@ end
 if lastup > 0
   echo "settle_0to15_ns = $&settle_0to15_ns"
 end
+* ---- vdd absent (0 V) and browned out (0.7 V), en low, vref up: the settled vth ----
+meas tran vth_off find v(vth) at=45.9u > /dev/null
+meas tran vth_bo find v(vth) at=51.9u > /dev/null
+let vth_vddoff_mv = vth_off*1000
+let vth_brown_mv = vth_bo*1000
+echo "vth_vddoff_mv = $&vth_vddoff_mv"
+echo "vth_brown_mv = $&vth_brown_mv"
 .endc
 .end
