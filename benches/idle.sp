@@ -1,0 +1,32 @@
+DAUB disabled current from each supply
+* Supplies ramp from 0 in 1 us; en, test and the code pins stay low; V_fb sits at vrail (between pulses).
+* After 80 us the currents are averaged over 20 us (DAUB architecture, section Benches): i_rail_na from
+* the channel rail, i_vdd_na from the 1.2 V supply with the POR's own pin apart (excluded by the
+* specification), i_vref_na from the ladder reference. Currents are those drawn by DAUB (positive in).
+.include benches/parts/vbn.spice
+.include benches/parts/vref.spice
+.include benches/parts/fixture.spice
+Vdd   vdd   0 pwl(0 0 1u {vdd})
+Vpor  vdd_por 0 pwl(0 0 1u {vdd})
+Vrail vrail 0 pwl(0 0 1u {vrail})
+Vlo   lo_s  0 0
+Vfbs  fbs 0 pwl(0 0 1u {vrail})
+Rfb   fbs vfb 10k
+Xd    vrail vdd vdd_por vfb atest lo_s lo_s lo_s lo_s lo_s lo_s flag porn daub_fix
+Rat   atest 0 10Meg
+.control
+tran 5n 100u 0 100n
+meas tran irail avg i(vrail) from=80u to=100u > /dev/null
+meas tran ivdd  avg i(vdd)   from=80u to=100u > /dev/null
+meas tran ivref avg i(v.xd.xvref.vref) from=80u to=100u > /dev/null
+meas tran iporp avg i(vpor)  from=80u to=100u > /dev/null
+let a = -irail*1e9
+let b = -ivdd*1e9
+let c = -ivref*1e9
+let d = -iporp*1e9
+echo "i_rail_na = $&a"
+echo "i_vdd_na = $&b"
+echo "i_vref_na = $&c"
+echo "i_por_na = $&d"
+.endc
+.end

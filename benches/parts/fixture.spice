@@ -1,0 +1,26 @@
+* daub_fix: one DAUB instance as the chip around it drives it (bench part, not IP).
+* The chip's bias master on vbn, its 0.600 V reference behind 100 Ohm, each logic pin driven from the
+* bench's source through 2 kOhm into the pin (a standard-cell driver's order of output resistance; with the
+* pin and wire capacitance, ~5 ns edges), flag and por_n loaded as an output pin (20 fF).
+* Nodes *_s are the bench's logic sources (0/vdd). vdd_por is a port so that a bench can measure the POR's
+* current apart; benches tie it to vdd through 0 V sources, as the contract says.
+.include top/daub.spice
+.subckt daub_fix vrail vdd vdd_por vfb atest en_s test_s c0_s c1_s c2_s c3_s flag por_n
+Xvbn  vbn  0 daub_vbn_master
+Xvref vref 0 daub_vref_src
+Ren   en_s   en    2k
+Rtst  test_s test  2k
+Rc0   c0_s   code0 2k
+Rc1   c1_s   code1 2k
+Rc2   c2_s   code2 2k
+Rc3   c3_s   code3 2k
+Cen   en    0 2f
+Ctst  test  0 2f
+Cc0   code0 0 2f
+Cc1   code1 0 2f
+Cc2   code2 0 2f
+Cc3   code3 0 2f
+Xd vrail vdd vdd_por 0 vref vbn vfb atest en test code0 code1 code2 code3 flag por_n daub
+Cflag flag  0 20f
+Cporn por_n 0 20f
+.ends daub_fix

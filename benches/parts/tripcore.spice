@@ -1,0 +1,23 @@
+* daub_tripcore: the static trip path of DAUB (bench part, not IP): the enable up-shifter, the threshold
+* ladder with its tap tree, the comparator and its output's down-shifter as load, powered and enabled,
+* with the chip's bias master and reference. The logic, deglitcher and POR do not move the static trip
+* point, and a DC sweep through their latches would not be static, so they are left out here; the
+* whole chain is judged by the step, enable, search and channel benches.
+.subckt daub_tripcore vrail vdd vfb code0 code1 code2 code3 ok_r
+Xvbn  vbn  0 daub_vbn_master
+Xvref vref 0 daub_vref_src
+Xup   vrail vdd 0 vdd en_r enb_r daub_lsup
+Xlad  vref 0 vdd vdd code0 code1 code2 code3 vth daub_ladder
+Xcmp  vrail 0 vfb vth vbn en_r enb_r ok_r rdy_r daub_cmp
+Xls   vrail vdd 0 ok_r ok daub_ls
+cw_vth vth 0 6f
+cw_okr ok_r 0 5f
+.ends daub_tripcore
+
+* daub_triplane: one lane of the trip benches: the trip path at a fixed code, V_fb from vrail to vhi at
+* 5 us through the sink node's 10 kOhm, held to 10 us, then falling linearly to vlo at tend.
+.subckt daub_triplane vrail vdd c0 c1 c2 c3 ok vfb vhi=0.280 vlo=0.220 tend=40u
+Vf  f 0 pwl(0 0 1u {vrail} 5u {vrail} 5.01u {vhi} 10u {vhi} {tend} {vlo})
+Rf  f vfb 10k
+Xc  vrail vdd vfb c0 c1 c2 c3 ok daub_tripcore
+.ends daub_triplane

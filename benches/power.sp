@@ -1,0 +1,46 @@
+DAUB enabled power and the current drawn from V_fb
+* Code 5 (250 mV). Supplies ramp from 0 in 1 us. Disabled windows: V_fb at vrail (20-30 us), V_fb at
+* 250 mV (35-45 us, DR-1). en rises at 46 us; enabled windows: V_fb at vrail, at vth + 50 mV, held at
+* the trip point, at vth - 50 mV, swept through vth (350 -> 150 mV in 10 us) and at 0 V. In each window the
+* power of every pin (vrail, vdd, vdd_por, vref's source, V_fb) is averaged; p_uw is the worst enabled
+* window. ifb_na is the worst |average current| drawn from V_fb over all windows, enabled or not.
+.include benches/parts/vbn.spice
+.include benches/parts/vref.spice
+.include benches/parts/fixture.spice
+Vdd   vdd   0 pwl(0 0 1u {vdd})
+Vpor  vdd_por 0 pwl(0 0 1u {vdd})
+Vrail vrail 0 pwl(0 0 1u {vrail})
+Vlo   lo_s  0 0
+Vhi   hi_s  0 pwl(0 0 1u {vdd})
+Ven   en_s  0 pwl(0 0 46u 0 46.005u {vdd})
+Vfbs  fbs 0 pwl(0 0 1u {vrail} 30u {vrail} 30.01u 0.25 45u 0.25 45.01u {vrail} 55u {vrail} 55.01u 0.30
++ 60u 0.30 60.01u 0.25 65u 0.25 65.01u 0.20 70u 0.20 70.01u 0.35 80u 0.15 80.01u 0)
+Rfb   fbs vfb 10k
+Xd    vrail vdd vdd_por vfb atest en_s lo_s hi_s lo_s hi_s lo_s flag porn daub_fix
+Rat   atest 0 10Meg
+* power into DAUB from every pin (the vref source's current flows out of the 0.6 V reference)
+Bp    pw 0 V = -(v(vrail)*i(vrail) + v(vdd)*i(vdd) + v(vdd_por)*i(vpor) + 0.6*i(v.xd.xvref.vref) + v(vfb)*i(vfbs))
+.control
+tran 5n 85u 0 50n
+meas tran fd1 avg i(vfbs) from=20u to=30u > /dev/null
+meas tran fd2 avg i(vfbs) from=35u to=45u > /dev/null
+meas tran fe1 avg i(vfbs) from=50u to=55u > /dev/null
+meas tran fe2 avg i(vfbs) from=56u to=60u > /dev/null
+meas tran fe3 avg i(vfbs) from=61u to=65u > /dev/null
+meas tran fe4 avg i(vfbs) from=66u to=70u > /dev/null
+meas tran fe5 avg i(vfbs) from=70.5u to=80u > /dev/null
+meas tran fe6 avg i(vfbs) from=81u to=85u > /dev/null
+meas tran pe1 avg v(pw) from=50u to=55u > /dev/null
+meas tran pe2 avg v(pw) from=56u to=60u > /dev/null
+meas tran pe3 avg v(pw) from=61u to=65u > /dev/null
+meas tran pe4 avg v(pw) from=66u to=70u > /dev/null
+meas tran pe5 avg v(pw) from=70.5u to=80u > /dev/null
+meas tran pe6 avg v(pw) from=81u to=85u > /dev/null
+compose pp values $&pe1 $&pe2 $&pe3 $&pe4 $&pe5 $&pe6
+compose ff values $&fd1 $&fd2 $&fe1 $&fe2 $&fe3 $&fe4 $&fe5 $&fe6
+let p = maximum(pp)*1e6
+let f = maximum(abs(ff))*1e9
+echo "p_uw = $&p"
+echo "ifb_na = $&f"
+.endc
+.end

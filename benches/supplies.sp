@@ -1,0 +1,141 @@
+DAUB supplies in any order: rail first, vdd loss and brown-out, rail droop and collapse
+* One monitor at code 5 through a 110 us schedule (DAUB architecture, sections Modes and states; DR-8,
+* DR-9). Phases and what must hold:
+*  1  0-20 us    vrail up first, vdd = 0, latches started wrong (.ic): en_r, tst_r low, rail current
+*                < 100 nA (avg 10-20 us), vth below vdd + 0.1 V
+*  2  20-30 us   vdd up, en (and its pin) high at 22 us, V_fb healthy at 0.8 V: flag 0 (26-30 us)
+*  3  30-50 us   vrail falls to 1.5 V in 1 us, back at 40 us: flag 1 (32-40 us), 0 (44-50 us)
+*  4  50-65 us   vrail collapses to 0 in 1 us with V_fb following, back at 58 us: flag 1 (52-58 us),
+*                0 (62-65 us)
+*  5  65-80 us   test high at 65 us (tst_r high at 68 us); vdd collapses to 0 at 70 us with the logic
+*                pins: en_r, tst_r low (72-80 us), rail current < 100 nA (75-80 us), vth below vdd + 0.1
+*  6  80-100 us  vdd back at 80 us, flag 0 (86-90 us); brown-out to 0.7 V at 90 us: en_r, tst_r low and
+*                vth below vdd + 0.1 (92-100 us)
+*  7  100-110 us vdd back: flag 0 (106-110 us)
+* Prints errors (failed checks) and vth_over_mv, the peak of vth - vdd while vdd is low or absent.
+.include benches/parts/vbn.spice
+.include benches/parts/vref.spice
+.include benches/parts/fixture.spice
+.param vb=0.7
+Vrail vrail 0 pwl(0 0 1u {vrail} 30u {vrail} 31u 1.5 40u 1.5 41u {vrail} 50u {vrail} 51u 0 58u 0 59u {vrail})
+Vdd   vdd   0 pwl(0 0 20u 0 21u {vdd} 70u {vdd} 71u 0 80u 0 81u {vdd} 90u {vdd} 91u {vb} 100u {vb} 101u {vdd})
+Vpor  vdd_por vdd 0
+* logic pins follow vdd where they are high (driven from the same 1.2 V domain)
+Ven   en_s  0 pwl(0 0 22u 0 22.005u {vdd} 70u {vdd} 71u 0 80u 0 81u {vdd} 90u {vdd} 91u {vb} 100u {vb} 101u {vdd})
+Vtst  tst_s 0 pwl(0 0 65u 0 65.005u {vdd} 70u {vdd} 71u 0 80u 0 81u {vdd} 90u {vdd} 91u {vb} 100u {vb} 101u {vdd})
+Vhi   hi_s  0 pwl(0 0 20u 0 21u {vdd} 70u {vdd} 71u 0 80u 0 81u {vdd} 90u {vdd} 91u {vb} 100u {vb} 101u {vdd})
+Vlo   lo_s  0 0
+* V_fb: healthy 0.8 V; falls with the rail in phase 4
+Vfbs  fbs 0 pwl(0 0 1u 0.8 50u 0.8 50.6u 0 58.4u 0 59u 0.8)
+Rfb   fbs vfb 10k
+Xm    vrail vdd vdd_por vfb atest en_s tst_s hi_s lo_s hi_s lo_s flag porn daub_fix
+Rat   atest 0 10Meg
+.option klu
+.control
+save v(vrail) v(vdd) v(flag) v(xm.xd.en_r) v(xm.xd.tst_r) v(xm.xd.vth) i(vrail)
+tran 2n 110u 0 20n
+meas tran irl1 avg i(vrail) from=10u to=20u > /dev/null
+meas tran irl5 avg i(vrail) from=75u to=80u > /dev/null
+let vr = maximum(v(vrail))
+let vd = maximum(v(vdd))
+let fl = v(flag)
+let enr = v(xm.xd.en_r)
+let tsr = v(xm.xd.tst_r)
+let over = v(xm.xd.vth) - v(vdd)
+let errors = 0
+* phase 1
+let w = (time gt 2u) * (time lt 20u)
+if maximum(enr*w) > 0.3*vr
+  echo "supplies: en_r high with vdd absent (phase 1)"
+  let errors = errors + 1
+end
+if maximum(tsr*w) > 0.3*vr
+  echo "supplies: tst_r high with vdd absent (phase 1)"
+  let errors = errors + 1
+end
+if -irl1 > 100e-9
+  echo "supplies: rail current above 100 nA with vdd absent (phase 1)"
+  let errors = errors + 1
+end
+let w = (time gt 2u) * (time lt 20u)
+let ov1 = maximum(over*w - (1-w))
+* phase 2
+let w = (time gt 26u) * (time lt 30u)
+if maximum(fl*w) > vd/2
+  echo "supplies: flag high with V_fb healthy (phase 2)"
+  let errors = errors + 1
+end
+* phase 3
+let w = (time gt 32u) * (time lt 40u)
+if minimum(fl*w + (1-w)*vd) < vd/2
+  echo "supplies: flag low with vrail at 1.5 V (phase 3)"
+  let errors = errors + 1
+end
+let w = (time gt 44u) * (time lt 50u)
+if maximum(fl*w) > vd/2
+  echo "supplies: flag high after vrail returned (phase 3)"
+  let errors = errors + 1
+end
+* phase 4
+let w = (time gt 52u) * (time lt 58u)
+if minimum(fl*w + (1-w)*vd) < vd/2
+  echo "supplies: flag low with vrail collapsed to 0 (phase 4)"
+  let errors = errors + 1
+end
+let w = (time gt 62u) * (time lt 65u)
+if maximum(fl*w) > vd/2
+  echo "supplies: flag high after vrail returned (phase 4)"
+  let errors = errors + 1
+end
+* phase 5
+let w = (time gt 67.9u) * (time lt 68.1u)
+if minimum(tsr*w + (1-w)*vr) < 0.7*vr
+  echo "supplies: tst_r not high with test set (phase 5, bench sanity)"
+  let errors = errors + 1
+end
+let w = (time gt 72u) * (time lt 80u)
+if maximum(enr*w) > 0.3*vr
+  echo "supplies: en_r high after vdd collapsed (phase 5)"
+  let errors = errors + 1
+end
+if maximum(tsr*w) > 0.3*vr
+  echo "supplies: tst_r high after vdd collapsed (phase 5)"
+  let errors = errors + 1
+end
+let ov5 = maximum(over*w - (1-w))
+if -irl5 > 100e-9
+  echo "supplies: rail current above 100 nA after vdd collapsed (phase 5)"
+  let errors = errors + 1
+end
+* phase 6
+let w = (time gt 86u) * (time lt 90u)
+if maximum(fl*w) > vd/2
+  echo "supplies: flag high after vdd returned (phase 6)"
+  let errors = errors + 1
+end
+let w = (time gt 92u) * (time lt 100u)
+if maximum(enr*w) > 0.3*vr
+  echo "supplies: en_r high in brown-out (phase 6)"
+  let errors = errors + 1
+end
+if maximum(tsr*w) > 0.3*vr
+  echo "supplies: tst_r high in brown-out (phase 6)"
+  let errors = errors + 1
+end
+let ov6 = maximum(over*w - (1-w))
+* phase 7
+let w = (time gt 106u) * (time lt 110u)
+if maximum(fl*w) > vd/2
+  echo "supplies: flag high after brown-out ended (phase 7)"
+  let errors = errors + 1
+end
+compose ovs values $&ov1 $&ov5 $&ov6
+let ovmv = maximum(ovs)*1000
+if ovmv >= 100
+  echo "supplies: vth more than 100 mV above vdd"
+  let errors = errors + 1
+end
+echo "errors = $&errors"
+echo "vth_over_mv = $&ovmv"
+.endc
+.end
