@@ -43,6 +43,12 @@ set wr_singlescale
 set wr_vecnames
 save v(vrail) v(vdd) v(en) v(vfb_a) v(flag_a) v(vfb_b) v(flag_b)
 tran 0.5n 30u 0 4n
+* a transient that stops early (timestep too small) leaves no figure
+let t_last = time[length(time)-1]
+if t_last < 30e-6*0.999
+  echo "channel: the transient stopped at $&t_last s, before 30e-6 s"
+  quit 1
+end
 wrdata channel.dat v(vdd) v(en) v(vfb_a) v(flag_a) v(vfb_b) v(flag_b)
 .endc
 .end

@@ -45,6 +45,12 @@ Ra15c at15c 0 10Meg
 .control
 save v(vdd) v(tenn) v(flag0a) v(flag0b) v(flag0c) v(flag15a) v(flag15b) v(flag15c)
 tran 1n 1.007m 0 200n
+* a transient that stops early (timestep too small) leaves no figure
+let t_last = time[length(time)-1]
+if t_last < 1.007e-3*0.999
+  echo "enable: the transient stopped at $&t_last s, before 1.007e-3 s"
+  quit 1
+end
 let t_en = v(tenn)[0]
 let vh = v(vdd)[length(v(vdd))-1]/2
 let after = time gt t_en

@@ -16,6 +16,12 @@ Xd    vrail vdd vdd_por vfb atest lo_s lo_s lo_s lo_s lo_s lo_s flag porn daub_f
 Rat   atest 0 10Meg
 .control
 tran 5n 100u 0 100n
+* a transient that stops early (timestep too small) leaves no figure
+let t_last = time[length(time)-1]
+if t_last < 100e-6*0.999
+  echo "idle: the transient stopped at $&t_last s, before 100e-6 s"
+  quit 1
+end
 meas tran irail avg i(vrail) from=80u to=100u > /dev/null
 meas tran ivdd  avg i(vdd)   from=80u to=100u > /dev/null
 meas tran ivref avg i(v.xd.xvref.vref) from=80u to=100u > /dev/null

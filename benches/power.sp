@@ -22,6 +22,12 @@ Rat   atest 0 10Meg
 Bp    pw 0 V = -(v(vrail)*i(vrail) + v(vdd)*i(vdd) + v(vdd_por)*i(vpor) + 0.6*i(v.xd.xvref.vref) + v(vfb)*i(vfbs))
 .control
 tran 5n 85u 0 50n
+* a transient that stops early (timestep too small) leaves no figure
+let t_last = time[length(time)-1]
+if t_last < 85e-6*0.999
+  echo "power: the transient stopped at $&t_last s, before 85e-6 s"
+  quit 1
+end
 meas tran fd1 avg i(vfbs) from=20u to=30u > /dev/null
 meas tran fd2 avg i(vfbs) from=35u to=45u > /dev/null
 meas tran fe1 avg i(vfbs) from=50u to=55u > /dev/null

@@ -80,6 +80,12 @@ while bit >= 1
   resume
   let bit = bit/2
 end
+* a transient that stops early (timestep too small) leaves no figure
+let t_last = time[length(time)-1]
+if t_last < 7.2e-6*0.999
+  echo "search: the transient stopped at $&t_last s, before 7.2e-6 s"
+  quit 1
+end
 echo "code_260 = $&code_a"
 echo "code_420 = $&code_b"
 .endc

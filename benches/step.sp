@@ -29,6 +29,12 @@ Rat   atest 0 10Meg
 .control
 save v(vfb) v(flag) v(vdd)
 tran 1n 26u 0 5n
+* a transient that stops early (timestep too small) leaves no figure
+let t_last = time[length(time)-1]
+if t_last < 26e-6*0.999
+  echo "step: the transient stopped at $&t_last s, before 26e-6 s"
+  quit 1
+end
 let vh = maximum(v(vdd))/2
 * the flag must be low just before each step (released, not stuck), then rise after it
 let lows = 0

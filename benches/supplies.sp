@@ -12,7 +12,8 @@ DAUB supplies in any order: rail first, vdd loss and brown-out, rail droop and c
 *  6  80-100 us  vdd back at 80 us, flag 0 (86-90 us); brown-out to 0.7 V at 90 us: en_r, tst_r low and
 *                vth below vdd + 0.1 (92-100 us)
 *  7  100-110 us vdd back: flag 0 (106-110 us)
-* Prints errors (failed checks) and vth_over_mv, the peak of vth - vdd while vdd is low or absent.
+* Prints errors (failed checks), collapse_errors (those of phase 4 alone: the rail vanishing while
+* enabled) and vth_over_mv, the peak of vth - vdd while vdd is low or absent.
 .include benches/parts/vbn.spice
 .include benches/parts/vref.spice
 .include benches/parts/fixture.spice
@@ -34,6 +35,12 @@ Rat   atest 0 10Meg
 .control
 save v(vrail) v(vdd) v(flag) v(xm.xd.en_r) v(xm.xd.tst_r) v(xm.xd.vth) i(vrail)
 tran 2n 110u 0 20n
+* a transient that stops early (timestep too small) leaves no figure
+let t_last = time[length(time)-1]
+if t_last < 110e-6*0.999
+  echo "supplies: the transient stopped at $&t_last s, before 110e-6 s"
+  quit 1
+end
 meas tran irl1 avg i(vrail) from=10u to=20u > /dev/null
 meas tran irl5 avg i(vrail) from=75u to=80u > /dev/null
 let vr = maximum(v(vrail))
@@ -43,6 +50,7 @@ let enr = v(xm.xd.en_r)
 let tsr = v(xm.xd.tst_r)
 let over = v(xm.xd.vth) - v(vdd)
 let errors = 0
+let collapse = 0
 * phase 1
 let w = (time gt 2u) * (time lt 20u)
 if maximum(enr*w) > 0.3*vr
@@ -81,11 +89,13 @@ let w = (time gt 52u) * (time lt 58u)
 if minimum(fl*w + (1-w)*vd) < vd/2
   echo "supplies: flag low with vrail collapsed to 0 (phase 4)"
   let errors = errors + 1
+  let collapse = collapse + 1
 end
 let w = (time gt 62u) * (time lt 65u)
 if maximum(fl*w) > vd/2
   echo "supplies: flag high after vrail returned (phase 4)"
   let errors = errors + 1
+  let collapse = collapse + 1
 end
 * phase 5
 let w = (time gt 67.9u) * (time lt 68.1u)
@@ -136,6 +146,7 @@ if ovmv >= 100
   let errors = errors + 1
 end
 echo "errors = $&errors"
+echo "collapse_errors = $&collapse"
 echo "vth_over_mv = $&ovmv"
 .endc
 .end

@@ -35,6 +35,12 @@ Xh  vrail vdd hi lo hi lo okh vfbh daub_triplane vhi=0.280 vlo=0.220 tend=70u
 .control
 save v(vrail) v(ok0) v(vfb0) v(ok1) v(vfb1) v(ok2) v(vfb2) v(ok3) v(vfb3) v(ok4) v(vfb4) v(ok5) v(vfb5) v(ok6) v(vfb6) v(ok7) v(vfb7) v(ok8) v(vfb8) v(ok9) v(vfb9) v(ok10) v(vfb10) v(ok11) v(vfb11) v(ok12) v(vfb12) v(ok13) v(vfb13) v(ok14) v(vfb14) v(ok15) v(vfb15) v(okh) v(vfbh)
 tran 10n 70u 0 100n
+* a transient that stops early (timestep too small) leaves no figure
+let t_last = time[length(time)-1]
+if t_last < 70e-6*0.999
+  echo "trip: the transient stopped at $&t_last s, before 70e-6 s"
+  quit 1
+end
 let half = maximum(v(vrail))/2
 set trips = ( )
 let k = 0

@@ -10,8 +10,10 @@
 * - Disabled (en_r low): Vg, vcg (gates of MS1/MS2) at vss, vp at vrail, d1/o3/ok_r held OK, every
 *   branch off. Enable: a boost window (~70 ns) pulls vp down and pushes ~1.2 uA into Vg while M1 is
 *   idle (MQ off); ~80 ns later MQ connects M1 (q2); ready timer: rdy_r ~170 ns after q2 (DR-1, DR-2).
-* - Rail-good: ok_r forced low below ~1.4-1.6 V of vrail (hysteresis ~0.1 V); rdy_r is not affected.
-.subckt daub_cmp vrail vss vfb vth vbn en_r enb_r ok_r rdy_r
+* - Rail-good: ok_r forced low below 8/3 * vref = 1.60 V of vrail (hysteresis ~50 mV), from a
+*   compensated 3/8 divider of identical PMOS diodes against vref, not from a device threshold (DR-8);
+*   rdy_r is not affected.
+.subckt daub_cmp vrail vss vfb vth vbn en_r enb_r ok_r rdy_r vref
 
 * ---- bias: vbn slave (L=8u as the master) into an hv PMOS diode -> vp ----
 * Long vbn slaves keep their source at vss and are switched at the drain: their channel stays formed
@@ -91,15 +93,47 @@ XFN   o3   o4   fn   vss  sg13_hv_nmos w=0.3u l=0.5u
 XFNL  fn   vbn  fn2  vss  sg13_hv_nmos w=0.3u l=8u      ; ~13 nA (two in series)
 XFNL2 fn2  vbn  vss  vss  sg13_hv_nmos w=0.3u l=8u
 
-* ---- rail-good: ra = vrail - Vsg(27 nA); detector XRD against ~25 nA; rb high = rail bad ----
-XRP   ra   ra   vrail vrail sg13_hv_pmos w=0.3u l=10u
-XRN   rn1  vbn  vss  vss   sg13_hv_nmos w=0.3u l=8u      ; ~27 nA
-XRNE  ra   en_r rn1  vss   sg13_hv_nmos w=1u l=0.5u
-XRH   rh1  vbn  rh0  vss   sg13_hv_nmos w=0.3u l=8u      ; hysteresis: +~13 nA while bad (two in series)
-XRH2  rh0  vbn  vss  vss   sg13_hv_nmos w=0.3u l=8u
-XRHE  ra   rb   rh1  vss   sg13_hv_nmos w=1u l=0.5u
-XRD   rb   ra   vss  vss  sg13_hv_nmos w=0.3u l=4u      ; detector
-XRU   rb   vp2  vrail vrail sg13_hv_pmos w=0.3u l=1u    ; pull-up, ~25 nA from vp2
+* ---- rail-good: a threshold-free 3/8 divider of vrail against vref (0.600 V); rb high = rail bad ----
+* Eight identical diode-connected hv PMOS, each in its own n-well tied to its source (no body effect),
+* in series from st to vss: equal current through equal devices gives equal drops, so the tap rt sits at
+* 3/8 of vrail whatever the devices' thresholds, and the rail is bad below 8/3 * 0.600 = 1.600 V.
+* Near the threshold the stack carries only pA (~0.2 V a device), so cmim units (3 + trim : 5) set the
+* same ratio for anything faster than ~ms; the stack holds it at DC (a compensated divider). Disabled:
+* st at vss (its step at disable takes rt to ~0 through C_top), every cap at ~0 V, no current; enable
+* steps st to vrail and the caps put rt on 3/8. No switch on rt: a leak there would outweigh the stack.
+XRSP  st   enb_r vrail vrail sg13_hv_pmos w=1u l=0.5u  ; stack top switch, on while enabled
+XRSN  st   enb_r vss  vss   sg13_hv_nmos w=0.3u l=0.5u  ; st at vss when disabled
+XRS1  rs1  rs1  st   st    sg13_hv_pmos w=1u l=1u     ; 8 equal diodes: ~0.3 nA at 3.3 V typ, ~6 nA fast 70 C;
+XRS2  rs2  rs2  rs1  rs1   sg13_hv_pmos w=1u l=1u     ;   small, so their gate and well caps stay small
+XRS3  rs3  rs3  rs2  rs2   sg13_hv_pmos w=1u l=1u     ;   against the 40 fF cap units
+XRS4  rs4  rs4  rs3  rs3   sg13_hv_pmos w=1u l=1u
+XRS5  rt   rt   rs4  rs4   sg13_hv_pmos w=1u l=1u     ; 5 above the tap
+XRS6  rs6  rs6  rt   rt    sg13_hv_pmos w=1u l=1u     ; 3 below the tap
+XRS7  rs7  rs7  rs6  rs6   sg13_hv_pmos w=1u l=1u
+XRS8  vss  vss  rs7  rs7   sg13_hv_pmos w=1u l=1u
+* compensating caps, 41 fF units (5.2 um square) as separate instances for matching; rt on the top plates
+XRC1  rt   st   cap_cmim w=5.2u l=5.2u                ; C_top: 3 units, st to rt
+XRC2  rt   st   cap_cmim w=5.2u l=5.2u
+XRC3  rt   st   cap_cmim w=5.2u l=5.2u
+XRCT  rt   st   cap_cmim w=2.9u l=2.9u                ; trim: ~3/5 of rt's ~18 fF to ground (gate, wells, wire)
+XRC4  rt   vss  cap_cmim w=5.2u l=5.2u                ; C_bot: 5 units, rt to vss
+XRC5  rt   vss  cap_cmim w=5.2u l=5.2u
+XRC6  rt   vss  cap_cmim w=5.2u l=5.2u
+XRC7  rt   vss  cap_cmim w=5.2u l=5.2u
+XRC8  rt   vss  cap_cmim w=5.2u l=5.2u
+* detector: hv NMOS pair rt (XRA) against vref (XRB, 2.5x XRA's W), PMOS mirror from the vref side;
+* rb = XRA's drain, high when I(XRA) < I(XRB): the rail reads bad below rt = vref + n*Ut*ln(2.5) (~+30 mV,
+* which puts the falling trip near 1.60 V on a 0.1 V/us ramp after the detector's ~0.4 us lag; 1.67 V
+* static). Hysteresis: while bad, XRH joins the vref side (W 5 -> 5.8), +n*Ut*ln(1.16) ~ +5 mV at rt,
+* on top of the lag (~0.1 V of vrail between the ramp's trips).
+XRT   rn1  vbn  vss  vss   sg13_hv_nmos w=0.6u l=8u     ; tail ~54 nA, master copy (speed at 0.1 V/us)
+XRTE  rcs  en_r rn1  vss   sg13_hv_nmos w=1u l=0.5u     ; enable switch (drain side)
+XRA   rb   rt   rcs  vss   sg13_hv_nmos w=2u l=2u       ; 4 um2: ~3.5 mV sigma pair (~9 mV of vrail), small
+XRB   rm   vref rcs  vss   sg13_hv_nmos w=5u l=2u       ;   gate load on the tap; vref sees gates only
+XRH   rm   vref rh1  vss   sg13_hv_nmos w=0.8u l=2u     ; hysteresis device, on while bad
+XRHE  rh1  bad  rcs  vss   sg13_hv_nmos w=1u l=0.5u
+XRML  rm   rm   vrail vrail sg13_hv_pmos w=0.3u l=5u   ; mirror diode (vref side)
+XRMO  rb   rm   vrail vrail sg13_hv_pmos w=0.3u l=5u   ; mirror out: rb high when I(XRA) < I(XRB)
 XRBL  rb   enb_r vss vss  sg13_hv_nmos w=0.3u l=0.5u    ; not bad when disabled
 XRI1P rbb  rb   vrail vrail sg13_hv_pmos w=0.6u l=0.5u
 XRI1N rbb  rb   vss  vss  sg13_hv_nmos w=0.3u l=0.5u
@@ -167,9 +201,18 @@ cw_o4  o4  vss 1f
 cw_fp  fp  vss 1f
 cw_fn  fn  vss 1f
 cw_fn2 fn2 vss 1f
-cw_ra  ra  vss 1f
+cw_rt  rt  vss 5f     ; wire and the n-well of XRS6
+cw_st  st  vss 1f
+cw_rs1 rs1 vss 2f     ; stack nodes: wire and n-well
+cw_rs2 rs2 vss 2f
+cw_rs3 rs3 vss 2f
+cw_rs4 rs4 vss 2f
+cw_rs6 rs6 vss 2f
+cw_rs7 rs7 vss 2f
+cw_rcs rcs vss 1f
+cw_rm  rm  vss 1f
+cw_rh1 rh1 vss 1f
 cw_rb  rb  vss 1f
-cw_rh0 rh0 vss 1f
 cw_rbb rbb vss 1f
 cw_bad bad vss 1f
 cw_ok1 ok1 vss 1f

@@ -15,7 +15,7 @@ Xup_en  vrail vdd vss en_i  en_r  enb_r  daub_lsup
 Xup_tst vrail vdd vss tst_i tst_r tstb_r daub_lsup
 * -- threshold ladder and tap tree (1.2 V domain), comparator (rail domain)
 Xlad    vref vss vdd en_i code0 code1 code2 code3 vth daub_ladder
-Xcmp    vrail vss vfb vth vbn en_r enb_r ok_r rdy_r daub_cmp
+Xcmp    vrail vss vfb vth vbn en_r enb_r ok_r rdy_r vref daub_cmp
 * -- down-shifters for the decision and the ready signal, then the deglitcher
 Xls_ok  vrail vdd vss ok_r  ok  daub_ls
 Xls_rdy vrail vdd vss rdy_r rdy daub_ls

@@ -6,7 +6,10 @@
 * Runs: (1) static trip: dc sweep of V_fb downward through the tap (last crossing), taps 150, 250,
 *   450 mV (DR-10);
 * (2) code 5 transient: power-up, disabled currents, enable, 50 mV and 10 mV steps, currents;
-* (3) code 15, V_fb 400 mV, 1 ms disabled then enable (DR-1); (4) rail dip to 1.2 V and back (rail-good).
+* (3) code 15, V_fb 400 mV, 1 ms disabled then enable (DR-1);
+* (4) rail-good (DR-8), enabled, V_fb 0.8 V: vrail to 3.3 V, a 0.1 V/us ramp 3.3 -> 1.3 -> 3.3 V (the
+*   falling and rising thresholds, read on the internal rail-bad node), then a drop 3.3 -> 1.5 V in 1 us.
+*   en_r follows the rail, as daub_lsup's output does. vref from the 0.600 V source (daub_cmp's last port).
 .include benches/parts/vbn.spice
 .include benches/parts/vref.spice
 
@@ -15,7 +18,10 @@
 .param ten=10u              ; enable time
 .param vfbdis=0.25          ; V_fb while disabled, second half (V)
 .param vfben=0.3            ; V_fb at enable (V)
-.param dip=0                ; 1: rail dip run
+.param dip=0                ; 1: rail-good run
+.param vtop={vrail+dip*(3.3-vrail)}   ; rail-good run levels (all {vrail} when dip=0)
+.param vlow={vrail+dip*(1.3-vrail)}
+.param vdrop={vrail+dip*(1.5-vrail)}
 .param runs=0               ; 1: V_fb step sequence
 * rppd w=0.5u: about 3.39 kOhm per 6.4 um
 .param ltop={rth*0.6/vt/3.39e3*6.4e-6}
@@ -25,7 +31,8 @@
 Vpr  pr 0 {vrail}           ; vrail and vrail/2 as nodes for .control
 Vph  ph 0 {vrail/2}
 
-Vra  vr0 0 dc {vrail} pwl(0 0 1u {vrail} {ten+3u} {vrail} {ten+20u} {vrail-dip*(vrail-1.2)} {ten+40u} {vrail})
+Vra  vr0 0 dc {vrail} pwl(0 0 1u {vrail} {ten+3u} {vrail} {ten+4u} {vtop} {ten+6u} {vtop} {ten+26u} {vlow}
++ {ten+46u} {vtop} {ten+50u} {vtop} {ten+51u} {vdrop} {ten+56u} {vdrop})
 Rra  vr0 vrail 10
 XMST vbn 0 daub_vbn_master
 XREF vref 0 daub_vref_src
@@ -34,7 +41,8 @@ XRB  vth 0 0 rppd w=0.5u l={lbot}
 XRTR vref vthr 0 rppd w=0.5u l={ltop}     ; unloaded copy: the programmed level
 XRBR vthr 0 0 rppd w=0.5u l={lbot}
 
-Ven  en 0 dc {vrail} pwl(0 0 {ten} 0 {ten+5n} {vrail})
+Ven  en 0 dc {vrail} pwl(0 0 {ten} 0 {ten+5n} {vrail} {ten+3u} {vrail} {ten+4u} {vtop} {ten+6u} {vtop}
++ {ten+26u} {vlow} {ten+46u} {vtop} {ten+50u} {vtop} {ten+51u} {vdrop} {ten+56u} {vdrop})
 Renr en en_r 1k
 Venb enb 0 dc 0 pwl(0 0 1u {vrail} {ten} {vrail} {ten+5n} 0)
 Renb enb enb_r 1k
@@ -55,7 +63,7 @@ Rfb  vfbs vfb 1k
 
 Cok  ok_r 0 3f
 Crd  rdy_r 0 3f
-X1 vrail 0 vfb vth vbn en_r enb_r ok_r rdy_r daub_cmp
+X1 vrail 0 vfb vth vbn en_r enb_r ok_r rdy_r vref daub_cmp
 
 .control
 set num_threads=1
@@ -299,27 +307,53 @@ if ten_ > 0
   end
 end
 
-* ======== (4) rail dip: vrail to 1.2 V and back, enabled, V_fb 1 V ========
+* ======== (4) rail-good: 0.1 V/us ramp 3.3 -> 1.3 -> 3.3 V, then 3.3 -> 1.5 V in 1 us; V_fb 0.8 V ========
 alterparam vt=0.25
-alterparam vfbdis=1
-alterparam vfben=1
+alterparam vfbdis=0.8
+alterparam vfben=0.8
 alterparam runs=0
 alterparam ten=10u
 alterparam dip=1
 reset
-tran 5n 50u 0 20n
+tran 5n 66u 0 20n
+let d = v(x1.bad) - v(vrail)/2
+let dk = v(ok_r) - v(vrail)/2
 let rgf = -1
 let rgr = -1
-meas tran rgf find v(vr0) when v(ok_r)=0.6 fall=1 from=13u > /dev/null
-meas tran rgr find v(vr0) when v(ok_r)=0.6 rise=1 from=30u > /dev/null
-meas tran rdymin min v(rdy_r) from=13u to=50u > /dev/null
-meas tran vrmin min v(vr0) from=13u to=50u > /dev/null
+let tbd = -1
+let tok = -1
+let t16 = -1
+meas tran rgf find v(vrail) when d=0 rise=1 from=16u to=36u > /dev/null
+meas tran rgr find v(vrail) when d=0 fall=1 from=36u to=60u > /dev/null
+meas tran tbd when d=0 rise=1 from=60u > /dev/null
+meas tran tok when dk=0 fall=1 from=60u > /dev/null
+meas tran t16 when v(vrail)=1.6 fall=1 from=60u > /dev/null
+meas tran rdymin min v(rdy_r) from=13u to=60u > /dev/null
+meas tran vrmin min v(vr0) from=13u to=60u > /dev/null
 let rdyr = rdymin/vrmin
 if rgf > 0
-  echo "railgood_fall_v = $&rgf"
+  echo "rg_fall_v = $&rgf"
+else
+  echo "rail-good did not go bad on the falling ramp"
 end
 if rgr > 0
-  echo "railgood_rise_v = $&rgr"
+  echo "rg_rise_v = $&rgr"
+  let hy = 1000*(rgr-rgf)
+  echo "rg_hyst_mv = $&hy"
+else
+  echo "rail-good did not come back on the rising ramp"
+end
+if tbd > 60u
+  let a = 1e9*(tbd-60u)
+  let b = 1e9*(tbd-t16)
+  echo "t_rg_bad_drop_ns = $&a"
+  echo "t_rg_bad_1v6_ns = $&b"
+else
+  echo "rail-good did not go bad after the drop to 1.5 V"
+end
+if tok > 60u
+  let a = 1e9*(tok-60u)
+  echo "t_ok_low_drop_ns = $&a"
 end
 echo "rdy_min_over_rail = $&rdyr"
 .endc

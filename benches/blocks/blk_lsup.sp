@@ -52,10 +52,11 @@ XlCa 0 outC 0 0 sg13_hv_nmos w=2u l=1u
 XlCb vrC outC vrC vrC sg13_hv_pmos w=2u l=1u
 XlCc 0 outbC 0 0 sg13_hv_nmos w=2u l=1u
 XlCd vrC outbC vrC vrC sg13_hv_pmos w=2u l=1u
-* the latches of B and C start "on": qa low, qb and out_r at the rail, outb_r low
-.ic v(xB1.qa)=0 v(xB1.qb)={vrail} v(outB1)={vrail} v(outbB1)=0
-.ic v(xB2.qa)=0 v(xB2.qb)=3.3 v(outB2)=3.3 v(outbB2)=0
-.ic v(xC.qa)=0 v(xC.qb)=3.3 v(outC)=3.3 v(outbC)=0
+* the latches of B and C start "on": qa low, qb and out_r at the rail, outb_r low; the vdd-missing
+* detector starts as vdd left it: d at vss, e at the rail
+.ic v(xB1.qa)=0 v(xB1.qb)={vrail} v(outB1)={vrail} v(outbB1)=0 v(xB1.d)=0 v(xB1.e)={vrail}
+.ic v(xB2.qa)=0 v(xB2.qb)=3.3 v(outB2)=3.3 v(outbB2)=0 v(xB2.d)=0 v(xB2.e)=3.3
+.ic v(xC.qa)=0 v(xC.qb)=3.3 v(outC)=3.3 v(outbC)=0 v(xC.d)=0 v(xC.e)=3.3
 
 .control
 tran 1n 80u 0 10n

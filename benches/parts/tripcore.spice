@@ -8,7 +8,7 @@ Xvbn  vbn  0 daub_vbn_master
 Xvref vref 0 daub_vref_src
 Xup   vrail vdd 0 vdd en_r enb_r daub_lsup
 Xlad  vref 0 vdd vdd code0 code1 code2 code3 vth daub_ladder
-Xcmp  vrail 0 vfb vth vbn en_r enb_r ok_r rdy_r daub_cmp
+Xcmp  vrail 0 vfb vth vbn en_r enb_r ok_r rdy_r vref daub_cmp
 Xls   vrail vdd 0 ok_r ok daub_ls
 cw_vth vth 0 6f
 cw_okr ok_r 0 5f

@@ -3,6 +3,50 @@
 Each failure met while building DAUB: symptom, cause, fix. Figures are schematic-level runs of the
 named bench at the named corner.
 
+## Comparator
+
+- **Vg took more than 1.5 us to rise at enable.** Cause: the boost was referenced to a load bias that itself
+  started at the rail. Fix: a vbn-referenced boost mirror, on only in a timed window (blk_cmp).
+- **False "fail" pulse after the boost.** Cause: Vg overshot while M1 was connected and pulled d1 low. Fix:
+  M1 stays disconnected until about 80 ns after the window.
+- **V_fb falling from the rail kicked Vg down 163 mV** (about 370 ns lost), through M1's source overlap
+  capacitance. Fix: a series switch on M1's source gated at vcg (about 1.3 V), matched by the isolation
+  switch on M2.
+- **Decisions at +/-10 mV were slow** because d1 swung rail to rail (DR-5). Fix: a soft clamp of d1 into
+  the tap with a twin on M2, so d1 stays about 0.15 V above Vg and the trip does not move.
+- **Enable kicked vbn by -65 mV.** Cause: source-switched long slaves drew channel charge from it. Fix: the
+  long slaves are switched at the drain; the boost uses short-L slaves.
+- **Boost current flowed while disabled.** Fix: the boost signal is NOR(q, enb_r).
+- **A follower boost could not reach Vg of 1.18 V at a 1.8 V rail at slow** and dumped gate charge into Vg.
+  Fix: the timed PMOS-mirror boost with M1 disconnected.
+- **Up to 25 uA near the trip.** Cause: the output node resting mid-rail. Fix: weak regeneration, a 4:1
+  fail-branch mirror, and the small 25 nA sources moved to a second bias line.
+- **Slow load bias** with 23 um2 of gates on it. Fix: non-matching sources moved to the second bias line and
+  the loading compensation onto M2.
+- **The 4:1 pair of the plan was too slow.** At 25-50 nA the reference side could not settle Vg within
+  250 ns. Fix: 1:1 at about 100 nA each, with M2 12 % wider to offset the tap's rise by I2 R_th.
+- **100 uA from the rail while disabled** (idle bench, typ, an intermediate draft): a branch of the draft
+  comparator conducted with en_r low. Fixed in the comparator before its first cut (idle_rail 0.37 nA at
+  fast in the first whole run).
+- **Rail-good rested on raw device thresholds.** Symptom: the supplies bench saw flag 0 with vrail at 1.5 V
+  (typ and fast); blk_cmp measured falling thresholds of 1.43 V (typ), 1.28 V (fast), 1.59 V (slow).
+  Cause: a PMOS diode against an NMOS detector's threshold. Fix: a divider of eight identical
+  diode-connected hv PMOS (each in its own well) with a 3/8 tap compared with the chip's 0.600 V vref
+  (a new comparator port): 1.565-1.614 V falling and 1.700-1.725 V rising (blk_cmp, slow to fast).
+- **That divider alone could not follow a ramp.** Cause: about 0.2 V a device near 1.6 V leaves pA (typ)
+  and fA (slow) in the stack. Fix: cmim capacitors in the same 3:5 ratio hold the tap for anything faster
+  than about a millisecond; the stack sets it at DC. A trim capacitor corrects about 26 fF of parasitic
+  load on the tap (ratio 2.78/8 before).
+- **The tap jumped to 3.47/8 at enable.** Cause: with the switch at the bottom the internal nodes floated at
+  vrail while disabled. Fix: switch at the top; everything sits at vss when disabled.
+- **Thresholds spread by the detector's lag** (1.52 V falling on a 0.1 V/us ramp against 1.57 V static).
+  Fix: tail 54 nA and a 2.5x vref-side device, an offset of about +30 mV at the tap.
+- **Open: the rail-good tap has no well-defined DC solution at slow.** Symptom: blk_cmp's DC sweeps of the
+  static trip find no trip at slow; the DC solution puts the tap at 0.015 V (rail bad). Cause: fA stack
+  currents at ss, 0 C. Transient benches start from the supplies' ramp and are not affected; a stronger DC
+  path (a shorter stack with a built-in offset) is the next step. Well leakage, absent from the kit's
+  models, would also act at these currents.
+
 ## Level shifters and ladder
 
 - **daub_lsup followed the rail up at power-up.** Symptom: with vdd absent, out_r followed a 1 us rail
@@ -60,6 +104,12 @@ named bench at the named corner.
   scenarios in sequence, 10 ns maximum step: about 30 s.
 
 ## Benches
+
+- **A transient that stopped early printed a passing figure.** Symptom: the enable bench at slow, 1.8 V
+  stopped at 0.3 us with "timestep too small" on en_i and still printed valid_ns = 0 (the sign-off voided
+  the run for the ngspice error). Fix: every bench checks that its transient reached its end and prints no
+  figure otherwise; `rshunt = 1e12` (1 TOhm from each node, a few pA) in the simulator options cured the
+  stop (valid_ns 612 ns there).
 
 - **Block benches' `.meas` lines were read as figures.** Every `name = value` line is judged, and `.meas`
   prints one. Fix: measures run in `.control` with `> /dev/null`; figures are printed with echo.
