@@ -31,7 +31,8 @@ Vfbs  fbs 0 pwl(0 0 1u 0.8 50u 0.8 50.6u 0 58.4u 0 59u 0.8)
 Rfb   fbs vfb 10k
 Xm    vrail vdd vdd_por vfb atest en_s tst_s hi_s lo_s hi_s lo_s flag porn daub_fix
 Rat   atest 0 10Meg
-.option klu
+* no KLU here: with it ngspice stopped at slow ("timestep too small" in a glue gate as vdd returned
+* from the brown-out); the sparse solver runs it clean
 .control
 save v(vrail) v(vdd) v(flag) v(xm.xd.en_r) v(xm.xd.tst_r) v(xm.xd.vth) i(vrail)
 tran 2n 110u 0 20n

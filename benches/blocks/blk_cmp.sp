@@ -126,6 +126,11 @@ meas dc vr find v(vthr) at=0.25 > /dev/null
 * unstable dc solution exactly at the flip is not a state the circuit rests in)
 let tka = tk+1e-3
 let tkb = tk-1e-3
+* no trip (tk = -1) leaves these at 0 and prints none of them
+let ira = 0
+let irb = 0
+let ifa = 0
+let ifb = 0
 meas dc ira find i(Vra) at=tka > /dev/null
 meas dc irb find i(Vra) at=tkb > /dev/null
 meas dc ifa find i(Vfbs) at=tka > /dev/null

@@ -75,6 +75,17 @@ named bench at the named corner.
 - **Ladder switch gate stuck half on at slow brown-out** (first try, gate fed from the higher of vdd and
   vref). Cause: neither supply device conducts when vdd is near vref. Fix: the gate is driven from vref and
   the n-well lifted instead.
+- **The up-shifter took 36 us to turn off after vdd loss at slow with a 1.8 V rail.** Cause: the <= 5 nA
+  vdd-good pull-up (about 0.5 nA at ss, 0 C, 1.8 V) had to charge the latch's 25 fF node alone. Fix: the
+  pull-up charges a 1.7 fF detector node instead; with vdd gone it trips at about 0.75 V, latches through a
+  keeper and lifts the latch to off: 2.58 us at slow, under 0.1 us at a 3.3 V rail (blk_lsup). The pull-up
+  draws only while vdd is up and the output is on (3.7-4.6 nA). A longer vdd-gated pull-up reached 0.94 us
+  but put about 1 pF on vdd and raised the rail current; a 40 um one reached 2.2 us but drew 4.9 nA at fast.
+- **Up-shifter detector started tripped in its bench.** Cause: no .ic on the detector node, so the figure
+  measured nothing. Fix: the bench starts it where vdd leaves it.
+- **160 nA at fast 70 C with vdd gone** (keeper fed through the long PMOS). Fix: keeper fed from the rail.
+- **24 uA with vdd up at slow, 3.3 V** (an early keeper as strong as the vdd-gated hold-down). Fix: keeper
+  10 um long, hold-down 0.3 um wide.
 
 ## Deglitcher, POR and bench parts
 
