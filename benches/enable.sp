@@ -41,7 +41,8 @@ Ra0c at0c 0 10Meg
 Ra15a at15a 0 10Meg
 Ra15b at15b 0 10Meg
 Ra15c at15c 0 10Meg
-.option klu
+* no KLU here: with it ngspice stopped just after en rose ("timestep too small" inside the enable
+* glue gate) at typ and slow; the sparse solver runs it
 .control
 save v(vdd) v(tenn) v(flag0a) v(flag0b) v(flag0c) v(flag15a) v(flag15b) v(flag15c)
 tran 1n 1.007m 0 200n

@@ -58,4 +58,17 @@ IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest (installed by `
 
 ## Status
 
-STATUS_TEXT
+This is the first of three steps: the whole circuit as first-cut transistors, working at every corner,
+with a bench for every transistor row. What is not built yet stands in `signoff/pending` and is printed by
+CI: the Verilog-A model, the SystemVerilog sequencer with its bench, reset test and flow, the drawn and
+extracted comparator and test switch, the four planted faults, and the crossing runs outside CI. Until
+they are, the verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`: nothing here is signed off.
+
+Interfaces that differ from the plan: daub_dg has the ports `vdd vss ok rdy en flag` (it counts a low rdy
+after the enable's start-up blank as a failure, so a lost rail flags); daub_cmp has a tenth port, `vref`,
+on which its rail-good detector rests; the ladder is cut at its vref end, not at ground, so vth falls to
+0 V when it is disabled or vdd is gone. Design failures met on the way are in `docs/failures.md`; each
+design-review finding with the run that covers it is in `docs/review.md`.
+
+Not run yet: mismatch beyond the trip point's 30 samples, the crossings of the specification's ranges,
+any extracted netlist, and noise (ngspice's devices are silent in transient).

@@ -116,6 +116,12 @@ named bench at the named corner.
 
 ## Benches
 
+- **KLU stopped the enable and supplies benches.** Symptom: "timestep too small" inside the enable glue
+  gate (sg13g2_and2_1's internal node) just after en rose (enable, typ and slow, 3 of 6 runs in a CI run)
+  and as vdd returned from the brown-out (supplies, slow). Fix: those two decks use ngspice's default
+  sparse solver; supplies at slow then ran clean with errors = 0. KLU stays in the trip deck, where it cut
+  the run from 7 to 4.7 minutes with the same trips.
+
 - **A transient that stopped early printed a passing figure.** Symptom: the enable bench at slow, 1.8 V
   stopped at 0.3 us with "timestep too small" on en_i and still printed valid_ns = 0 (the sign-off voided
   the run for the ngspice error). Fix: every bench checks that its transient reached its end and prints no
