@@ -28,7 +28,48 @@ low rdy as a failure once the enable's start-up blank is over.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of commit COMMIT on 2026-12-20 (`bash .ci/run` on a clean clone: `signoff run
+signoff/daub.toml`, signoff 1.6c, ngspice 45, the kit's tt/ss/ff corners), all **schematic**: transistor
+netlists with estimated wire loads, nothing extracted yet, no model. The worst value over the corners (and
+rails or ramps where the row has them) is given, with where it was found.
+
+| row (specification) | limit | worst value | where | source |
+|---|---|---|---|---|
+| function_typ: whole channel, wrong or late flags | 0 | 0 (1 expected event) | typ | schematic |
+| channel: the same at every corner | 0 | 0 (1 expected event at each) | typ, slow, fast | schematic |
+| trip_error: worst of 16 codes | <= 25 mV | 3.42 mV | slow, vrail 3.3 V | schematic |
+| monotonic: smallest step | >= 0 mV | 19.76 mV | typ, vrail 3.3 V | schematic |
+| dnl | <= 0.3 LSB | 0.018 LSB | slow, vrail 3.3 V | schematic |
+| trip_sigma: 250 mV trip, 30 mismatch samples | <= 6 mV | 1.84 mV | typ | schematic |
+| trip_3sigma (stretch) | +/-15 mV | within -3.5 to 6.9 mV | typ | schematic |
+| step_delay: 50 mV past threshold | <= 400 ns | 354 ns | fast, vrail 3.3 V | schematic |
+| enable_valid: flag valid after enable | <= 1000 ns | ENABLE_VALID | ENABLE_WHERE | schematic |
+| idle_rail / idle_vdd / idle_vref: disabled | <= 100 nA each | 1.9 / 48.2 / 0.8 nA | fast, 70 C | schematic |
+| power_enabled: ladder and POR included | <= 9 uW | 5.24 uW | typ, vrail 3.3 V | schematic |
+| ifb: current from V_fb, any state | <= 200 nA | 97.1 nA | fast | schematic |
+| por_release: 10 us and 1 ms ramps | 0.80-1.05 V | 0.896-0.995 V | slow, 10 us | schematic |
+| por_reassert | >= 0.75 V | 0.787 V | fast, 10 us | schematic |
+| model_trip250, seq_*, logic_*, flow_*, slack_* | | not built yet | | pending |
+
+The project's own rows (binding, `signoff/daub.toml`), same run:
+
+| row | limit | worst value | where |
+|---|---|---|---|
+| search_260 / search_420: transistor binary search at 1 MHz through the test switch | 5 / 13 at typ, +/-1 code elsewhere | 5 / 13 at every corner | all |
+| supplies_errors: rail first, vdd loss, brown-out, rail droop and collapse | 0 | 0 | all |
+| rail_collapse_flag: rail vanishing while enabled | 0 | 0 | all |
+| supplies_vth: vth above vdd with vdd low or absent | <= 100 mV | 0.0016 mV | fast |
+| trip_ramp_lag: full against half ramp rate at code 5 | <= 1 mV | 0.42 mV | fast, vrail 3.3 V |
+| cmp_delay / cmp_ready: comparator alone | <= 200 / 450 ns | 127 / 360 ns | fast / slow |
+| ladder_error: taps with the comparator's load | <= 5 mV | 1.27 mV | slow |
+| ladder_vdd_absent / ladder_brownout: vth | <= 100 / 800 mV | 0.002 / 0.15 mV | fast |
+| dg_ignore / dg_assert / dg_blank: deglitcher | >= 40 ns / <= 120 ns / 1.5-10 us | 50 ns / 106 ns / 2.08-5.67 us | fast / slow / fast-slow |
+| dg_startup, ls_glitch | 0 | 0 | all |
+| tsw_leak: test switch off | <= 5 nA | 0.09 nA | fast |
+| rect_crossing, sink_current: the bench's scenario | 10-20 us, 47.5-52.5 uA | 13.4-16.3 us, 50.2-50.3 uA | all |
+
+CI time on this machine (8 cores): the one configuration, `signoff/daub.toml`, took CI_SECONDS s; the
+whole of `.ci/run`, CI_TOTAL s.
 
 ## Commands
 
