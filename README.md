@@ -28,7 +28,7 @@ low rdy as a failure once the enable's start-up blank is over.
 
 ## Results
 
-Figures from the CI run of commit COMMIT on 2026-12-20 (`bash .ci/run` on a clean clone: `signoff run
+Figures from the CI run of commit 9ea2b16 on 2026-12-20 (`bash .ci/run` on a clean clone: `signoff run
 signoff/daub.toml`, signoff 1.6c, ngspice 45, the kit's tt/ss/ff corners), all **schematic**: transistor
 netlists with estimated wire loads, nothing extracted yet, no model. The worst value over the corners (and
 rails or ramps where the row has them) is given, with where it was found.
@@ -42,8 +42,8 @@ rails or ramps where the row has them) is given, with where it was found.
 | dnl | <= 0.3 LSB | 0.018 LSB | slow, vrail 3.3 V | schematic |
 | trip_sigma: 250 mV trip, 30 mismatch samples | <= 6 mV | 1.84 mV | typ | schematic |
 | trip_3sigma (stretch) | +/-15 mV | within -3.5 to 6.9 mV | typ | schematic |
-| step_delay: 50 mV past threshold | <= 400 ns | 354 ns | fast, vrail 3.3 V | schematic |
-| enable_valid: flag valid after enable | <= 1000 ns | ENABLE_VALID | ENABLE_WHERE | schematic |
+| step_delay: 50 mV past threshold | <= 400 ns | 353 ns | fast, vrail 3.3 V | schematic |
+| enable_valid: flag valid after enable | <= 1000 ns | 877 ns | fast, vrail 1.8 V | schematic |
 | idle_rail / idle_vdd / idle_vref: disabled | <= 100 nA each | 1.9 / 48.2 / 0.8 nA | fast, 70 C | schematic |
 | power_enabled: ladder and POR included | <= 9 uW | 5.24 uW | typ, vrail 3.3 V | schematic |
 | ifb: current from V_fb, any state | <= 200 nA | 97.1 nA | fast | schematic |
@@ -68,8 +68,8 @@ The project's own rows (binding, `signoff/daub.toml`), same run:
 | tsw_leak: test switch off | <= 5 nA | 0.09 nA | fast |
 | rect_crossing, sink_current: the bench's scenario | 10-20 us, 47.5-52.5 uA | 13.4-16.3 us, 50.2-50.3 uA | all |
 
-CI time on this machine (8 cores): the one configuration, `signoff/daub.toml`, took CI_SECONDS s; the
-whole of `.ci/run`, CI_TOTAL s.
+CI time on this machine (8 cores): the one configuration, `signoff/daub.toml`, took 1712 s; the
+whole of `.ci/run`, 1723 s. Its verdict: SIGNOFF OPEN (every failure is a row of a part not built yet).
 
 ## Commands
 

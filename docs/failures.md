@@ -116,6 +116,11 @@ named bench at the named corner.
 
 ## Benches
 
+- **The enable bench stopped at slow with a 3.3 V rail** ("timestep too small" on V_fb at 1.97 us, after
+  KLU was taken out). Cause: V_fb carried only the pin's own few fF behind the bench's 10 kOhm, a stiff node
+  while the comparator's series switch turned on. Fix: the fixture loads V_fb with 100 fF, the sink's
+  drain, its wiring and the pad, which a real V_fb always has.
+
 - **KLU stopped the enable and supplies benches.** Symptom: "timestep too small" inside the enable glue
   gate (sg13g2_and2_1's internal node) just after en rose (enable, typ and slow, 3 of 6 runs in a CI run)
   and as vdd returned from the brown-out (supplies, slow). Fix: those two decks use ngspice's default
