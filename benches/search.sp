@@ -4,7 +4,7 @@ DAUB binary search of the trip code on transistors, V_fb forced through the test
 * source. A successive-approximation search steps each monitor's code at 1 MHz: at each clock the next
 * trial code is applied (edges through the pins' 2 kOhm), and 20 ns before the next clock the flag is
 * read: flag low (V_fb above the trial's threshold) keeps the trial bit. The search logic lives in this
-* deck's control section (the RTL sequencer is judged by its own bench); the decisions are the
+* deck's control section (the SystemVerilog sequencer, not built yet, gets a bench of its own); the decisions are the
 * transistors'. Prints code_260 and code_420.
 .include benches/parts/vbn.spice
 .include benches/parts/vref.spice
