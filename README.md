@@ -95,7 +95,7 @@ IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest (installed by `
 | `benches/parts/` | bench parts, not IP: sink, rectifier, bias master, reference, the fixture around DAUB |
 | `benches/measure/` | the channel bench's scoring, with its tests in `tests/` |
 | `signoff/` | the locked limits (copy), the configuration, the pending list |
-| `docs/` | design-review coverage, design failures |
+| `doc/` | design-review coverage, design failures |
 
 ## Status
 
@@ -108,8 +108,8 @@ they are, the verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`: nothing here is sig
 Interfaces that differ from the plan: daub_dg has the ports `vdd vss ok rdy en flag` (it counts a low rdy
 after the enable's start-up blank as a failure, so a lost rail flags); daub_cmp has a tenth port, `vref`,
 on which its rail-good detector rests; the ladder is cut at its vref end, not at ground, so vth falls to
-0 V when it is disabled or vdd is gone. Design failures met on the way are in `docs/failures.md`; each
-design-review finding with the run that covers it is in `docs/review.md`.
+0 V when it is disabled or vdd is gone. Design failures met on the way are in `doc/failures.md`; each
+design-review finding with the run that covers it is in `doc/design_review.rst`.
 
 Not run yet: mismatch beyond the trip point's 30 samples, the crossings of the specification's ranges,
 any extracted netlist, and noise (ngspice's devices are silent in transient).
