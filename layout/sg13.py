@@ -7,7 +7,8 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "ThickGateOx": (44, 0), "Metal1": (8, 0), "Metal1.label": (8, 25), "Via1": (19, 0),
     "Metal2": (10, 0), "Metal2.label": (10, 25), "Via2": (29, 0), "Metal3": (30, 0),
-    "Metal3.label": (30, 25), "Via3": (49, 0), "Metal4": (50, 0), "Metal4.label": (50, 25),
+    "Metal3.label": (30, 25), "Via3": (49, 0), "Metal4": (50, 0), "Metal4.label": (50, 25), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
 
 # ---- rules used below (um) ----
@@ -54,14 +55,15 @@ class Sheet:
             box = iterator.shape().dbox.transformed(iterator.dtrans())
             found.append(box.moved(pya.DVector(x, y)))
             iterator.next()
-        return sorted(found, key=lambda b: (b.left, b.bottom))
+        unique = {(b.left, b.bottom, b.right, b.top): b for b in found}  # some PCells draw a shape twice
+        return sorted(unique.values(), key=lambda b: (b.left, b.bottom))
 
     def via1(self, x, y):
         """Metal1 to Metal2 at (x, y), with both landing pads."""
         half = VIA / 2
         pad = half + VIA_ENC
         self.box("Via1", x - half, y - half, x + half, y + half)
-        self.box("Metal1", x - pad, y - pad, x + pad, y + pad)
+        self.box("Metal1", x - pad - 0.01, y - pad - 0.01, x + pad + 0.01, y + pad + 0.01)  # M1.d area
         self.box("Metal2", x - pad, y - pad, x + pad, y + pad)
 
     def via(self, lower, x, y):
@@ -90,6 +92,7 @@ class Mos:
     def __init__(self, sheet, kind, w, l, ng, x, y):
         self.sheet = sheet
         self.kind = kind
+        self.thick = kind.endswith("HV")
         self.cell = sheet.pcell(kind, {"w": w, "l": l, "ng": str(ng)}, x, y)
         self.strips = [b for b in sheet.shapes_of(self.cell, "Metal1", x, y)]
         self.fingers = sheet.shapes_of(self.cell, "GatPoly", x, y)
@@ -100,26 +103,31 @@ class Mos:
     def strip_x(self, i):
         return self.strips[i].center().x
 
-    def gate_strap(self, side="top"):
-        """Join the fingers by a poly bar past the active and contact it; return the Metal1 patch centre."""
+    def gate_strap(self, at="center"):
+        """Join the fingers by a poly bar above the active and contact it; return the contact.
+
+        at: "center" of the bar, "first" finger's middle (gates of 0.6 um or longer), or a distance
+        right of the last strip, where the contact clears every strip's Metal2 column."""
         sheet = self.sheet
         first, last = self.fingers[0], self.fingers[-1]
-        if side == "top":
-            edge = self.active.top
-            bar = (edge + 0.10, edge + 0.50)
-            cont = (edge + 0.25, edge + 0.41)
+        top = self.active.top
+        bar_bottom, bar_top = top + 0.10, top + 0.50
+        left, right = first.left, last.right
+        if at == "center":
+            xc = (left + right) / 2
+        elif at == "first":
+            xc = first.center().x
         else:
-            edge = self.active.bottom
-            bar = (edge - 0.50, edge - 0.10)
-            cont = (edge - 0.41, edge - 0.25)
-        sheet.box("GatPoly", first.left, bar[0], last.right, bar[1])
-        for finger in self.fingers:
-            sheet.box("GatPoly", finger.left, min(finger.top, bar[0]) if side == "top" else bar[1],
-                      finger.right, bar[0] if side == "top" else max(finger.bottom, bar[1]))
-        xc = (first.left + last.right) / 2
-        sheet.box("Cont", xc - CONT / 2, cont[0], xc + CONT / 2, cont[1])
-        sheet.box("Metal1", xc - 0.20, cont[0] - 0.05, xc + 0.20, cont[1] + 0.05)
-        outer = bar[1] if side == "top" else bar[0]
-        sheet.box("ThickGateOx", self.bbox.left, min(self.bbox.bottom, outer - TGO_POLY_ENC),
-                  self.bbox.right, max(self.bbox.top, outer + TGO_POLY_ENC))
-        return xc, (cont[0] + cont[1]) / 2
+            xc = self.strips[-1].center().x + at
+            right = max(right, xc + CONT / 2 + CONT_POLY_ENC + 0.03)
+        sheet.box("GatPoly", left, bar_bottom, right, bar_top)
+        yc = top + 0.33
+        sheet.box("Cont", xc - CONT / 2, yc - CONT / 2, xc + CONT / 2, yc + CONT / 2)
+        sheet.box("Metal1", xc - 0.20, yc - 0.13, xc + 0.20, yc + 0.13)
+        self.tgo = None
+        if self.thick:
+            self.tgo = sheet.box("ThickGateOx", min(self.bbox.left, left - TGO_POLY_ENC), self.bbox.bottom,
+                                 max(self.bbox.right, right + TGO_POLY_ENC),
+                                 max(self.bbox.top, bar_top + TGO_POLY_ENC))
+        self.strap_right = right
+        return xc, yc
