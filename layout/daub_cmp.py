@@ -1,0 +1,275 @@
+# ==========================================================================================
+# daub_cmp.py  comparator layout from the kit's PCells
+# ==========================================================================================
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from sg13 import Mos, Sheet  # noqa: E402
+
+out = globals().get("out", "build/gds/daub_cmp.gds")
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+NETLIST = os.path.join(root, "cells", "daub_cmp.spice")
+PORTS = "vrail vss vfb vth vbn en_r enb_r ok_r rdy_r vref".split()
+
+# ---- rows, bottom to top: (well, devices left to right) ----
+# Wells: n (hv NMOS), p (hv PMOS in one n-well at vrail), w (each PMOS in its own n-well, tied to its
+# bulk), c (cmim in slots of 5.2 um). T is a tie between runs of devices. D_N is a dummy unit of the sensing pair, D_N:w:l:ng another size.
+# The sensing pair is common-centroid over rows 1 and 2, with the +12 % unit M2C at the centre and its
+# dummy below it; the rail-good array is common-centroid over the first three cap rows with its trim
+# unit at the centre.
+ROWS = [
+    ("n", ["XNB", "XNBE", "XNPB", "XNPBE", "XV2N", "XV2E", "XNCG1", "XNCG2", "XNCGL"]),
+    ("n", ["D_N", "XM1A", "XM2C", "XM2A", "D_N"]),
+    ("n", ["D_N", "XM2B", "D_N:1.2u:2u:1", "XM1B", "D_N"]),
+    ("n", ["XCLS", "XCLA", "XMS1", "XMQ", "XMS2", "XTW", "XTWS", "XVGL"]),
+    ("n", ["XMA", "XMB", "XNT", "XNTE", "XNM", "XNMO", "XI4N", "XI4L", "XGBN", "XGBE"]),
+    ("n", ["XRT", "XRTE", "XRA", "XRB", "XRH", "XRHE", "XRBL", "XRI1N", "XRI2N", "XOKN1", "XOKN2"]),
+    ("n", ["XRSN", "XENN", "XTBN", "XTBE", "XQN", "XBN1", "XBN2", "XT2N", "XT2E", "XQ2N",
+           "XTRN", "XTRE", "XRN1", "XRI3N", "XRI4N"]),
+    ("p", ["XPDA", "XPL1A", "XPL2A", "XPL2B", "XPL1B", "XPDB"]),
+    ("p", ["XPVH", "XV2D", "XV2H", "XPCG", "XGBC", "XGBD", "XGBH", "XGBO", "T", "XD1H", "XPA", "XPAX",
+           "XPB", "XPBX", "XPAO", "XPBO", "XO3H", "XI4P"]),
+    ("p", ["XRML", "XRMO", "XRSI", "XRSP", "XRSQ", "XRI1P", "XRI2P", "XOKL", "XOKB", "XOKP1", "XOKP2"]),
+    ("p", ["XENP", "XTBP", "XQP", "XBP1", "XBP2", "XT2P", "XQ2P", "XTRP", "XRP1", "XRI3P", "XRI4P"]),
+    ("w", ["XRS1", "XRS2", "XRS3", "XRS4", "XRS5", "XRS6", "XRS7", "XRS8"]),
+    ("c", ["XRC4", "XRC1", "XRC5"]),
+    ("c", ["XRC6", "XRCT", "XRC2"]),
+    ("c", ["XRC3", "XRC7", "XRC8"]),
+    ("c", ["XCCG", "XCTB", "XCTR"]),
+]
+
+# ---- tracks: the nets of the channel above each row, bottom to top ----
+TRACKS = [
+    ["nb1", "vbn", "vss", "vp", "en_r", "nb2", "bst", "v2x", "vp2", "vcg", "ncg", "enb_r"],
+    ["vss", "d1", "vg", "s1", "vthi"],
+    ["vss", "vg", "vthi", "d1", "s1"],
+    ["xcl", "vcg", "vthi", "d1", "vfb", "s0", "q2", "s1", "vth", "vg", "xtw", "enb_r", "vss"],
+    ["na", "d1", "cs", "nb", "vg", "nt1", "vbn", "vss", "en_r", "nm", "o3", "o4", "i4", "gbd", "gb1",
+     "bst"],
+    ["rn1", "vbn", "vss", "rcs", "en_r", "rb", "rt", "rm", "vref", "rh1", "enb_r", "rbb", "bad", "ok_r",
+     "o4"],
+    ["st", "enb_r", "vss", "ena", "tb", "vbn", "tb1", "q", "bst", "t2x", "t2", "q2", "tr1", "tr", "r1",
+     "r2", "rdy_r"],
+    ["vp", "vrail", "d1", "vg"],
+    ["vp", "en_r", "vrail", "vp2", "vcg", "gbd", "bst", "vg", "d1", "na", "nb", "o3", "nm", "o4"],
+    ["rm", "vrail", "rb", "st", "vp2", "sp", "enb_r", "q", "rbb", "bad", "okl", "vp", "en_r", "ok1", "o4",
+     "ok_r"],
+    ["ena", "enb_r", "vrail", "tb", "q", "bs1", "bst", "t2", "q2", "tr", "r1", "r2", "rdy_r"],
+    ["rs1", "st", "rs2", "rs3", "rs4", "rt", "rs6", "rs7", "vss"],
+    ["rt", "vss", "st"],
+    ["rt", "vss", "st"],
+    ["rt", "st", "vss"],
+    ["vcg", "vss", "tb", "tr"],
+]
+
+# ---- spines: Metal4 columns right of the rows, left to right ----
+SPINES = [
+    "vss", "vrail", "vbn", "vp", "vp2", "en_r", "enb_r", "bst", "vcg", "d1", "vg", "s1", "vthi", "q2",
+    "na", "nb", "nm", "o3", "o4", "gbd", "rb", "rt", "rm", "rbb", "bad", "ok_r", "st", "ena", "tb", "q",
+    "t2", "tr", "r1", "r2", "rdy_r",
+]
+
+# ---- pitches (um) ----
+COLUMN_PITCH = 0.62      # Metal2 columns: 0.20 wire, 0.29 pads, 0.21 space
+TRACK_PITCH = 0.52       # Metal3 tracks
+DEVICE_GAP = 0.70        # last column of one device to the next device's active
+STRAP_CLEAR = 1.10       # active top to the channel's first track
+ROW_GAP = 2.40           # channel's last track to the next row's active
+WELL_GAP = 3.60          # private n-wells: the ties' nBuLay regions 3.2 um apart
+CAP_GAP = 2.60           # MIM to MIM: TopMetal1 space 1.64
+CAP_SLOT = 5.20          # cap rows place every unit in a slot of this width
+
+
+def read_netlist(path):
+    """Devices of the subcircuit: name -> (nodes, model, parameters)."""
+    lines, devices = [], {}
+    with open(path) as handle:
+        for raw in handle:
+            line = raw.split(";")[0].rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+    for line in lines:
+        words = line.split()
+        if not words[0].upper().startswith("X"):
+            continue
+        params = dict(w.split("=", 1) for w in words if "=" in w)
+        plain = [w for w in words[1:] if "=" not in w]
+        devices[words[0]] = (plain[:-1], plain[-1], params)
+    return devices
+
+
+def microns(value):
+    match = re.fullmatch(r"([0-9.]+)u", value)
+    if not match:
+        raise ValueError(f"size {value} is not in um")
+    return float(match.group(1))
+
+
+class Column:
+    """One vertical connection from a terminal up to its net's track."""
+
+    def __init__(self, x, y, net, layer="Metal2", tie=False):
+        self.x, self.y, self.net, self.layer, self.tie = x, y, net, layer, tie
+
+
+def place_mos(sheet, nodes, model, params, x, y):
+    """A MOS with its strips and gate brought to Metal2."""
+    kind = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "sg13_lv_pmos": "pmos"}[model]
+    drain, gate, source, bulk = nodes
+    device = Mos(sheet, kind, params["w"], params["l"], int(params.get("ng", "1")), x, y)
+    columns = []
+    via_y = device.active.top - 0.15 if device.active.height() > 0.45 else device.active.center().y
+    for i, strip in enumerate(device.strips):
+        sheet.via1(strip.center().x, via_y)
+        columns.append(Column(strip.center().x, via_y, source if i % 2 == 0 else drain))
+    gate_x, gate_y = device.gate_strap("first" if microns(params["l"]) >= 0.6 else 0.5)
+    sheet.via1(gate_x, gate_y)
+    columns.append(Column(gate_x, gate_y, gate))
+    right = max(device.active.right, gate_x + 0.2, device.strap_right)
+    top = gate_y + 0.5
+    return device, columns, right, top, bulk
+
+
+def place_cap(sheet, nodes, params, x, y):
+    """A cmim with both plates brought to Metal4 above it (top plate through TopMetal1 and TopVia1)."""
+    plus, minus = nodes
+    w, l = microns(params["w"]), microns(params["l"])
+    sheet.pcell("cmim", {"w": params["w"], "l": params["l"]}, x, y)
+    columns = []
+    bx, by = x - 0.30, y + l + 0.30
+    sheet.via(4, bx, by)
+    columns.append(Column(bx, by, minus, "Metal4"))
+    cx = x + w / 2
+    island = y + l + 0.60 + 0.40
+    sheet.box("TopMetal1", cx - 0.82, y + l - 0.60, cx + 0.82, island + 1.64)
+    sheet.box("Metal5", cx - 0.82, island, cx + 0.82, island + 1.64)
+    sheet.box("TopVia1", cx - 0.21, island + 0.61, cx + 0.21, island + 1.03)
+    sheet.via(4, cx, island + 1.64 - 0.30)
+    columns.append(Column(cx, island + 1.64 - 0.30, plus, "Metal4"))
+    return columns, x + w + CAP_GAP - DEVICE_GAP, island + 1.64
+
+
+def place_tie(sheet, well, x, y, net=None):
+    """A substrate or n-well tie; returns its column and right edge."""
+    if well == "n":
+        sheet.pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, x, y)
+        sheet.via1(x + 0.39, y + 0.39)
+        return Column(x + 0.39, y + 0.39, net or "vss", tie=True), x + 0.78
+    sheet.pcell("ntap1", {"w": "1u", "l": "1u"}, x, y)
+    sheet.via1(x + 0.50, y + 0.50)
+    return Column(x + 0.50, y + 0.50, net or "vrail", tie=True), x + 1.0
+
+
+def close_segment(sheet, well, boxes):
+    """ThickGateOx over one run of devices between ties; returns its left and right edges."""
+    left = min(b.left for b in boxes) - 0.05
+    right = max(b.right for b in boxes) + 0.05
+    sheet.box("ThickGateOx", left, min(b.bottom for b in boxes) - 0.05, right,
+              max(b.top for b in boxes) + 0.05)
+    return left, right
+
+
+def build():
+    devices = read_netlist(NETLIST)
+    sheet = Sheet("daub_cmp")
+    placed = set()
+    rows = []
+    y = 0.0
+    for k, (well, names) in enumerate(ROWS):
+        columns, row_top = [], y
+        tie_width = 0.78 if well == "n" else 1.0
+        x = 2.4
+        boxes = []
+        for name in names + (["T"] if well in ("n", "p") else []):
+            if name == "T":
+                left, right = close_segment(sheet, well, boxes)
+                if not any(c.tie for c in columns):
+                    tie, _ = place_tie(sheet, well, left - 0.45 - tie_width, y)
+                    columns.insert(0, tie)
+                tie, x = place_tie(sheet, well, right + 0.45, y)
+                columns.append(tie)
+                x += 1.8
+                boxes = []
+                continue
+            if name.startswith("D_N"):
+                size = name.split(":")[1:] or ["5u", "2u", "2"]
+                model, nodes = "sg13_hv_nmos", ["vss"] * 4
+                params = {"w": size[0], "l": size[1], "ng": size[2]}
+            else:
+                nodes, model, params = devices[name]
+                placed.add(name)
+            if model == "cap_cmim":
+                inset = (CAP_SLOT - microns(params["w"])) / 2
+                cols, right, top = place_cap(sheet, nodes, params, x + inset, y)
+                right += inset
+            elif well == "w":
+                device, cols, right, top, bulk = place_mos(sheet, nodes, model, params, x, y)
+                tie, right = place_tie(sheet, "p", right + 0.6, y, bulk)
+                cols.append(tie)
+                sheet.box("NWell", device.bbox.left, device.bbox.bottom, right + 0.62, top + 0.3)
+                right += WELL_GAP - DEVICE_GAP
+            else:
+                device, cols, right, top, bulk = place_mos(sheet, nodes, model, params, x, y)
+                boxes.append(device.tgo)
+                if bulk != ("vss" if well == "n" else "vrail"):
+                    raise ValueError(f"{name}: bulk {bulk} does not suit a row of well {well}")
+            columns += cols
+            row_top = max(row_top, top)
+            x = right + DEVICE_GAP
+        if well == "p":
+            ties = [c for c in columns if c.tie]
+            sheet.box("NWell", ties[0].x - 1.2, y - 0.7, ties[-1].x + 1.2, row_top + 0.3)
+        base = row_top + 0.6
+        rows.append((base, columns, x))
+        y = base + TRACK_PITCH * len(TRACKS[k]) + ROW_GAP
+    unplaced = set(devices) - placed
+    if unplaced:
+        raise ValueError(f"devices not placed: {sorted(unplaced)}")
+    route(sheet, rows)
+    return sheet
+
+
+def route(sheet, rows):
+    """Columns up to their tracks, tracks across to their spines, ports labelled."""
+    spine_x0 = max(r[2] for r in rows) + 1.5
+    spine_x = {net: spine_x0 + i * COLUMN_PITCH for i, net in enumerate(SPINES)}
+    spine_span = {}
+    for k, (base, columns, _) in enumerate(rows):
+        track_y = {net: base + i * TRACK_PITCH for i, net in enumerate(TRACKS[k])}
+        span = {}
+        for column in columns:
+            if column.net not in track_y:
+                raise ValueError(f"row {k}: net {column.net} has no track")
+            ty = track_y[column.net]
+            sheet.wire(column.layer, column.x, column.y, column.x, ty)
+            sheet.via(2 if column.layer == "Metal2" else 3, column.x, ty)
+            low, high = span.get(column.net, (column.x, column.x))
+            span[column.net] = (min(low, column.x), max(high, column.x))
+        for net, ty in track_y.items():
+            if net not in span:
+                raise ValueError(f"row {k}: track {net} has no column")
+            low, high = span[net]
+            if net in spine_x:
+                high = spine_x[net]
+                sheet.via(3, high, ty)
+                spine_span.setdefault(net, []).append(ty)
+            if high - low < 0.4:
+                low, high = low - 0.2, high + 0.2  # M3.d area
+            sheet.wire("Metal3", low, ty, high, ty)
+            if net in PORTS and net not in spine_x:
+                sheet.label("Metal3", net, high, ty)
+    for net, ys in spine_span.items():
+        sheet.wire("Metal4", spine_x[net], min(ys), spine_x[net], max(ys))
+        if net in PORTS:
+            sheet.label("Metal4", net, spine_x[net], max(ys))
+
+
+if "out" in globals() or __name__ == "__main__":
+    built = build()
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    built.layout.write(out)
+    print(f"daub_cmp: {out}")
