@@ -1,4 +1,6 @@
-"""Known answers for the whole-channel score (benches/measure/channel.py)."""
+# ==========================================================================================
+# test_channel_measure.py  known answers for the whole-channel score
+# ==========================================================================================
 import subprocess
 import sys
 from pathlib import Path
@@ -88,6 +90,54 @@ def test_flag_while_disabled_and_stuck():
     assert expected == 1 and errors == 3   # while disabled, while healthy before and after the dip
 
 
+RISE = 1.75
+LAG = 0.4e-6
+
+
+def rail_table(rail, flag_a, vfb_a=None):
+    """Channel a healthy unless given, channel b with one timely event, and the rail column."""
+    return table(vfb_a=np.full_like(T, 0.5) if vfb_a is None else vfb_a, flag_a=flag_a,
+                 vfb_b=step(5e-6, 0.5, 0.1), flag_b=step(5.1e-6, 0, VDD), vrail=rail)
+
+
+@pytest.mark.parametrize("fall_s, errors", [(0.36e-6, 0), (0.46e-6, 1)])
+def test_flag_right_for_the_lag_after_the_rail_recovers(fall_s, errors):
+    # The rail comes back from 1.5 to 2.0 V at 5 us (past 1.75 V 2.5 ns in); the flag, high since 2 us
+    # on a healthy V_fb, falls 0.9 or 1.15 lags later.
+    rail = step(5e-6, 1.5, 2.0)
+    flag = step(2e-6, 0, VDD) - step(5e-6 + fall_s, 0, VDD)
+    result = channel.score(rail_table(rail, flag), {"a": VTH, "b": VTH}, VDD, RISE, LAG)
+    assert result[:2] == (errors, 1)
+
+
+@pytest.mark.parametrize("level, errors", [(1.70, 0), (1.80, 1)])
+def test_rail_level_against_the_threshold(level, errors):
+    flag = step(3e-6, 0, VDD) - step(3.5e-6, 0, VDD)
+    rail = np.full_like(T, level)
+    assert channel.score(rail_table(rail, flag), {"a": VTH, "b": VTH}, VDD, RISE, LAG)[0] == errors
+
+
+def test_rail_judged_on_its_carrier_cycle_maximum():
+    # Ripple peaks at 1.755 V: above the threshold once a cycle, so the rail is not low.
+    rail = 1.735 + 0.02 * np.sin(2 * np.pi * 13.56e6 * T)
+    flag = step(3e-6, 0, VDD) - step(3.5e-6, 0, VDD)
+    assert channel.score(rail_table(rail, flag), {"a": VTH, "b": VTH}, VDD, RISE, LAG)[0] == 1
+
+
+def test_low_rail_excuses_no_missing_flag():
+    rail = np.full_like(T, 1.5)
+    errors, expected, _ = channel.score(
+        rail_table(rail, np.zeros_like(T), vfb_a=step(5e-6, 0.5, 0.1)), {"a": VTH, "b": VTH}, VDD,
+        RISE, LAG)
+    assert (errors, expected) == (1, 2)
+
+
+def test_without_rail_good_a_low_rail_excuses_nothing():
+    flag = step(3e-6, 0, VDD) - step(3.5e-6, 0, VDD)
+    rail = np.full_like(T, 1.5)
+    assert channel.score(rail_table(rail, flag), {"a": VTH, "b": VTH}, VDD)[0] == 1
+
+
 def run_cli(*args):
     return subprocess.run([sys.executable, str(ROOT / "benches/measure/channel.py"), *args],
                           capture_output=True, text=True)
@@ -97,6 +147,17 @@ def run_cli(*args):
 def test_bad_input_fails(name):
     result = run_cli(str(ROOT / "tests/cases" / name), "--vth", "a=0.25", "--vdd", "1.2")
     assert result.returncode != 0 and "errors" not in result.stdout
+
+
+@pytest.mark.parametrize("extra", [["--rail-good", "1.75"], ["--rail-good", "1.75", "--rail-lag", "-4e-7"]])
+def test_rail_good_without_rail_column_or_with_bad_lag_fails(extra):
+    result = run_cli(str(ROOT / "tests/cases/channel_norail.dat"), "--vth", "a=0.25", "--vdd", "1.2", *extra)
+    assert result.returncode != 0 and "errors" not in result.stdout
+
+
+def test_rail_good_cli_known_answer():
+    result = run_cli(str(ROOT / "tests/cases/channel_norail.dat"), "--vth", "a=0.25", "--vdd", "1.2")
+    assert result.returncode == 0 and "errors = 0" in result.stdout and "expected = 1" in result.stdout
 
 
 def test_missing_column_fails(tmp_path):

@@ -1,19 +1,17 @@
-"""Scores the whole-channel bench: wrong or late flags of each DAUB channel.
+# ==========================================================================================
+# channel.py  scoring of the whole-channel bench: wrong or late flags
+# ==========================================================================================
+"""Scores the flags of the whole-channel bench and prints errors, expected and late_ns.
 
-Reads the table that benches/channel.sp writes with wrdata (one time column, then named columns) and
-prints `errors`, `expected` and `late_ns` as `name = number` lines.
+A channel needs a flag once the maximum of its V_fb over the last carrier cycle is below vth - 50 mV.
+Each such interval is one expected event, and the flag must be high from 400 ns after its start until
+its end. A flag is wrong where the minimum of V_fb over the last carrier cycle has stayed above
+vth + 50 mV for the whole of the last 400 ns, and wherever enable is low. Inside +/-50 mV of vth either
+level is right. A run with no expected event is one error.
 
-Rules (DAUB architecture, section Benches, channel row):
-- A channel *needs* a flag once the maximum of its V_fb over the last carrier cycle (73.7 ns at
-  13.56 MHz) is below vth - 50 mV. Each such interval is one expected event; the flag must be high from
-  400 ns after the interval starts until it ends, else one error (late or dropped).
-- A flag is *wrong* while the minimum of V_fb over the last carrier cycle has stayed above vth + 50 mV for
-  the whole of the last 400 ns (the same 400 ns the flag is given to react, used for release). Each
-  interval of wrong flag is one error.
-- A flag high while enable is low is one error per interval. A stuck flag is caught by the two rules
-  above (it is late where it is needed, or wrong where V_fb is healthy).
-- No expected event in the whole run is one error: a bench that tests nothing does not pass.
-Inside +/-50 mV of vth either level is accepted. Levels are judged at vdd/2.
+The comparator's rail-good holds the flag at 1 while the rail is below its rising threshold and for its
+lag after that, by design. With --rail-good, a flag is therefore never wrong while the maximum of the
+rail over the last carrier cycle is below that threshold, nor within --rail-lag after it rises above.
 """
 import argparse
 import os
@@ -72,8 +70,20 @@ def _runs(mask):
     return list(zip(np.flatnonzero(edges == 1), np.flatnonzero(edges == -1)))
 
 
-def score_channel(t, vfb, flag, en, vth, vdd):
-    """(errors, expected, worst lateness in s or None) of one channel on a uniform grid."""
+def rail_low(rail, rise_v, lag_s):
+    """True where the rail's carrier-cycle maximum is below rise_v, and for lag_s after each such run."""
+    cycle = max(1, int(round(CARRIER_S / STEP_S)))
+    lag = int(round(lag_s / STEP_S))
+    low = _rolling(rail, cycle, np.max) < rise_v
+    if lag > 0:
+        low = _rolling(low.astype(float), lag + 1, np.max) > 0.5
+    return low
+
+
+def score_channel(t, vfb, flag, en, vth, vdd, excused=None):
+    """(errors, expected, worst lateness in s or None) of one channel on a uniform grid.
+
+    excused marks the samples where a flag is right whatever V_fb does (the rail below rail-good)."""
     cycle = max(1, int(round(CARRIER_S / STEP_S)))
     react = int(round(DEADLINE_S / STEP_S))
     high = flag > vdd / 2
@@ -81,6 +91,8 @@ def score_channel(t, vfb, flag, en, vth, vdd):
     need = _rolling(vfb, cycle, np.max) < vth - BAND_V
     healthy = _rolling(vfb, cycle, np.min) > vth + BAND_V
     settled_healthy = _rolling(healthy.astype(float), react, np.min) > 0.5
+    if excused is not None:
+        settled_healthy &= ~excused
     errors, expected, late = 0, 0, None
     for start, stop in _runs(need & enabled):
         expected += 1
@@ -95,8 +107,10 @@ def score_channel(t, vfb, flag, en, vth, vdd):
     return errors, expected, late
 
 
-def score(table, channels, vdd):
-    """Sum over channels: channels maps a suffix ('a') to its vth in volts."""
+def score(table, channels, vdd, rail_good=None, rail_lag=0.0):
+    """Sum over channels: channels maps a suffix ('a') to its vth in volts.
+
+    rail_good is rail-good's rising threshold in volts (None: no rail column is read), rail_lag its lag."""
     t_raw = table["time"]
     t = np.arange(t_raw[0], t_raw[-1], STEP_S)
     def col(name):
@@ -105,9 +119,10 @@ def score(table, channels, vdd):
             raise MeasureError(f"column {key} is missing")
         return np.interp(t, t_raw, table[key])
     en = col("en")
+    excused = None if rail_good is None else rail_low(col("vrail"), rail_good, rail_lag)
     errors, expected, late = 0, 0, None
     for suffix, vth in channels.items():
-        e, x, lt = score_channel(t, col(f"vfb_{suffix}"), col(f"flag_{suffix}"), en, vth, vdd)
+        e, x, lt = score_channel(t, col(f"vfb_{suffix}"), col(f"flag_{suffix}"), en, vth, vdd, excused)
         errors, expected = errors + e, expected + x
         if lt is not None:
             late = lt if late is None else max(late, lt)
@@ -122,6 +137,10 @@ def main(argv=None):
     parser.add_argument("--vth", action="append", required=True, metavar="SUFFIX=VOLTS",
                         help="a channel's column suffix and its threshold, e.g. a=0.25")
     parser.add_argument("--vdd", type=float, help="logic supply; default: the maximum of column v(vdd)")
+    parser.add_argument("--rail-good", type=float, metavar="VOLTS",
+                        help="rail-good's rising threshold; a flag is right while column v(vrail) is below it")
+    parser.add_argument("--rail-lag", type=float, default=0.0, metavar="SECONDS",
+                        help="rail-good's lag: how long after the rail rises past --rail-good a flag stays right")
     args = parser.parse_args(argv)
     try:
         channels = {}
@@ -134,7 +153,9 @@ def main(argv=None):
             if "v(vdd)" not in table:
                 raise MeasureError("no --vdd and no column v(vdd)")
             vdd = float(np.max(table["v(vdd)"]))
-        errors, expected, late = score(table, channels, vdd)
+        if args.rail_lag < 0 or (args.rail_good is not None and args.rail_good <= 0):
+            raise MeasureError("--rail-good and --rail-lag must be positive")
+        errors, expected, late = score(table, channels, vdd, args.rail_good, args.rail_lag)
     except (MeasureError, ValueError) as exc:
         print(f"channel measure: {exc}", file=sys.stderr)
         return 1
