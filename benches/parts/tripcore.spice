@@ -15,9 +15,9 @@ cw_okr ok_r 0 5f
 .ends daub_tripcore
 
 * daub_triplane: one lane of the trip benches: the trip path at a fixed code, V_fb from vrail to vhi at
-* 5 us through the sink node's 10 kOhm, held to 10 us, then falling linearly to vlo at tend.
-.subckt daub_triplane vrail vdd c0 c1 c2 c3 ok vfb vhi=0.280 vlo=0.220 tend=40u
-Vf  f 0 pwl(0 0 1u {vrail} 5u {vrail} 5.01u {vhi} 10u {vhi} {tend} {vlo})
+* tdrop through the sink node's 10 kOhm, held to tramp, then falling linearly to vlo at tend.
+.subckt daub_triplane vrail vdd c0 c1 c2 c3 ok vfb vhi=0.280 vlo=0.220 tdrop=5u tramp=10u tend=40u
+Vf  f 0 pwl(0 0 1u {vrail} {tdrop} {vrail} {tdrop+10n} {vhi} {tramp} {vhi} {tend} {vlo})
 Rf  f vfb 10k
 Xc  vrail vdd vfb c0 c1 c2 c3 ok daub_tripcore
 .ends daub_triplane
