@@ -144,3 +144,35 @@ named bench at the named corner.
 - **Trip bench took 7 minutes at one corner.** Cause: 17 copies of the trip path (about 3,400 devices,
   PSP and r3_cmc models) evaluated at every step. Fix: KLU for that deck (4.7 minutes, the same trips to
   0.1 uV) and a shorter ramp window (+/- 30 mV).
+
+- **The whole-channel bench never ran the least headroom.** Symptom: at the slow corner the bench
+  rectifier held the rail near 3.2 V (blk_rect vrail_pre 3.195 V, slow), the same scenario as at 3.3 V.
+  Cause: a fixed envelope. Fix: the envelope follows the corner's rail; at slow the rail now falls from
+  1.84 to 1.51 V over the pulse, the 50 kOhm channel is starved from the onset and the 30 kOhm channel
+  crosses mid-pulse (DR-13).
+- **The channel score counted rail-good's own flag as wrong.** Symptom: errors = 2 at slow (channel, 1.8 V
+  rail): both flags stayed 1 for 1 us after the pulse, while the rail recovered from 1.51 V through
+  rail-good's rising threshold (flags fell at a rail of about 1.74 V). Cause: the flag is 1 by design while
+  the rail is below rail-good's rising threshold and for the detector's lag after it. Fix: the score
+  counts a flag as right while the rail's carrier-cycle maximum is below 1.75 V and for 0.4 us after;
+  errors = 0 (DR-13a).
+- **"Timestep too small" at the rectifier's input node** (channel, slow, 1.8 V rail, at 17.2 us). Cause:
+  the node between the coil's resistance and the diode carried only the diode's capacitance. Fix: 1 pF of
+  coil self-capacitance and input pad on that node.
+- **The ladder bench loaded the tap with a quarter of its real current.** Symptom: ladder_error 1.27 mV
+  (slow) with a 25 nA stand-in; with daub_cmp itself on the tap it carries 93-97 nA at a decision and
+  185-190 nA with V_fb at the rail, and the worst tap error is 5.77 mV at slow (code 15), 4.99 mV at typ
+  and 4.64 mV at fast (blk_ladder). Cause: the stand-in modelled the reference branch at a quarter of its
+  current and left out the clamp twin and the enable boost. Fix: the bench loads the tap with daub_cmp,
+  enabled through daub_lsup, with V_fb 30 mV below each tap. The ladder row now misses at slow and is
+  listed as open (DR-14).
+- **The trip bench still took 10.5 minutes a run** (typ, 3.3 V rail, on a shared machine), and halving
+  its simulated time saved nothing (10.5 minutes for 35 us against 70 us). Cause: 11,400 Newton
+  iterations of 3,400 devices, because each of the seventeen copies' decisions held the time step of all
+  of them down. Fix: one trip path runs the seventeen lanes as transients in turn (alterparam and reset):
+  2.6 minutes, with every trip within 0.02 mV of the old bench's.
+- **The whole-channel bench took 15-17 minutes a run.** Cause: about 21,000 time points, set by the
+  carrier's local truncation error. Fix: trtol 20 for that deck and 28 us in place of 30 us: 13,300 time
+  points and 8.8 minutes at slow, with the same errors, expected and late_ns (0, 2 and 102 ns against 0,
+  2 and 103 ns); the rail ends the pulse 11 mV lower, which moves the 30 kOhm channel's first flag
+  0.9 us earlier, inside the band around vth where either level is right.
