@@ -4,7 +4,7 @@
 * One trip path runs seventeen transients in turn: each code with V_fb falling at 2 mV/us through its
 * trip point, then code 5 again at half that rate. The two code-5 trips must agree within 1 mV for the
 * ramp to count as static. One path for every code is also what the chip has, so the codes share one
-* comparator and one ladder. Run in one deck, seventeen copies cost three times as long, because every
+* comparator and one ladder. Run in one deck, seventeen copies took four times as long, because every
 * copy's decision held the time step of all of them down.
 * A DC sweep is not used: the enable latch and the comparator's start-up logic have no unique operating
 * point, and ngspice falls back to a transient one at every step.
@@ -12,15 +12,15 @@
 .include benches/parts/vref.spice
 .include benches/parts/tripcore.spice
 
-* ---- lane: code bits b0..b3, V_fb from vtap + dv to vtap - dv from 5 to 35 us ----
-.param b0=0 b1=0 b2=0 b3=0 vtap=0.15 dv=0.03
+* ---- lane: code bits b0..b3, V_fb from vtap + 30 mV at 10 us to vtap - 30 mV at tstop ----
+.param b0=0 b1=0 b2=0 b3=0 vtap=0.15 tstop=40u
 Vdd   vdd   0 pwl(0 0 1u {vdd})
 Vrail vrail 0 pwl(0 0 1u {vrail})
 Vc0   c0    0 pwl(0 0 1u {b0*vdd})
 Vc1   c1    0 pwl(0 0 1u {b1*vdd})
 Vc2   c2    0 pwl(0 0 1u {b2*vdd})
 Vc3   c3    0 pwl(0 0 1u {b3*vdd})
-X1    vrail vdd c0 c1 c2 c3 ok vfb daub_triplane vhi={vtap+dv} vlo={vtap-dv} tdrop=3u tramp=5u tend=35u
+X1    vrail vdd c0 c1 c2 c3 ok vfb daub_triplane vhi={vtap+0.03} vlo={vtap-0.03} tend={tstop}
 
 .option klu
 .control
@@ -30,10 +30,10 @@ foreach lane 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
 
   * ---- lane 16 is code 5 at half the rate ----
   let code = $lane
-  let dv = 0.03
+  let tstop = 40e-6
   if code > 15
     let code = 5
-    let dv = 0.015
+    let tstop = 70e-6
   end
   let b0 = code - 2*floor(code/2)
   let b1 = floor(code/2) - 2*floor(code/4)
@@ -45,19 +45,20 @@ foreach lane 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   alterparam b2 = $&b2
   alterparam b3 = $&b3
   alterparam vtap = $&vtap
-  alterparam dv = $&dv
+  alterparam tstop = $&tstop
   reset
 
   * ---- trip: V_fb where ok_r falls through vrail/2 ----
-  tran 10n 35u 0 100n
+  set stop = "$&tstop"
+  tran 10n $stop 0 100n
   let t_last = time[length(time)-1]
-  if t_last < 35e-6*0.999
-    echo "trip: lane $lane stopped at $&t_last s, before 35e-6 s"
+  if t_last < $stop*0.999
+    echo "trip: lane $lane stopped at $&t_last s, before $stop s"
     quit 1
   end
   let half = maximum(v(vrail))/2
   let tk = -1
-  meas tran tk find v(vfb) when v(ok)=$&half fall=1 td=5u > /dev/null
+  meas tran tk find v(vfb) when v(ok)=$&half fall=1 td=10u > /dev/null
   if tk < 0
     echo "trip: no trip found on lane $lane"
     quit 1

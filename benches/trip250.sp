@@ -11,19 +11,19 @@ Vdd   vdd   0 pwl(0 0 1u {vdd})
 Vrail vrail 0 pwl(0 0 1u {vrail})
 Vhi   hi    0 pwl(0 0 1u {vdd})
 Vlo   lo    0 0
-X5    vrail vdd hi lo hi lo ok5 vfb5 daub_triplane vhi=0.280 vlo=0.220 tdrop=3u tramp=5u tend=35u
+X5    vrail vdd hi lo hi lo ok5 vfb5 daub_triplane vhi=0.280 vlo=0.220
 
 .control
 save v(vrail) v(ok5) v(vfb5)
-tran 10n 35u 0 100n
+tran 10n 40u 0 100n
 let t_last = time[length(time)-1]
-if t_last < 35e-6*0.999
-  echo "trip250: the transient stopped at $&t_last s, before 35e-6 s"
+if t_last < 40e-6*0.999
+  echo "trip250: the transient stopped at $&t_last s, before 40e-6 s"
   quit 1
 end
 let half = maximum(v(vrail))/2
 let t5 = -1
-meas tran t5 find v(vfb5) when v(ok5)=$&half fall=1 td=5u > /dev/null
+meas tran t5 find v(vfb5) when v(ok5)=$&half fall=1 td=10u > /dev/null
 if t5 < 0
   echo "trip250: no trip found"
   quit 1
