@@ -1,5 +1,5 @@
 * ==========================================================================================
-* blk_ladder.sp  threshold ladder loaded by the comparator itself
+* blk_ladder.sp  threshold ladder with the comparator on its tap
 * ==========================================================================================
 * The tap carries daub_cmp itself, enabled through its own up-shifter, so the reference branch, the
 * clamp twin and the enable boost load it as they do in the chip.
