@@ -170,7 +170,9 @@ named bench at the named corner.
   its simulated time saved nothing (10.5 minutes for 35 us against 70 us). Cause: 11,400 Newton
   iterations of 3,400 devices, because each of the seventeen copies' decisions held the time step of all
   of them down. Fix: one trip path runs the seventeen lanes as transients in turn (alterparam and reset):
-  2.6 minutes, with every trip within 0.02 mV of the old bench's.
+  3.4 minutes a run on average over the three corners and two rails, with every trip within 0.02 mV of
+  the old bench's. A window shortened as well stopped one trip250 mismatch sample ("timestep too small"
+  on vbn) and saved no time, so the lanes keep their old timing.
 - **The whole-channel bench took 15-17 minutes a run.** Cause: about 21,000 time points, set by the
   carrier's local truncation error. Fix: trtol 20 for that deck and 28 us in place of 30 us: 13,300 time
   points and 8.8 minutes at slow, with the same errors, expected and late_ns (0, 2 and 102 ns against 0,
