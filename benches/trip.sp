@@ -4,8 +4,8 @@
 * One trip path runs seventeen transients in turn: each code with V_fb falling at 2 mV/us through its
 * trip point, then code 5 again at half that rate. The two code-5 trips must agree within 1 mV for the
 * ramp to count as static. One path for every code is also what the chip has, so the codes share one
-* comparator and one ladder. Run in one deck, seventeen copies took three to four times as long, because every
-* copy's decision held the time step of all of them down.
+* comparator and one ladder. Seventeen copies in one deck took three to four times as long, because
+* every copy's decision held the time step of all of them down.
 * A DC sweep is not used: the enable latch and the comparator's start-up logic have no unique operating
 * point, and ngspice falls back to a transient one at every step.
 .include benches/parts/vbn.spice
