@@ -1,31 +1,36 @@
 # ==========================================================================================
-# Makefile  DAUB benches, layouts and CI
+# Makefile  benches, layouts, the whole channel, CI and the crossings
 # ==========================================================================================
 CONFIG  ?= signoff/daub.toml
 CORNER  ?= typ
 AT      ?=
+JOBS    ?= 2
 BENCHES := channel trip trip250 step enable idle power por search supplies \
-           blk_cmp blk_ladder blk_ls blk_lsup blk_tsw blk_dg blk_sink blk_rect
+           blk_cmp blk_ladder blk_ls blk_lsup blk_tsw blk_dg blk_dg_times blk_sink blk_rect
 DRAWN   := daub_tsw
+
+CROSSINGS        := crossings/daub_crossings.toml
+CROSSING_BENCHES := blk_cmp blk_ladder blk_ls blk_lsup blk_tsw blk_dg blk_sink step por
+CROSSING_CORNERS := ss_cold,ff_hot_low,ss_bcs,ff_wcs,tt_cold,tt_hot
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/tmp \
            PYTHONPYCACHEPREFIX=$(CURDIR)/build/tmp klayout -zz
 
-.PHONY: all sim test unit signoff layout plots $(BENCHES)
+.PHONY: all sim test unit signoff layout plots crossings $(BENCHES)
 all: sim
 
 # ---- the whole channel at typical ----
-sim:
-	signoff sim $(CONFIG) channel --corner typ
+sim: layout
+	signoff sim $(CONFIG) channel --corner typ -j $(JOBS)
 
 # ---- one bench at one corner ----
-$(BENCHES):
-	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(AT),--at $(AT))
+$(BENCHES): layout
+	signoff sim $(CONFIG) $@ --corner $(CORNER) -j $(JOBS) $(if $(AT),--at $(AT))
 
 # ---- drawn cells ----
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py layout/sg13.py
+build/gds/%.gds: layout/%.py layout/sg13.py cells/%.spice
 	@mkdir -p build/gds build/tmp
 	$(KLAYOUT) -rd out=$@ -r $<
 
@@ -34,6 +39,11 @@ plots: $(DRAWN:%=doc/plots/%.png)
 doc/plots/%.png: build/gds/%.gds layout/png.py
 	@mkdir -p build/tmp
 	$(KLAYOUT) -rd gds=$< -rd png=$@ -rd width=600 -r layout/png.py
+
+# ---- crossings of the ranges, outside CI ----
+crossings: layout
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
+	  --out build/crossings
 
 # ---- tests and CI ----
 unit:

@@ -13,8 +13,8 @@ sheet = Sheet("daub_tsw")
 # ---- devices: NMOS and PMOS halves side by side, drains in the middle ----
 nmos = Mos(sheet, "nmosHV", "4u", "0.45u", 2, 0.0, 0.0)
 pmos = Mos(sheet, "pmosHV", "8u", "0.45u", 2, 4.2, 0.0)
-gate_n = nmos.gate_strap("top")
-gate_p = pmos.gate_strap("top")
+gate_n = nmos.gate_strap()
+gate_p = pmos.gate_strap()
 
 # ---- ties: substrate beside the NMOS, n-well beside the PMOS ----
 # Tie actives sit 0.27 um (ptap) and 0.4 um (ntap) outside ThickGateOx, for latch-up.
