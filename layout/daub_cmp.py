@@ -15,24 +15,24 @@ PORTS = "vrail vss vfb vth vbn en_r enb_r ok_r rdy_r vref".split()
 
 # ---- rows, bottom to top: (well, devices left to right) ----
 # Wells: n (hv NMOS), p (hv PMOS in one n-well at vrail), w (each PMOS in its own n-well, tied to its
-# bulk), c (cmim in slots of 5.2 um). T is a tie between runs of devices. D_N is a dummy unit of the sensing pair, D_N:w:l:ng another size.
-# The sensing pair is common-centroid over rows 1 and 2, with the +12 % unit M2C at the centre and its
-# dummy below it; the rail-good array is common-centroid over the first three cap rows with its trim
+# bulk), c (cmim in slots of 5.2 um). T is a tie between runs of devices. D_N is a dummy unit of the
+# sensing pair, D_N:w:l:ng one of another size. The sensing pair is common-centroid over rows 2 and 3,
+# with the +12 % unit M2C at the centre and its dummy below it; the rail-good array is common-centroid over the first three cap rows with its trim
 # unit at the centre.
 ROWS = [
     ("n", ["XNB", "XNBE", "XNPB", "XNPBE", "XV2N", "XV2E", "XNCG1", "XNCG2", "XNCGL"]),
+    ("p", ["XPDA", "XPL1A", "XPL2A", "XPL2B", "XPL1B", "XPDB"]),
     ("n", ["D_N", "XM1A", "XM2C", "XM2A", "D_N"]),
     ("n", ["D_N", "XM2B", "D_N:1.2u:2u:1", "XM1B", "D_N"]),
     ("n", ["XCLS", "XCLA", "XMS1", "XMQ", "XMS2", "XTW", "XTWS", "XVGL"]),
-    ("n", ["XMA", "XMB", "XNT", "XNTE", "XNM", "XNMO", "XI4N", "XI4L", "XO4L", "XGBN", "XGBE"]),
-    ("n", ["XRT", "XRTE", "XRA", "XRB", "XRH", "XRHE", "XRBL", "XRI1N", "XRI2N", "XOKN1", "XOKN2"]),
-    ("n", ["XRSN", "XENN", "XTBN", "XTBE", "XQN", "XBN1", "XBN2", "XT2N", "XT2E", "XQ2N",
+    ("n", ["XGBE", "XGBN", "XNTE", "XNT", "XMA", "XMB", "XNM", "XNMO", "XI4N", "XI4L", "XO4L"]),
+    ("p", ["XGBO", "XD1H", "XPA", "XPAX", "XPBX", "XPB", "XPBO", "XPAO", "XO3H", "XI4P"]),
+    ("n", ["XRSN", "XENN", "XTBN", "XTBE", "XQN", "XBN1", "XBN2", "T", "XT2N", "XT2E", "XQ2N",
            "XTRN", "XTRE", "XRN1", "XRI3N", "XRI4N"]),
-    ("p", ["XPDA", "XPL1A", "XPL2A", "XPL2B", "XPL1B", "XPDB"]),
-    ("p", ["XPVH", "XV2D", "XV2H", "XPCG", "XGBC", "XGBD", "XGBH", "XGBO", "T", "XD1H", "XPA", "XPAX",
-           "XPB", "XPBX", "XPAO", "XPBO", "XO3H", "XI4P"]),
+    ("p", ["XPVH", "XV2D", "XV2H", "XPCG", "XGBC", "XGBD", "XGBH", "XENP", "T", "XTBP", "XQP", "XBP1",
+           "XBP2", "XT2P", "XQ2P", "XTRP", "XRP1", "XRI3P", "XRI4P"]),
+    ("n", ["XRT", "XRTE", "XRA", "XRB", "XRH", "XRHE", "XRBL", "XRI1N", "XRI2N", "XOKN1", "XOKN2"]),
     ("p", ["XRML", "XRMO", "XRSI", "XRSP", "XRSQ", "XRI1P", "XRI2P", "XOKL", "XOKB", "XOKP1", "XOKP2"]),
-    ("p", ["XENP", "XTBP", "XQP", "XBP1", "XBP2", "XT2P", "XQ2P", "XTRP", "XRP1", "XRI3P", "XRI4P"]),
     ("w", ["XRS1", "XRS2", "XRS3", "XRS4", "XRS5", "XRS6", "XRS7", "XRS8"]),
     ("c", ["XRC4", "XRC1", "XRC5"]),
     ("c", ["XRC6", "XRCT", "XRC2"]),
@@ -43,20 +43,21 @@ ROWS = [
 # ---- tracks: the nets of the channel above each row, bottom to top ----
 TRACKS = [
     ["nb1", "vbn", "vss", "vp", "en_r", "nb2", "bst", "v2x", "vp2", "vcg", "ncg", "enb_r"],
-    ["vss", "d1", "vg", "s1", "vthi"],
-    ["vss", "vg", "vthi", "d1", "s1"],
-    ["xcl", "vcg", "vthi", "d1", "vfb", "s0", "q2", "s1", "vth", "vg", "xtw", "enb_r", "vss"],
-    ["na", "d1", "cs", "nb", "vg", "nt1", "vbn", "vss", "en_r", "nm", "o3", "o4", "i4", "vcg", "enb_r",
+    ["d1", "vg", "vp", "vrail"],
+    ["d1", "vg", "s1", "vthi", "vss"],
+    ["vg", "d1", "vthi", "s1", "vss"],
+    ["d1", "vg", "vthi", "s1", "xcl", "xtw", "s0", "vfb", "vth", "vcg", "q2", "enb_r", "vss"],
+    ["d1", "vg", "na", "nb", "cs", "nm", "o3", "o4", "i4", "nt1", "vbn", "vss", "en_r", "vcg", "enb_r",
      "gbd", "gb1", "bst"],
-    ["rn1", "vbn", "vss", "rcs", "en_r", "rb", "rt", "rm", "vref", "rh1", "enb_r", "rbb", "bad", "ok_r",
-     "o4"],
+    ["d1", "vg", "na", "nb", "o3", "nm", "o4", "en_r", "vrail", "gbd"],
     ["st", "enb_r", "vss", "ena", "tb", "vbn", "tb1", "q", "bst", "t2x", "t2", "q2", "tr1", "tr", "r1",
      "r2", "rdy_r"],
-    ["vp", "vrail", "d1", "vg"],
-    ["vp", "en_r", "vrail", "vp2", "vcg", "gbd", "bst", "vg", "d1", "na", "nb", "o3", "nm", "o4"],
+    ["vp", "en_r", "vp2", "vcg", "gbd", "ena", "enb_r", "vrail", "tb", "q", "bs1", "bst", "t2", "q2", "tr",
+     "r1", "r2", "rdy_r"],
+    ["rn1", "vbn", "vss", "rcs", "en_r", "rb", "rt", "rm", "vref", "rh1", "enb_r", "rbb", "bad", "ok_r",
+     "o4"],
     ["rm", "vrail", "rb", "st", "vp2", "sp", "enb_r", "q", "rbb", "bad", "okl", "vp", "en_r", "ok1", "o4",
      "ok_r"],
-    ["ena", "enb_r", "vrail", "tb", "q", "bs1", "bst", "t2", "q2", "tr", "r1", "r2", "rdy_r"],
     ["rs1", "st", "rs2", "rs3", "rs4", "rt", "rs6", "rs7", "vss"],
     ["rt", "vss", "st"],
     ["rt", "vss", "st"],
@@ -64,11 +65,11 @@ TRACKS = [
     ["vcg", "vss", "tb", "tr"],
 ]
 
-# ---- spines: Metal4 columns right of the rows, left to right ----
+# ---- spines: Metal4 columns joining a net's tracks, placed amid its columns in this order ----
 SPINES = [
-    "vss", "vrail", "vbn", "vp", "vp2", "en_r", "enb_r", "bst", "vcg", "d1", "vg", "s1", "vthi", "q2",
-    "na", "nb", "nm", "o3", "o4", "gbd", "rb", "rt", "rm", "rbb", "bad", "ok_r", "st", "ena", "tb", "q",
-    "t2", "tr", "r1", "r2", "rdy_r",
+    "d1", "vg", "vthi", "s1", "na", "nb", "o3", "nm", "o4", "vbn", "vss", "vp", "en_r", "bst", "vp2",
+    "vcg", "enb_r", "vrail", "q2", "gbd", "st", "ena", "tb", "q", "t2", "tr", "r1", "r2", "rdy_r", "rb",
+    "rt", "rm", "rbb", "bad", "ok_r",
 ]
 
 # ---- pitches (um) ----
@@ -235,31 +236,51 @@ def build():
 
 def route(sheet, rows):
     """Columns up to their tracks, tracks across to their spines, ports labelled."""
-    spine_x0 = max(r[2] for r in rows) + 1.5
-    spine_x = {net: spine_x0 + i * COLUMN_PITCH for i, net in enumerate(SPINES)}
+    track_y = [{net: base + i * TRACK_PITCH for i, net in enumerate(TRACKS[k])}
+               for k, (base, _, _) in enumerate(rows)]
+    spine_x, taken = {}, []
+    for net in SPINES:
+        ys = [t[net] for t in track_y if net in t]
+        low, high = min(ys), max(ys)
+        crossed = [k for k, (base, _, _) in enumerate(rows) if low <= base <= high]
+        if any(ROWS[k][0] == "c" for k in crossed):
+            # past the cap rows' Metal4 columns
+            start = 1.0 + max(rows[k][2] for k in crossed)
+            steps = [start + i * COLUMN_PITCH for i in range(200)]
+        else:
+            # over the devices, amid the net's own columns, so its tracks stay short
+            xs = [c.x for k in crossed for c in rows[k][1] if c.net == net]
+            start = sorted(xs)[len(xs) // 2]
+            steps = [start + (i // 2 + 1) * COLUMN_PITCH * (1 if i % 2 else -1) for i in range(400)]
+            steps.insert(0, start)
+        for x in steps:
+            if not any(abs(x - x2) < COLUMN_PITCH and not (high < low2 or low > high2)
+                       for x2, low2, high2 in taken):
+                break
+        taken.append((x, low, high))
+        spine_x[net] = x
     spine_span = {}
     for k, (base, columns, _) in enumerate(rows):
-        track_y = {net: base + i * TRACK_PITCH for i, net in enumerate(TRACKS[k])}
         span = {}
         for column in columns:
-            if column.net not in track_y:
+            if column.net not in track_y[k]:
                 raise ValueError(f"row {k}: net {column.net} has no track")
-            ty = track_y[column.net]
+            ty = track_y[k][column.net]
             sheet.wire(column.layer, column.x, column.y, column.x, ty)
             sheet.via(2 if column.layer == "Metal2" else 3, column.x, ty)
             low, high = span.get(column.net, (column.x, column.x))
             span[column.net] = (min(low, column.x), max(high, column.x))
-        for net, ty in track_y.items():
+        for net, ty in track_y[k].items():
             if net not in span:
                 raise ValueError(f"row {k}: track {net} has no column")
             low, high = span[net]
             if net in spine_x:
-                high = spine_x[net]
-                sheet.via(3, high, ty)
+                low, high = min(low, spine_x[net]), max(high, spine_x[net])
+                sheet.via(3, spine_x[net], ty)
                 spine_span.setdefault(net, []).append(ty)
             if high - low < 0.4:
                 low, high = low - 0.2, high + 0.2  # M3.d area
-            sheet.wire("Metal3", low, ty, high, ty)
+            sheet.wire("Metal3", low, ty, high, ty, width=0.29)  # as wide as its pads: no notches
             if net in PORTS and net not in spine_x:
                 sheet.label("Metal3", net, high, ty)
     for net, ys in spine_span.items():
