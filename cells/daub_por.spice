@@ -91,26 +91,29 @@ XM1      diode    e1       tail     vss sg13_hv_nmos w=10u l=6u   ; 60 um2 each:
 XM2      out1     x        tail     vss sg13_hv_nmos w=10u l=6u
 XRT_1    tail     tail_1   vss rhigh w=0.5u l=80u b=0     ; 2 units: about 0.25 uA at typ
 XRT_2    tail_1   vss      vss rhigh w=0.5u l=80u b=0
-XP1      diode    diode    vdd      vdd sg13_lv_pmos w=1u l=4u    ; long: offset 0.6 mV, pole under 50 ns
-XP2      out1     diode    vdd      vdd sg13_lv_pmos w=1u l=4u
+XP1      diode    diode    vdd      vdd sg13_lv_pmos w=1u l=8u    ; long, strong inversion: offset below the pair's
+XP2      out1     diode    vdd      vdd sg13_lv_pmos w=1u l=8u
 XC1      out1     out1     diode    vss sg13_lv_nmos w=0.15u l=2u ; clamps: out1 within about 0.2 V of diode
 XC2      diode    diode    out1     vss sg13_lv_nmos w=0.15u l=2u
 
 * out1 against diode, so the stage trips at the first stage's balance point on every corner
-XP3      out2     out1     vdd      vdd sg13_lv_pmos w=0.15u l=1u ; small: offset divided by the first stage's gain
-XP4      sink     diode    vdd      vdd sg13_lv_pmos w=0.15u l=1u
-XN4      sink     sink     vss      vss sg13_lv_nmos w=0.15u l=1u
-XN3      out2     sink     vss      vss sg13_lv_nmos w=0.15u l=1u
+XP3      out2     out1     vdd      vdd sg13_lv_pmos w=0.15u l=2u ; small: offset divided by the first stage's gain
+XP4      sink     diode    vdd      vdd sg13_lv_pmos w=0.15u l=2u
+XN4      sink     sink     vss      vss sg13_lv_nmos w=0.15u l=2u
+XN3      out2     sink     vss      vss sg13_lv_nmos w=0.15u l=2u
 XIN      reset    out2     vss      vss sg13_lv_nmos w=0.15u l=0.3u
 XIP      reset    out2     vdd      vdd sg13_lv_pmos w=0.3u l=0.3u
 
 * ---- hysteresis ----
-XMH      hys      reset    vdd      vdd sg13_lv_pmos w=1u l=0.5u  ; a few kOhm against the unit's 260 kOhm
+XMH      hys      reset    vdd      vdd sg13_lv_pmos w=1u l=0.5u  ; about 10 kOhm against the unit's 260 kOhm
 
 * ---- lockout ----
-* lock sits at vdd until the hv device sinks the pull-up's current, near 0.57 V (fast) to 0.73 V (slow)
-XLP      lock     por_n    vdd      vdd sg13_lv_pmos w=0.15u l=8u ; off once released: no static current
-XLN      lock     vdd      vss      vss sg13_hv_nmos w=0.6u l=3u
+* lock sits at vdd until the hv device sinks the pull-up's current: 0.53 V (fast) to 0.73 V (slow)
+XLP_1    lp_1     vss      vdd      vdd sg13_lv_pmos w=0.15u l=30u ; 120 um in all: 50 nA at 1.2 V, always on
+XLP_2    lp_2     vss      lp_1     vdd sg13_lv_pmos w=0.15u l=30u
+XLP_3    lp_3     vss      lp_2     vdd sg13_lv_pmos w=0.15u l=30u
+XLP_4    lock     vss      lp_3     vdd sg13_lv_pmos w=0.15u l=30u
+XLN      lock     vdd      vss      vss sg13_hv_nmos w=0.15u l=8u  ; long: hv threshold plus about 0.1 V
 XCL      lock     vdd      cap_cmim w=3.6u l=3.6u         ; 20 fF: lock follows vdd while every device is off
 
 * ---- output: por_n = NOR(reset, lock) ----
@@ -151,6 +154,9 @@ cw_out2  out2     vss 1f
 cw_sink  sink     vss 1f
 cw_reset reset    vss 1f
 cw_lock  lock     vss 1f
+cw_lp_1  lp_1     vss 0.5f
+cw_lp_2  lp_2     vss 0.5f
+cw_lp_3  lp_3     vss 0.5f
 cw_nor   nor      vss 1f
 cw_porn  por_n    vss 1f
 .ends daub_por
