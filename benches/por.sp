@@ -1,15 +1,10 @@
 * ==========================================================================================
 * por.sp  POR release and re-assert on a supply ramp
 * ==========================================================================================
-* rel_v is vdd_por where por_n first rises through vdd_por/2, searched from vdd_por = 0.05 V
-* (no logic level exists below). A por_n already high there counts as a release at 0.05 V.
-* fall_v is vdd_por where por_n falls through vdd_por/2 again; a fall before the supply starts
-* to drop is a false reset and leaves no figure.
 .param tramp=1e-5
 
 * ---- supply: up in tramp, held for tramp, down in tramp ----
-Vpr      pr       0        {vdd}
-Vtr      ptr      0        {tramp}
+Vtr      ptr      0        {tramp}                       ; .control reads tramp here
 Vs       s        0        pwl(0 0 {tramp} {vdd} {2*tramp} {vdd} {3*tramp} 0)
 Rs       s        vdd_por  100
 
@@ -51,6 +46,8 @@ if t_last < t_want
 end
 
 * ---- release on the rising ramp ----
+* Searched from 0.05 V, since no logic level exists below. A por_n already above vdd_por/2 there
+* is a glitch and counts as a release at 0.05 V.
 let dpn = v(por_n) - 0.5*v(vdd_por)
 let tv005 = -1
 let trel = -1
@@ -81,6 +78,7 @@ set trel = "$&trel"
 echo "rel_v = $&rel"
 
 * ---- re-assert on the falling ramp ----
+* A fall while the supply is held is a false reset and leaves no figure.
 let tfal = -1
 meas tran tfal when dpn=0 fall=1 from=$trel > /dev/null
 if tfal < 0

@@ -6,6 +6,8 @@
 * place, so a change to either moves the trip on the 10 us ramp.
 * Below about 0.6 V neither the cell nor the comparator can be trusted. The lockout then holds
 * por_n low by itself, on an hv threshold that does not depend on the cell.
+* On slow supply ramps ngspice can stop at a pnp, whose base resistance model is ill-conditioned at
+* every working current. The POR bench tightens trtol for that reason.
 .subckt daub_por vdd vss por_n
 
 * ---- delta-Vbe cell ----
@@ -93,7 +95,7 @@ XRT_1    tail     tail_1   vss rhigh w=0.5u l=80u b=0     ; 2 units: about 0.25 
 XRT_2    tail_1   vss      vss rhigh w=0.5u l=80u b=0
 XP1      diode    diode    vdd      vdd sg13_lv_pmos w=1u l=8u    ; long, strong inversion: offset below the pair's
 XP2      out1     diode    vdd      vdd sg13_lv_pmos w=1u l=8u
-XC1      out1     out1     diode    vss sg13_lv_nmos w=0.15u l=2u ; clamps: out1 within about 0.2 V of diode
+XC1      out1     out1     diode    vss sg13_lv_nmos w=0.15u l=2u ; clamps: out1 stays within 0.2-0.3 V of diode
 XC2      diode    diode    out1     vss sg13_lv_nmos w=0.15u l=2u
 
 * out1 against diode, so the stage trips at the first stage's balance point on every corner
@@ -113,7 +115,7 @@ XLP_1    lp_1     vss      vdd      vdd sg13_lv_pmos w=0.15u l=30u ; 120 um in a
 XLP_2    lp_2     vss      lp_1     vdd sg13_lv_pmos w=0.15u l=30u
 XLP_3    lp_3     vss      lp_2     vdd sg13_lv_pmos w=0.15u l=30u
 XLP_4    lock     vss      lp_3     vdd sg13_lv_pmos w=0.15u l=30u
-XLN      lock     vdd      vss      vss sg13_hv_nmos w=0.15u l=8u  ; long: hv threshold plus about 0.1 V
+XLN      lock     vdd      vss      vss sg13_hv_nmos w=0.15u l=8u  ; weak: 0.15 V of overdrive to beat the pull-up
 XCL      lock     vdd      cap_cmim w=3.6u l=3.6u         ; 20 fF: lock follows vdd while every device is off
 
 * ---- output: por_n = NOR(reset, lock) ----

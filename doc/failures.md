@@ -87,26 +87,10 @@ named bench at the named corner.
 - **24 uA with vdd up at slow, 3.3 V** (an early keeper as strong as the vdd-gated hold-down). Fix: keeper
   10 um long, hold-down 0.3 um wide.
 
-## Deglitcher, POR and bench parts
+## Deglitcher and bench parts
 
 - **Deglitcher drew 22-39 nA at fast.** Cause: standard-cell leakage and short 1.2 V switches. Fix:
   hand-made gates (hv NMOS, lv PMOS with L >= 0.5 um): at most 4.1 nA (blk_dg, fast).
-- **POR released at 0.45 V.** Cause: the 1.2 V pair and mirror had no headroom below about 0.85 V and then
-  read "release". Fix: the mirror's diode moved to the other side, so lost headroom means reset, and an hv
-  pair.
-- **POR's delta-Vbe sign undefined below about 0.5 V.** Cause: the pnp currents sit below leakage there,
-  and gates loaded one emitter node unevenly. Fix: a 5 % built-in offset toward reset and no bias gates on
-  that node.
-- **POR released at 0.59 V on the 10 us ramp.** Cause: about 600 fF of gates on one input node made it lag
-  the other. Fix: a resistor tail and balanced input loads.
-- **POR released at 0.6 V.** Cause: the gain stage's sink beat its PMOS at low vdd. Fix: an inverter with an
-  hv series device that blocks it below about 0.6 V.
-- **POR re-asserted at 0.717 V on the 10 us ramp.** Cause: a slow comparator. Fix: more tail current,
-  smaller gates, less offset and less hysteresis (now 0.787-0.832 V on that ramp).
-- **por_n at 0.55 vdd at slow for vdd 0.03-0.3 V on the 10 us ramp.** Cause: capacitive division while
-  every device is still off. Fix: two 40 fF cmim capacitors hold por_n low.
-- **"Timestep too small" at the POR's pnp, fast, 1 ms ramp.** It went away once the resistor chain's nets
-  had their estimated wire capacitance; it is fragile and watched.
 - **Sink knee 310-397 mV** (bench part). Cause: channel-length modulation at short L. Fix: L = 5 um; knee
   182-195 mV (blk_sink).
 - **Rectifier rail only 3.04 V at 4.5 us** (bench part). Cause: slow light-load charge. Fix: start
@@ -144,3 +128,56 @@ named bench at the named corner.
 - **Trip bench took 7 minutes at one corner.** Cause: 17 copies of the trip path (about 3,400 devices,
   PSP and r3_cmc models) evaluated at every step. Fix: KLU for that deck (4.7 minutes, the same trips to
   0.1 uV) and a shorter ramp window (+/- 30 mV).
+
+## Power-on reset
+
+- **POR released at 0.45 V.** Cause: the 1.2 V pair and mirror had no headroom below about 0.85 V and then
+  read "release". Fix: the mirror's diode moved to the other side, so lost headroom means reset, and an hv
+  pair.
+- **POR's delta-Vbe sign undefined below about 0.5 V.** Cause: the pnp currents sit below leakage there,
+  and gates loaded one emitter node unevenly. Fix: a 5 % built-in offset toward reset and no bias gates on
+  that node.
+- **POR released at 0.59 V on the 10 us ramp.** Cause: about 600 fF of gates on one input node made it lag
+  the other. Fix: a resistor tail and balanced input loads.
+- **POR released at 0.6 V.** Cause: the gain stage's sink beat its PMOS at low vdd. Fix: an inverter with an
+  hv series device that blocks it below about 0.6 V.
+- **POR re-asserted at 0.717 V on the 10 us ramp.** Cause: a slow comparator. Fix: more tail current,
+  smaller gates, less offset and less hysteresis (now 0.787-0.832 V on that ramp).
+- **por_n at 0.55 vdd at slow for vdd 0.03-0.3 V on the 10 us ramp.** Cause: capacitive division while
+  every device is still off. Fix: two 40 fF cmim capacitors hold por_n low.
+- **"Timestep too small" at the POR's pnp, fast, 1 ms ramp.** It went away once the resistor chain's nets
+  had their estimated wire capacitance; it is fragile and watched.
+- **6 of 30 samples released at 0.35-0.39 V** (por, typ, 1 ms ramp; re-assert sigma 24 mV, one sample at
+  0.740 V at fast). Cause: the delta-Vbe cell turned 1 mV of comparator offset into 6.7 mV of trip, the
+  pair and mirror had 3.4 mV of sigma, and low-supply reset rested on a 1.7 mV built-in offset. Fix: a
+  cell of ratio 48 with equal branches (gain about 4), a 60 um2 pair with one long mirror, and a lockout
+  of its own below about 0.6 V.
+- **Trip sigma 14.7 mV with a symmetric comparator** (DC sweeps, 30 samples, typ). Cause: three small
+  current mirrors, each referred to the input almost one to one. Fix: one long mirror, then a second
+  stage that compares the first stage's output with its diode, so its own offset is divided by the first
+  stage's gain: 6.3 mV over 100 samples.
+- **The cell alone lagged 24-29 mV on the 10 us ramp** (typ and slow, ratio 24 with R1' = 2 R1). Cause:
+  the rhigh chains' own capacitance, which grows with the square of their resistance. Fix: equal
+  branches (13-16 mV), then cmim capacitors from vdd to x and e1, which make the cell a compensated
+  divider (within 3 mV at every corner).
+- **Release 45-55 mV late on the 10 us ramp** (slow). Cause: the first stage's output had to swing about
+  0.3 V on 15 fF with a few tens of nA before the inverter moved. Fix: clamps that keep out1 within
+  0.2-0.3 V of diode, a second stage that trips at the first stage's balance, and a 2-unit tail:
+  39-44 mV at slow, 21-22 mV at fast.
+- **Lockout released at 0.34 V** (fast; 0.46 V typ). Cause: a 1/1 um hv NMOS against a long lv PMOS pulls
+  down right at its threshold. Fix: a much weaker hv device (0.15/8 um): 0.54 V (fast), 0.65 V (typ) and
+  0.74 V (slow) on the 1 ms ramp.
+- **Lockout latched open: a DC sweep released at 0.39 V** (1 of 100 samples, typ). Cause: its pull-up
+  was gated by por_n, so a por_n that rose at low supply switched the lockout off. Fix: an always-on
+  pull-up of 120 um of lv PMOS, 50 nA at 1.2 V; no sample of 100 at any corner released early.
+- **The second stage drew 0.2 uA more with the longer mirror** (typ). Cause: its 1 um copy of the
+  mirror's 8 um diode ran at several times the diode's current. Fix: 2 um copies (0.98 uA in all).
+- **The comparator reads "release" while it starts** (slow, 10 us ramp, 0.61-0.67 V; typ, 0.52-0.57 V).
+  Cause: the long mirror's diode node falls past out1 before the mirror follows. Not fixed: it stays
+  about 0.1 V inside the lockout, which holds por_n low up to 0.77 V (slow) and 0.68 V (typ) there.
+- **"Timestep too small" at a pnp on the 1 ms ramp** (1 of 30 samples at typ and at fast, and some
+  nominal runs of early drafts). Cause: the kit pnp's base resistance depends on its current with
+  irb = 1 fA, so at any working current the model sits where its tangent diverges; the step control gave
+  up at the comparator's edge. With the base resistance removed from a copy of the model the same run
+  finished. Fix: the bench sets trtol=1 (about 40 % more run time); all 180 mismatch runs (30 samples,
+  three corners, both ramps) then finished.
