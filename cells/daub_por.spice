@@ -87,6 +87,7 @@ XQ2_48   vss      vss      e2 pnpMPA a=2p p=6u
 * ---- compensation ----
 XCX      x        vdd      cap_cmim w=8.1u l=8.1u         ; 100 fF: x follows vdd at its dc slope
 XCE      e1       vdd      cap_cmim w=2.8u l=2.8u         ; 12 fF: the same for e1
+XCF      e1       vss      cap_cmim w=5.8u l=5.8u         ; 50 fF: holds e1 against the pair's kickback
 
 * ---- comparator ----
 XM1      diode    e1       tail     vss sg13_hv_nmos w=10u l=6u   ; 60 um2 each: pair sigma 1.3 mV, weak inversion
@@ -118,11 +119,18 @@ XLP_4    lock     vss      lp_3     vdd sg13_lv_pmos w=0.15u l=30u
 XLN      lock     vdd      vss      vss sg13_hv_nmos w=0.15u l=8u  ; weak: 0.15 V of overdrive to beat the pull-up
 XCL      lock     vdd      cap_cmim w=3.6u l=3.6u         ; 20 fF: lock follows vdd while every device is off
 
-* ---- output: por_n = NOR(reset, lock) ----
+* The lockout lets go 0.1-0.3 us late, so on a ramp of a few us the comparator has settled first.
+XRD_1    lock     ld_1     vss rhigh w=0.5u l=80u b=0     ; 4 units with 100 fF
+XRD_2    ld_1     ld_2     vss rhigh w=0.5u l=80u b=0
+XRD_3    ld_2     ld_3     vss rhigh w=0.5u l=80u b=0
+XRD_4    ld_3     lockd    vss rhigh w=0.5u l=80u b=0
+XCD      lockd    vdd      cap_cmim w=8.1u l=8.1u         ; to vdd, so lockd follows vdd while locked
+
+* ---- output: por_n = NOR(reset, lockd) ----
 XNA      por_n    reset    vss      vss sg13_lv_nmos w=1u l=0.3u
-XNB      por_n    lock     vss      vss sg13_lv_nmos w=1u l=0.3u
+XNB      por_n    lockd    vss      vss sg13_lv_nmos w=1u l=0.3u
 XPA      nor      reset    vdd      vdd sg13_lv_pmos w=1u l=0.3u
-XPB      por_n    lock     nor      vdd sg13_lv_pmos w=1u l=0.3u
+XPB      por_n    lockd    nor      vdd sg13_lv_pmos w=1u l=0.3u
 XCP      por_n    vss      cap_cmim w=5.2u l=5.2u         ; 40 fF: por_n stays at 0 while every device is off
 
 * ---- estimated wire loads ----
@@ -159,6 +167,10 @@ cw_lock  lock     vss 1f
 cw_lp_1  lp_1     vss 0.5f
 cw_lp_2  lp_2     vss 0.5f
 cw_lp_3  lp_3     vss 0.5f
+cw_ld_1  ld_1     vss 1f
+cw_ld_2  ld_2     vss 1f
+cw_ld_3  ld_3     vss 1f
+cw_lockd lockd    vss 1f
 cw_nor   nor      vss 1f
 cw_porn  por_n    vss 1f
 .ends daub_por
