@@ -14,14 +14,14 @@ XAND     gated    por_n    en       vdd_por  0 sg13g2_and2_1
 Ven      en       0        0
 
 * The kit pnp's base resistance depends on its current (irb is 1 fA), and on the 1 ms ramp the
-* step control then gave up at the comparator's edge in a few runs. A tighter truncation
-* tolerance keeps every run to its end.
+* step control gave up at the comparator's edge in about one run in a hundred. A tighter
+* truncation tolerance and a step of at most tramp/8000 keep every run to its end.
 .options trtol=1
 
 .control
 op
 * the op plot's vectors vanish with the transient: keep the times as strings
-let ts  = v(ptr)/4000
+let ts  = v(ptr)/8000
 let te  = 3*v(ptr)
 let ti1 = 1.4*v(ptr)
 let ti2 = 1.9*v(ptr)
