@@ -1,15 +1,6 @@
-* blk_cmp: block bench of daub_cmp (schematic, transistor level).
-* vrail = {vrail} through 10 Ohm, ramped from 0; the vbn master inline; the tap from the 0.6 V reference
-* through an rppd divider with 45 kOhm Thevenin resistance (an equal, unloaded divider gives the
-* programmed level); en_r/enb_r through 1 kOhm with 5 ns edges; V_fb through 1 kOhm with 5 ns edges;
-* ok_r and rdy_r loaded with 3 fF (daub_ls's hv input).
-* Runs: (1) static trip: dc sweep of V_fb downward through the tap (last crossing), taps 150, 250,
-*   450 mV (DR-10);
-* (2) code 5 transient: power-up, disabled currents, enable, 50 mV and 10 mV steps, currents;
-* (3) code 15, V_fb 400 mV, 1 ms disabled then enable (DR-1);
-* (4) rail-good (DR-8), enabled, V_fb 0.8 V: vrail to 3.3 V, a 0.1 V/us ramp 3.3 -> 1.3 -> 3.3 V (the
-*   falling and rising thresholds, read on the internal rail-bad node), then a drop 3.3 -> 1.5 V in 1 us.
-*   en_r follows the rail, as daub_lsup's output does. vref from the 0.600 V source (daub_cmp's last port).
+* ==========================================================================================
+* blk_cmp.sp  daub_cmp block bench
+* ==========================================================================================
 .include benches/parts/vbn.spice
 .include benches/parts/vref.spice
 
@@ -64,6 +55,9 @@ Rfb  vfbs vfb 1k
 Cok  ok_r 0 3f
 Crd  rdy_r 0 3f
 X1 vrail 0 vfb vth vbn en_r enb_r ok_r rdy_r vref daub_cmp
+
+* leakage on the rail-good tap, zero except in the operating points
+Ilk  x1.rt 0 dc 0
 
 .control
 set num_threads=1
@@ -361,5 +355,33 @@ if tok > 60u
   echo "t_ok_low_drop_ns = $&a"
 end
 echo "rdy_min_over_rail = $&rdyr"
+
+* ======== (5) rail-good divider: operating points at 1.6 V and 3.3 V ========
+* The stack's smallest current (bottom element) at 1.6 V must stand well above the simulator's own
+* shunts (rshunt and gmin, about 0.6 pA at the tap), and the tap must keep its DC level with a 6 pA
+* leak on it (ten times the shunt, far above the junction leakage). At 3.3 V the feed caps the stack.
+alterparam dip=0
+alterparam vrail=1.6
+reset
+op
+let rgi = 1e12*@n.x1.xrs8.nsg13_lv_pmos[ids]
+let rge = 1000*(v(x1.rt)-0.375*v(x1.st))
+set rt0 = "$&v(x1.rt)"
+set rgi = "$&rgi"
+set rge = "$&rge"
+alter Ilk dc = 6p
+op
+let rgl = 1000*($rt0 - v(x1.rt))
+let rgi = $rgi
+let rge = $rge
+echo "rg_stack_pa = $&rgi"
+echo "rg_tap_err_mv = $&rge"
+echo "rg_leak_mv = $&rgl"
+alter Ilk dc = 0
+alterparam vrail=3.3
+reset
+op
+let p1 = 3.3e9*@n.x1.xrs1.nsg13_lv_pmos[ids]
+echo "rg_stack_nw = $&p1"
 .endc
 .end
