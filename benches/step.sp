@@ -1,9 +1,8 @@
-DAUB flag delay for a step 50 mV past the threshold
-* Codes 0, 5 and 15 (vth 150, 250, 450 mV), each from vth + 50 mV and from V_fb = vrail, stepped to
-* vth - 50 mV with a 10 ns edge through the sink node's impedance (10 kOhm). The delay runs from V_fb
-* crossing vth to flag rising through vdd/2; a measure that finds no event leaves 1 s, and a flag that is
-* high before its step sets all six to 1 s. Prints delay_ns (worst of the six) and each case.
-* Schedule: vdd and vrail ramp from 0 in 1 us, en at 1.5 us; a block of 8 us per code from 2, 10, 18 us.
+* ==========================================================================================
+* step.sp  flag delay for a step 50 mV past the threshold
+* ==========================================================================================
+* A measure that finds no event leaves 1 s, and a flag that is already high before its step sets
+* all six delays to 1 s.
 .include benches/parts/vbn.spice
 .include benches/parts/vref.spice
 .include benches/parts/fixture.spice
@@ -12,7 +11,8 @@ Vpor  vdd_por vdd 0
 Vrail vrail 0 pwl(0 0 1u {vrail})
 Ven   en_s  0 pwl(0 0 1.5u 0 1.505u {vdd})
 Vtst  tst_s 0 0
-* code 0 from 2 us, code 5 (0101) from 10 us, code 15 from 18 us
+* code 0 from 2 us, code 5 from 10 us, code 15 from 18 us; each block steps from vth + 50 mV and
+* from vrail to vth - 50 mV with a 10 ns edge
 Vc0   c0_s  0 pwl(0 0 10u 0 10.005u {vdd})
 Vc1   c1_s  0 pwl(0 0 18u 0 18.005u {vdd})
 Vc2   c2_s  0 pwl(0 0 10u 0 10.005u {vdd})
@@ -25,7 +25,7 @@ Vfbs  fbs 0 pwl(0u 0 1u {vrail} 3.5u {vrail} 3.51u 0.200 5.0u 0.200 5.01u 0.100 
 Rfb   fbs vfb 10k
 Xd    vrail vdd vdd_por vfb atest en_s tst_s c0_s c1_s c2_s c3_s flag porn daub_fix
 Rat   atest 0 10Meg
-.option klu
+* No KLU: with it ngspice stopped at fast, 3.3 V, as the flag rose ("timestep too small").
 .control
 save v(vfb) v(flag) v(vdd)
 tran 1n 26u 0 5n
