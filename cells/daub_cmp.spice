@@ -45,9 +45,9 @@ XM2B  vg   vg   vthi vss   sg13_hv_nmos w=5u l=2u ng=2
 XM2C  vg   vg   vthi vss   sg13_hv_nmos w=1.2u l=2u      ; +12 % offsets the tap's I*Rth rise
 XM1A  d1   vg   s1   vss   sg13_hv_nmos w=5u l=2u ng=2   ; sense
 XM1B  d1   vg   s1   vss   sg13_hv_nmos w=5u l=2u ng=2
-XMS1  vfb  vcg  s0   vss   sg13_hv_nmos w=1u l=0.5u      ; clips M1's source below vcg
+XMS1  vfb  vcg  s0   vss   sg13_hv_nmos w=2u l=0.5u      ; clips M1's source below vcg
 XMQ   s0   q2   s1   vss   sg13_hv_nmos w=2u l=0.5u      ; M1 idle until q2
-XMS2  vth  vcg  vthi vss   sg13_hv_nmos w=1u l=0.5u      ; isolation, as MS1
+XMS2  vth  vcg  vthi vss   sg13_hv_nmos w=2u l=0.5u      ; isolation, as MS1
 XVGL  vg   enb_r vss vss   sg13_hv_nmos w=0.5u l=0.5u
 XD1H  d1   en_r vrail vrail sg13_hv_pmos w=0.5u l=0.5u
 
@@ -65,17 +65,17 @@ XGBH  gbd  bst  vrail vrail sg13_hv_pmos w=0.3u l=0.5u
 XGBO  vg   gbd  vrail vrail sg13_hv_pmos w=1.5u l=0.5u
 
 * ---- second stage: d1 against Vg, latching load ----
-* The cross-coupled loads are twice the diodes, so the tail current snaps to one side and o3 always
-* slews at full current, however slowly d1 crosses. Hysteresis is about +-25 mV at d1 and 2 to 4 mV
-* at V_fb (the d1 clamp keeps the first stage's gain near 16 on the OK side).
+* The cross-coupled loads are 1.5 times the diodes, so the tail current snaps to one side and o3
+* always slews at full current, however slowly d1 crosses. Hysteresis is about +-15 mV at d1 and a
+* few mV at V_fb, because the d1 clamp keeps the first stage's gain near 16 on the OK side.
 XMA   na   d1   cs   vss   sg13_hv_nmos w=2u l=1u
 XMB   nb   vg   cs   vss   sg13_hv_nmos w=2u l=1u
 XNT   nt1  vbn  vss  vss   sg13_hv_nmos w=1u l=4u        ; tail 189 nA
 XNTE  cs   en_r nt1  vss   sg13_hv_nmos w=1u l=0.5u
 XPA   na   na   vrail vrail sg13_hv_pmos w=0.5u l=0.5u
-XPAX  na   nb   vrail vrail sg13_hv_pmos w=1u l=0.5u
+XPAX  na   nb   vrail vrail sg13_hv_pmos w=0.75u l=0.5u
 XPB   nb   nb   vrail vrail sg13_hv_pmos w=0.5u l=0.5u
-XPBX  nb   na   vrail vrail sg13_hv_pmos w=1u l=0.5u
+XPBX  nb   na   vrail vrail sg13_hv_pmos w=0.75u l=0.5u
 
 * output: o3 pulled up by twice the na side, down by twice the nb side; high = OK. The nb side
 * mirrors at half, so the fail state costs 95 nA rather than 190.
@@ -85,10 +85,12 @@ XNM   nm   nm   vss  vss   sg13_hv_nmos w=0.5u l=0.5u
 XNMO  o3   nm   vss  vss   sg13_hv_nmos w=2u l=0.5u
 XO3H  o3   en_r vrail vrail sg13_hv_pmos w=0.3u l=0.5u
 
-* o4 high = fail; the NMOS limit caps the crossing current while o3 slews
+* o4 high = fail; the NMOS limit caps the crossing current while o3 slews. The limit hangs on vcg,
+* not vbn: i4 jumps at every OK decision, and on vbn that kick moved every slave at once.
 XI4P  o4   o3   vrail vrail sg13_hv_pmos w=0.6u l=0.5u
 XI4N  o4   o3   i4   vss   sg13_hv_nmos w=0.3u l=0.5u
-XI4L  i4   vbn  vss  vss   sg13_hv_nmos w=0.5u l=1u      ; 374 nA
+XI4L  i4   vcg  vss  vss   sg13_hv_nmos w=0.3u l=16u     ; 350-640 nA
+XO4L  o4   enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u    ; o4 low (OK) while vcg is off
 
 * ---- rail-good: 3/8 of the rail against vref ----
 * Eight equal lv PMOS diodes, each in its own well, give a threshold-free 3/8 tap. The feed caps
