@@ -237,43 +237,44 @@ echo "i_rail_ua = $&a"
 echo "i_fb_vrail_na = $&b"
 echo "i_rail_ok_ua = $&c"
 echo "i_fb_ok_na = $&d"
-* step delays: from V_fb crossing the tap to ok_r crossing vrail/2
+* step delays: from V_fb crossing the tap to ok_r crossing vrail/2; each window opens 10 ns before
+* its edge, as a crossing at the window's first point is not found
 let dv = v(vfb) - v(vth)
 let r1 = -1
 let r2 = -1
 let cx = -1
-meas tran cx when dv=0 fall=1 from=12u > /dev/null
-meas tran r1 when v(ok_r)=v(ph) fall=1 from=12u > /dev/null
+meas tran cx when dv=0 fall=1 from=11.99u > /dev/null
+meas tran r1 when v(ok_r)=v(ph) fall=1 from=11.99u > /dev/null
 let dly_fall_ns = 1e9*(r1-cx)
 if r1 > cx
   echo "dly_fall_ns = $&dly_fall_ns"
 end
-meas tran cx when dv=0 rise=1 from=13u > /dev/null
-meas tran r1 when v(ok_r)=v(ph) rise=1 from=13u > /dev/null
+meas tran cx when dv=0 rise=1 from=12.99u > /dev/null
+meas tran r1 when v(ok_r)=v(ph) rise=1 from=12.99u > /dev/null
 let dly_rise_ns = 1e9*(r1-cx)
 if r1 > cx
   echo "dly_rise_ns = $&dly_rise_ns"
 end
-meas tran cx when dv=0 fall=1 from=15u > /dev/null
-meas tran r1 when v(ok_r)=v(ph) fall=1 from=15u > /dev/null
+meas tran cx when dv=0 fall=1 from=14.99u > /dev/null
+meas tran r1 when v(ok_r)=v(ph) fall=1 from=14.99u > /dev/null
 let dly_fall_rail_ns = 1e9*(r1-cx)
 if r1 > cx
   echo "dly_fall_rail_ns = $&dly_fall_rail_ns"
 end
-meas tran cx when dv=0 rise=1 from=16u > /dev/null
-meas tran r1 when v(ok_r)=v(ph) rise=1 from=16u > /dev/null
+meas tran cx when dv=0 rise=1 from=15.99u > /dev/null
+meas tran r1 when v(ok_r)=v(ph) rise=1 from=15.99u > /dev/null
 let dly_rise_rail_ns = 1e9*(r1-cx)
 if r1 > cx
   echo "dly_rise_rail_ns = $&dly_rise_rail_ns"
 end
-meas tran cx when dv=0 fall=1 from=18.5u > /dev/null
-meas tran r1 when v(ok_r)=v(ph) fall=1 from=18.5u > /dev/null
+meas tran cx when dv=0 fall=1 from=18.49u > /dev/null
+meas tran r1 when v(ok_r)=v(ph) fall=1 from=18.49u > /dev/null
 let dly_fall10_ns = 1e9*(r1-cx)
 if r1 > cx
   echo "dly_fall10_ns = $&dly_fall10_ns"
 end
-meas tran cx when dv=0 rise=1 from=20u > /dev/null
-meas tran r1 when v(ok_r)=v(ph) rise=1 from=20u > /dev/null
+meas tran cx when dv=0 rise=1 from=19.99u > /dev/null
+meas tran r1 when v(ok_r)=v(ph) rise=1 from=19.99u > /dev/null
 let dly_rise10_ns = 1e9*(r1-cx)
 if r1 > cx
   echo "dly_rise10_ns = $&dly_rise10_ns"
@@ -360,18 +361,25 @@ echo "rdy_min_over_rail = $&rdyr"
 * The stack's smallest current (bottom element) at 1.6 V must stand well above the simulator's own
 * shunts (rshunt and gmin, about 0.6 pA at the tap), and the tap must keep its DC level with a 6 pA
 * leak on it (ten times the shunt, far above the junction leakage). At 3.3 V the feed caps the stack.
+* Each point ends a sweep of vref from 0.5 V: a plain op at 1.6 V sits on the detector's threshold
+* and fell back to a transient op that left the rail at 0 V.
 alterparam dip=0
 alterparam vrail=1.6
 reset
-op
-let rgi = 1e12*@n.x1.xrs8.nsg13_lv_pmos[ids]
-let rge = 1000*(v(x1.rt)-0.375*v(x1.st))
-set rt0 = "$&v(x1.rt)"
+save v(x1.rt) v(x1.st) @n.x1.xrs8.nsg13_lv_pmos[ids]
+dc v.xref.vref 0.5 0.6 0.01
+let k = length(v(x1.rt))-1
+let rgi = 1e12*@n.x1.xrs8.nsg13_lv_pmos[ids][k]
+let rge = 1000*(v(x1.rt)[k]-0.375*v(x1.st)[k])
+let rt0 = v(x1.rt)[k]
+set rt0 = "$&rt0"
 set rgi = "$&rgi"
 set rge = "$&rge"
 alter Ilk dc = 6p
-op
-let rgl = 1000*($rt0 - v(x1.rt))
+save v(x1.rt)
+dc v.xref.vref 0.5 0.6 0.01
+let k = length(v(x1.rt))-1
+let rgl = 1000*($rt0 - v(x1.rt)[k])
 let rgi = $rgi
 let rge = $rge
 echo "rg_stack_pa = $&rgi"
@@ -380,8 +388,10 @@ echo "rg_leak_mv = $&rgl"
 alter Ilk dc = 0
 alterparam vrail=3.3
 reset
-op
-let p1 = 3.3e9*@n.x1.xrs1.nsg13_lv_pmos[ids]
+save @n.x1.xrs1.nsg13_lv_pmos[ids]
+dc v.xref.vref 0.5 0.6 0.01
+let k = length(@n.x1.xrs1.nsg13_lv_pmos[ids])-1
+let p1 = 3.3e9*@n.x1.xrs1.nsg13_lv_pmos[ids][k]
 echo "rg_stack_nw = $&p1"
 .endc
 .end
