@@ -41,11 +41,49 @@ named bench at the named corner.
   vrail while disabled. Fix: switch at the top; everything sits at vss when disabled.
 - **Thresholds spread by the detector's lag** (1.52 V falling on a 0.1 V/us ramp against 1.57 V static).
   Fix: tail 54 nA and a 2.5x vref-side device, an offset of about +30 mV at the tap.
-- **Open: the rail-good tap has no well-defined DC solution at slow.** Symptom: blk_cmp's DC sweeps of the
-  static trip find no trip at slow; the DC solution puts the tap at 0.015 V (rail bad). Cause: fA stack
-  currents at ss, 0 C. Transient benches start from the supplies' ramp and are not affected; a stronger DC
-  path (a shorter stack with a built-in offset) is the next step. Well leakage, absent from the kit's
-  models, would also act at these currents.
+- **The rail-good tap had no well-defined DC solution at slow.** Symptom: blk_cmp's DC sweeps of the
+  static trip found no trip at slow; the DC solution put the tap at 0.015 V. Cause: 54 fA in the
+  eight-diode hv stack at ss, 0 C, below the simulator's own shunts. Widening the diodes could not span
+  the range (an hv diode's current near threshold moves about 1900 times from ss, 0 C to ff, 70 C).
+  Fix: eight lv PMOS diodes (spread about 280 times) fed from the rail through a capped hv source, with
+  a precharge at enable: 84 pA at 1.6 V (slow), 268 nW at 3.3 V (fast), DC sweeps clean at every
+  corner (blk_cmp).
+- **The rail-good detector's tail ran out of headroom** once the vref side was narrowed: the falling
+  threshold dropped to 1.46 V on the 0.1 V/us ramp (blk_cmp, typ), because the 2/2 um pair at 0.6 V
+  left about 0.1 V for the tail. Fix: a wide 1 um pair.
+- **A latching rail-good detector lagged worse** (falling at 1.44 V on the ramp, typ): its large PMOS
+  loads took longer to regenerate than the plain mirror took to slew. Fix: the mirror load kept, its
+  hysteresis device driven from rb so that the feedback starts as rb leaves the rail, and the tail at
+  115 nA; thresholds on the ramp 1.537-1.592 V falling and 1.678-1.719 V rising over the corners.
+- **Flag valid 877 ns after enable at fast, 1.8 V** (enable bench). Cause: enb_r falls 35 ns after en_r
+  rises, and the boost window, timed from en_r, was over 26 ns after the boost began, leaving Vg at
+  0.23 V to climb on the load current. Fix: the window is timed from enb_r and its capacitor is larger:
+  409 ns.
+- **Step delay 353 ns at fast, 3.3 V, code 15 from the rail** (step bench). Cause: the V_fb fall kicked
+  vcg down by 0.2 V through MS1, and at 1.05 V vcg left the series switches almost off at a 450 mV tap
+  for about 100 ns. Fix: vcg on two long diodes (1.19-1.53 V) with a cmim, MS1 and MS2 at half their
+  width: 170 ns.
+- **The first latching second stage was slow** (blk_cmp dly_fall 147 ns, typ): 1/1 um latch loads took
+  80 ns to flip. Fix: 0.5/0.5 um loads: 79-90 ns over the corners.
+- **Runs stopped with "timestep too small" at decisions** (trip250, 3 of 30 samples at typ, on vfb at the
+  trip; step at fast, 1.8 V, on vbn as V_fb returned to the rail; search at typ with KLU, on vref).
+  Causes: with MS1 at 1 um the trip lanes' V_fb, which has no pad capacitance behind its 10 kOhm, was
+  left with about 1 fF; the o4 limiter, a vbn slave, jumped its drain at every OK decision and kicked
+  vbn; the 2x cross-coupled latch snapped harder than the solver followed. Fix: MS1 and MS2 at 2 um,
+  the o4 limiter on vcg (with o4 held low while disabled), cross-coupled loads at 1.5x.
+- **44 uA rail spikes at each slow decision** (cross bench, fast, 9.8 uW in the worst 1 us window). Cause:
+  the current-limited o4 fell slowly and the NOR conducted through its pull-up meanwhile. Fix: the
+  NOR's pull-up is limited too: 8.2 uW, spikes below 4 uA.
+- **The fail state cost 230 nA more than the OK state** with a 1:1 pull-down mirror (cross bench, fast,
+  7.2 uW held below the trip). Fix: the nb side mirrors at half: 95 nA.
+- **Enlarged timer slaves delayed rdy_r to 511 ns** (blk_cmp t_rdy_ns, typ; row 450 ns): a long slave
+  carries less than a short one of the same W/L. Fix: widths re-tuned: 326 ns.
+- **Open: Vg settles later after enable** (blk_cmp t_vg_ns 385, 353 and 1116 ns at typ, slow and fast,
+  against a 250 ns budget). Cause: the drain-switched vbn slaves kick vbn by up to +46 mV at enable, and
+  the timer slaves dip it by a few mV as their nodes reach 0; Vg follows by a few mV, common to M1 and
+  M2. Listed as cmp_vg_settle.
+- **The step bench stopped at fast, 3.3 V** ("timestep too small" on vfb as the flag rose, with KLU).
+  Fix: the step deck uses the default sparse solver: 170 ns, same run time.
 
 ## Level shifters and ladder
 
