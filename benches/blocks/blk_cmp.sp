@@ -1,15 +1,6 @@
-* blk_cmp: block bench of daub_cmp (schematic, transistor level).
-* vrail = {vrail} through 10 Ohm, ramped from 0; the vbn master inline; the tap from the 0.6 V reference
-* through an rppd divider with 45 kOhm Thevenin resistance (an equal, unloaded divider gives the
-* programmed level); en_r/enb_r through 1 kOhm with 5 ns edges; V_fb through 1 kOhm with 5 ns edges;
-* ok_r and rdy_r loaded with 3 fF (daub_ls's hv input).
-* Runs: (1) static trip: dc sweep of V_fb downward through the tap (last crossing), taps 150, 250,
-*   450 mV (DR-10);
-* (2) code 5 transient: power-up, disabled currents, enable, 50 mV and 10 mV steps, currents;
-* (3) code 15, V_fb 400 mV, 1 ms disabled then enable (DR-1);
-* (4) rail-good (DR-8), enabled, V_fb 0.8 V: vrail to 3.3 V, a 0.1 V/us ramp 3.3 -> 1.3 -> 3.3 V (the
-*   falling and rising thresholds, read on the internal rail-bad node), then a drop 3.3 -> 1.5 V in 1 us.
-*   en_r follows the rail, as daub_lsup's output does. vref from the 0.600 V source (daub_cmp's last port).
+* ==========================================================================================
+* blk_cmp.sp  daub_cmp block bench
+* ==========================================================================================
 .include benches/parts/vbn.spice
 .include benches/parts/vref.spice
 
@@ -64,6 +55,9 @@ Rfb  vfbs vfb 1k
 Cok  ok_r 0 3f
 Crd  rdy_r 0 3f
 X1 vrail 0 vfb vth vbn en_r enb_r ok_r rdy_r vref daub_cmp
+
+* leakage on the rail-good tap, zero except in the operating points
+Ilk  x1.rt 0 dc 0
 
 .control
 set num_threads=1
@@ -243,43 +237,44 @@ echo "i_rail_ua = $&a"
 echo "i_fb_vrail_na = $&b"
 echo "i_rail_ok_ua = $&c"
 echo "i_fb_ok_na = $&d"
-* step delays: from V_fb crossing the tap to ok_r crossing vrail/2
+* step delays: from V_fb crossing the tap to ok_r crossing vrail/2; each window opens 10 ns before
+* its edge, as a crossing at the window's first point is not found
 let dv = v(vfb) - v(vth)
 let r1 = -1
 let r2 = -1
 let cx = -1
-meas tran cx when dv=0 fall=1 from=12u > /dev/null
-meas tran r1 when v(ok_r)=v(ph) fall=1 from=12u > /dev/null
+meas tran cx when dv=0 fall=1 from=11.99u > /dev/null
+meas tran r1 when v(ok_r)=v(ph) fall=1 from=11.99u > /dev/null
 let dly_fall_ns = 1e9*(r1-cx)
 if r1 > cx
   echo "dly_fall_ns = $&dly_fall_ns"
 end
-meas tran cx when dv=0 rise=1 from=13u > /dev/null
-meas tran r1 when v(ok_r)=v(ph) rise=1 from=13u > /dev/null
+meas tran cx when dv=0 rise=1 from=12.99u > /dev/null
+meas tran r1 when v(ok_r)=v(ph) rise=1 from=12.99u > /dev/null
 let dly_rise_ns = 1e9*(r1-cx)
 if r1 > cx
   echo "dly_rise_ns = $&dly_rise_ns"
 end
-meas tran cx when dv=0 fall=1 from=15u > /dev/null
-meas tran r1 when v(ok_r)=v(ph) fall=1 from=15u > /dev/null
+meas tran cx when dv=0 fall=1 from=14.99u > /dev/null
+meas tran r1 when v(ok_r)=v(ph) fall=1 from=14.99u > /dev/null
 let dly_fall_rail_ns = 1e9*(r1-cx)
 if r1 > cx
   echo "dly_fall_rail_ns = $&dly_fall_rail_ns"
 end
-meas tran cx when dv=0 rise=1 from=16u > /dev/null
-meas tran r1 when v(ok_r)=v(ph) rise=1 from=16u > /dev/null
+meas tran cx when dv=0 rise=1 from=15.99u > /dev/null
+meas tran r1 when v(ok_r)=v(ph) rise=1 from=15.99u > /dev/null
 let dly_rise_rail_ns = 1e9*(r1-cx)
 if r1 > cx
   echo "dly_rise_rail_ns = $&dly_rise_rail_ns"
 end
-meas tran cx when dv=0 fall=1 from=18.5u > /dev/null
-meas tran r1 when v(ok_r)=v(ph) fall=1 from=18.5u > /dev/null
+meas tran cx when dv=0 fall=1 from=18.49u > /dev/null
+meas tran r1 when v(ok_r)=v(ph) fall=1 from=18.49u > /dev/null
 let dly_fall10_ns = 1e9*(r1-cx)
 if r1 > cx
   echo "dly_fall10_ns = $&dly_fall10_ns"
 end
-meas tran cx when dv=0 rise=1 from=20u > /dev/null
-meas tran r1 when v(ok_r)=v(ph) rise=1 from=20u > /dev/null
+meas tran cx when dv=0 rise=1 from=19.99u > /dev/null
+meas tran r1 when v(ok_r)=v(ph) rise=1 from=19.99u > /dev/null
 let dly_rise10_ns = 1e9*(r1-cx)
 if r1 > cx
   echo "dly_rise10_ns = $&dly_rise10_ns"
@@ -361,5 +356,42 @@ if tok > 60u
   echo "t_ok_low_drop_ns = $&a"
 end
 echo "rdy_min_over_rail = $&rdyr"
+
+* ======== (5) rail-good divider: operating points at 1.6 V and 3.3 V ========
+* The stack's smallest current (bottom element) at 1.6 V must stand well above the simulator's own
+* shunts (rshunt and gmin, about 0.6 pA at the tap), and the tap must keep its DC level with a 6 pA
+* leak on it (ten times the shunt, far above the junction leakage). At 3.3 V the feed caps the stack.
+* Each point ends a sweep of vref from 0.5 V: a plain op at 1.6 V sits on the detector's threshold
+* and fell back to a transient op that left the rail at 0 V.
+alterparam dip=0
+alterparam vrail=1.6
+reset
+save v(x1.rt) v(x1.st) @n.x1.xrs8.nsg13_lv_pmos[ids]
+dc v.xref.vref 0.5 0.6 0.01
+let k = length(v(x1.rt))-1
+let rgi = 1e12*@n.x1.xrs8.nsg13_lv_pmos[ids][k]
+let rge = 1000*(v(x1.rt)[k]-0.375*v(x1.st)[k])
+let rt0 = v(x1.rt)[k]
+set rt0 = "$&rt0"
+set rgi = "$&rgi"
+set rge = "$&rge"
+alter Ilk dc = 6p
+save v(x1.rt)
+dc v.xref.vref 0.5 0.6 0.01
+let k = length(v(x1.rt))-1
+let rgl = 1000*($rt0 - v(x1.rt)[k])
+let rgi = $rgi
+let rge = $rge
+echo "rg_stack_pa = $&rgi"
+echo "rg_tap_err_mv = $&rge"
+echo "rg_leak_mv = $&rgl"
+alter Ilk dc = 0
+alterparam vrail=3.3
+reset
+save @n.x1.xrs1.nsg13_lv_pmos[ids]
+dc v.xref.vref 0.5 0.6 0.01
+let k = length(@n.x1.xrs1.nsg13_lv_pmos[ids])-1
+let p1 = 3.3e9*@n.x1.xrs1.nsg13_lv_pmos[ids][k]
+echo "rg_stack_nw = $&p1"
 .endc
 .end
