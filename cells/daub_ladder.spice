@@ -1,97 +1,86 @@
-* daub_ladder: DAUB threshold ladder and 16:1 tap selector (DAUB architecture, section Blocks).
-* 60 equal rppd half-units (10 mV each at 0.600 V) from vref to vss: 15 below tap 0, 2 between taps,
-* 15 above tap 15, so tap k = 150 + 20k mV and the string draws 0.6 V / 203 kOhm = 2.95 uA (1.8 uW).
-* Each unit is its own instance so that each draws its own mismatch (kit rsh 1.5 %/um^2, w 10 nm):
-* ~1.1 % a unit gives ~0.45 mV sigma at tap 5. The string's one switch is a series PMOS at the vref
-* end, open when en is low and also when vdd is absent (its gate is then driven to vref from vref
-* itself). The ground end is tied to vss: a second switch there would only let the cut string float.
-* So a disabled string and vth rest at vss and never follow vref up (DAUB architecture, section Modes
-* and states: vth never above vdd + 0.1 V). A binary tree of 1.2 V transmission gates (code0 picks the
-* pair, code3 the half) takes the tap to vth. The code inverters live here, so each code pin sees one
-* inverter input. Disabled at fast 70 C it draws ~26 nA from vdd: the code inverters, plus ~9 nA of
-* gate tunnelling in the tree's 15 on NMOS, whose channels sit at vss. It draws ~1 nA from vref.
-* vth feeds the comparator's hv isolation switch (~25 nA into the tap, ~10 fF).
+* ==========================================================================================
+* daub_ladder.spice  rppd threshold ladder and 16:1 tap selector
+* ==========================================================================================
+* The string is cut at its vref end and tied to vss at the other, so that a disabled ladder and vth
+* rest at vss and never follow vref above an absent vdd. Every unit is its own instance because
+* copies made with m share one mismatch draw.
 .subckt daub_ladder vref vss vdd en code0 code1 code2 code3 vth
 
-* ---- the string: unit n runs from node s(n-1) to s(n); s0 = vss, s60 = st (the vref switch's drain) ----
-* rppd w=0.5u l=6.4u = 3.39 kOhm at typ: 3.2 um^2 a unit for ~1.1 % mismatch, 60 units = 203 kOhm
-XR01 vss s01 vss rppd w=0.5u l=6.4u
-XR02 s01 s02 vss rppd w=0.5u l=6.4u
-XR03 s02 s03 vss rppd w=0.5u l=6.4u
-XR04 s03 s04 vss rppd w=0.5u l=6.4u
-XR05 s04 s05 vss rppd w=0.5u l=6.4u
-XR06 s05 s06 vss rppd w=0.5u l=6.4u
-XR07 s06 s07 vss rppd w=0.5u l=6.4u
-XR08 s07 s08 vss rppd w=0.5u l=6.4u
-XR09 s08 s09 vss rppd w=0.5u l=6.4u
-XR10 s09 s10 vss rppd w=0.5u l=6.4u
-XR11 s10 s11 vss rppd w=0.5u l=6.4u
-XR12 s11 s12 vss rppd w=0.5u l=6.4u
-XR13 s12 s13 vss rppd w=0.5u l=6.4u
-XR14 s13 s14 vss rppd w=0.5u l=6.4u
-XR15 s14 s15 vss rppd w=0.5u l=6.4u
-XR16 s15 s16 vss rppd w=0.5u l=6.4u
-XR17 s16 s17 vss rppd w=0.5u l=6.4u
-XR18 s17 s18 vss rppd w=0.5u l=6.4u
-XR19 s18 s19 vss rppd w=0.5u l=6.4u
-XR20 s19 s20 vss rppd w=0.5u l=6.4u
-XR21 s20 s21 vss rppd w=0.5u l=6.4u
-XR22 s21 s22 vss rppd w=0.5u l=6.4u
-XR23 s22 s23 vss rppd w=0.5u l=6.4u
-XR24 s23 s24 vss rppd w=0.5u l=6.4u
-XR25 s24 s25 vss rppd w=0.5u l=6.4u
-XR26 s25 s26 vss rppd w=0.5u l=6.4u
-XR27 s26 s27 vss rppd w=0.5u l=6.4u
-XR28 s27 s28 vss rppd w=0.5u l=6.4u
-XR29 s28 s29 vss rppd w=0.5u l=6.4u
-XR30 s29 s30 vss rppd w=0.5u l=6.4u
-XR31 s30 s31 vss rppd w=0.5u l=6.4u
-XR32 s31 s32 vss rppd w=0.5u l=6.4u
-XR33 s32 s33 vss rppd w=0.5u l=6.4u
-XR34 s33 s34 vss rppd w=0.5u l=6.4u
-XR35 s34 s35 vss rppd w=0.5u l=6.4u
-XR36 s35 s36 vss rppd w=0.5u l=6.4u
-XR37 s36 s37 vss rppd w=0.5u l=6.4u
-XR38 s37 s38 vss rppd w=0.5u l=6.4u
-XR39 s38 s39 vss rppd w=0.5u l=6.4u
-XR40 s39 s40 vss rppd w=0.5u l=6.4u
-XR41 s40 s41 vss rppd w=0.5u l=6.4u
-XR42 s41 s42 vss rppd w=0.5u l=6.4u
-XR43 s42 s43 vss rppd w=0.5u l=6.4u
-XR44 s43 s44 vss rppd w=0.5u l=6.4u
-XR45 s44 s45 vss rppd w=0.5u l=6.4u
-XR46 s45 s46 vss rppd w=0.5u l=6.4u
-XR47 s46 s47 vss rppd w=0.5u l=6.4u
-XR48 s47 s48 vss rppd w=0.5u l=6.4u
-XR49 s48 s49 vss rppd w=0.5u l=6.4u
-XR50 s49 s50 vss rppd w=0.5u l=6.4u
-XR51 s50 s51 vss rppd w=0.5u l=6.4u
-XR52 s51 s52 vss rppd w=0.5u l=6.4u
-XR53 s52 s53 vss rppd w=0.5u l=6.4u
-XR54 s53 s54 vss rppd w=0.5u l=6.4u
-XR55 s54 s55 vss rppd w=0.5u l=6.4u
-XR56 s55 s56 vss rppd w=0.5u l=6.4u
-XR57 s56 s57 vss rppd w=0.5u l=6.4u
-XR58 s57 s58 vss rppd w=0.5u l=6.4u
-XR59 s58 s59 vss rppd w=0.5u l=6.4u
-* top unit 0.39 um short: 3192 instead of 3390 Ohm at typ, the vref switch's 198 Ohm folded in, so the
-* string's total is unchanged; what is left over corners is +87 Ohm (slow) / -41 Ohm (fast), which
-* moves tap 15 by -0.18 / +0.10 mV
-XR60 s59 st vss rppd w=0.5u l=6.01u
+* ---- string ----
+* Unit n runs from s(n-1) to s(n), with s0 = vss and s60 = st; tap k is s(15+2k).
+* rppd 1 x 8.4 um, 2.25 kOhm at typ: the comparator's reference branch puts about 95 nA into vth, and
+* the string's Thevenin resistance (at most 34 kOhm at typ, 37 kOhm at slow) turns that into most of
+* a tap's error. 4.4 uA from vref at typ, 4.9 uA at fast. 8.4 um^2 a unit for about 0.6 % mismatch.
+XR01 vss s01 vss rppd w=1u l=8.4u
+XR02 s01 s02 vss rppd w=1u l=8.4u
+XR03 s02 s03 vss rppd w=1u l=8.4u
+XR04 s03 s04 vss rppd w=1u l=8.4u
+XR05 s04 s05 vss rppd w=1u l=8.4u
+XR06 s05 s06 vss rppd w=1u l=8.4u
+XR07 s06 s07 vss rppd w=1u l=8.4u
+XR08 s07 s08 vss rppd w=1u l=8.4u
+XR09 s08 s09 vss rppd w=1u l=8.4u
+XR10 s09 s10 vss rppd w=1u l=8.4u
+XR11 s10 s11 vss rppd w=1u l=8.4u
+XR12 s11 s12 vss rppd w=1u l=8.4u
+XR13 s12 s13 vss rppd w=1u l=8.4u
+XR14 s13 s14 vss rppd w=1u l=8.4u
+XR15 s14 s15 vss rppd w=1u l=8.4u
+XR16 s15 s16 vss rppd w=1u l=8.4u
+XR17 s16 s17 vss rppd w=1u l=8.4u
+XR18 s17 s18 vss rppd w=1u l=8.4u
+XR19 s18 s19 vss rppd w=1u l=8.4u
+XR20 s19 s20 vss rppd w=1u l=8.4u
+XR21 s20 s21 vss rppd w=1u l=8.4u
+XR22 s21 s22 vss rppd w=1u l=8.4u
+XR23 s22 s23 vss rppd w=1u l=8.4u
+XR24 s23 s24 vss rppd w=1u l=8.4u
+XR25 s24 s25 vss rppd w=1u l=8.4u
+XR26 s25 s26 vss rppd w=1u l=8.4u
+XR27 s26 s27 vss rppd w=1u l=8.4u
+XR28 s27 s28 vss rppd w=1u l=8.4u
+XR29 s28 s29 vss rppd w=1u l=8.4u
+XR30 s29 s30 vss rppd w=1u l=8.4u
+XR31 s30 s31 vss rppd w=1u l=8.4u
+XR32 s31 s32 vss rppd w=1u l=8.4u
+XR33 s32 s33 vss rppd w=1u l=8.4u
+XR34 s33 s34 vss rppd w=1u l=8.4u
+XR35 s34 s35 vss rppd w=1u l=8.4u
+XR36 s35 s36 vss rppd w=1u l=8.4u
+XR37 s36 s37 vss rppd w=1u l=8.4u
+XR38 s37 s38 vss rppd w=1u l=8.4u
+XR39 s38 s39 vss rppd w=1u l=8.4u
+XR40 s39 s40 vss rppd w=1u l=8.4u
+XR41 s40 s41 vss rppd w=1u l=8.4u
+XR42 s41 s42 vss rppd w=1u l=8.4u
+XR43 s42 s43 vss rppd w=1u l=8.4u
+XR44 s43 s44 vss rppd w=1u l=8.4u
+XR45 s44 s45 vss rppd w=1u l=8.4u
+XR46 s45 s46 vss rppd w=1u l=8.4u
+XR47 s46 s47 vss rppd w=1u l=8.4u
+XR48 s47 s48 vss rppd w=1u l=8.4u
+XR49 s48 s49 vss rppd w=1u l=8.4u
+XR50 s49 s50 vss rppd w=1u l=8.4u
+XR51 s50 s51 vss rppd w=1u l=8.4u
+XR52 s51 s52 vss rppd w=1u l=8.4u
+XR53 s52 s53 vss rppd w=1u l=8.4u
+XR54 s53 s54 vss rppd w=1u l=8.4u
+XR55 s54 s55 vss rppd w=1u l=8.4u
+XR56 s55 s56 vss rppd w=1u l=8.4u
+XR57 s56 s57 vss rppd w=1u l=8.4u
+XR58 s57 s58 vss rppd w=1u l=8.4u
+XR59 s58 s59 vss rppd w=1u l=8.4u
+* top unit 0.77 um short, so the vref switch's 198 Ohm at typ is folded in; what is left over corners
+* (+85 Ohm slow, -40 Ohm fast) moves tap 15 by -0.26 and +0.15 mV
+XR60 s59 st vss rppd w=1u l=7.63u
 
-* ---- vref-end switch, its gate and n-well drive, vth pull-down ----
-* The switch is an lv PMOS alone. Its gate pg is driven from vref itself (0 when en is high, vref when
-* en is low at any vdd, 0 included), so its off state needs no vdd. Its n-well nw sits at vref when
-* enabled (no body effect) and at vmx = the higher of vdd and vref when disabled (raises |Vt|).
-* Why a PMOS: at 0.6 V it has the whole 0.6 V of Vsg and, with nw at vref, no body effect. An lv NMOS
-* there has only vdd - 0.6 V of gate drive and 0.6 V of Vsb: 18 kOhm per 10 um at slow against 0.19
-* kOhm at fast (100:1), and 13 nA per 10 um off-leak at fast 70 C. A TG would bring that spread and
-* leak, and its NMOS half adds nothing at slow.
-* W 60u L 0.18u ng 6: Ron 304 / 198 / 139 Ohm slow/typ/fast at 3 uA (typ folded into XR60; unfolded,
-* slow would move tap 15 by 0.6 mV). L 0.18u, not 0.13u: the same Ron at slow (halo), 2.2:1 over
-* corners instead of 3.3:1 (less left after folding), 2.6x less off-leak. Off with the gate at vref,
-* it leaks ~1 nA at fast 70 C with nw at vdd and ~25 nA with nw at vref (vdd absent, no budget there).
-* Gate ~0.1 pF.
+* ---- vref switch, gate and n-well drive, vth pull-down ----
+* The switch is an lv PMOS whose gate pg is driven from vref itself, so it stays off with vdd absent.
+* Its n-well nw sits at vref when enabled (no body effect) and at vmx, the higher of vdd and vref,
+* when disabled. An lv NMOS here would have only vdd - 0.6 V of gate drive and 0.6 V of Vsb, 100:1 in
+* Ron over corners. W 60u L 0.18u ng 6: Ron 304 / 198 / 139 Ohm slow / typ / fast, the typical part
+* folded into XR60. L 0.18u rather than 0.13u spreads Ron 2.2:1 rather than 3.3:1 over corners and
+* leaks 2.6x less when off (about 1 nA at fast 70 C, 25 nA with vdd absent). Gate about 0.1 pF.
 XMSW st pg vref nw sg13_lv_pmos w=60u l=0.18u ng=6
 * pg pull-up from vref, own n-well at vref: off while en is high (Vgs = en - 0.6 V >= +0.48 V); at
 * en low it takes pg to vref in ~40 ns at slow
@@ -114,7 +103,8 @@ XMXR vmx vdd vref vmx sg13_lv_pmos w=0.5u l=0.5u
 * fast 70 C) moves vth by < 0.03 mV
 XMPD vth pg vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* ---- code buffers: cN_b = not codeN, cN_t = codeN (two kit inverters a bit) ----
+* ---- code buffers ----
+* cN_b = not codeN, cN_t = codeN; each code pin sees one inverter input
 XIB0 c0_b code0 vdd vss sg13g2_inv_1
 XIT0 c0_t c0_b vdd vss sg13g2_inv_1
 XIB1 c1_b code1 vdd vss sg13g2_inv_1
@@ -124,79 +114,79 @@ XIT2 c2_t c2_b vdd vss sg13g2_inv_1
 XIB3 c3_b code3 vdd vss sg13g2_inv_1
 XIT3 c3_t c3_b vdd vss sg13g2_inv_1
 
-* ---- tap selector: transmission gates, 1.2 V devices ----
-* At code 15, slow (1.08 V, 0 C) the tap is 0.45 V: the NMOS has 0.63 V of Vgs and the PMOS 0.45 V,
-* so both halves are kept. W 2 um each: ~3 kOhm a level there, ~12 kOhm for four levels in series with
-* the ladder's 38-51 kOhm Thevenin resistance, so the comparator's 25 nA moves the tap by <= 1.6 mV
-* (1 um gates left code 15 at slow 0.9 mV higher). Settling after a code step < 150 ns.
+* ---- tap selector ----
+* A binary tree of 1.2 V transmission gates: code0 picks within a pair, code3 the half.
+* NMOS 4 um: at code 15, slow, the tap is 0.45 V and the NMOS has only 0.63 V of Vgs, where 2 um left
+* that tap about 1.4 mV higher. The PMOS, with 0.45 V of Vsg there, adds little and stays at 2 um.
+* Fifteen NMOS are on whatever the enable, and each tunnels about 0.33 nA/um from its gate at fast
+* 70 C, so the NMOS are no wider: 4 um costs 10 nA of disabled vdd current over 2 um.
 * Level 1 (code0): taps 2j, 2j+1 -> m1_j
-XN1_0 s15 c0_b m1_0 vss sg13_lv_nmos w=2u l=0.13u
+XN1_0 s15 c0_b m1_0 vss sg13_lv_nmos w=4u l=0.13u
 XP1_0 s15 c0_t m1_0 vdd sg13_lv_pmos w=2u l=0.13u
-XN1_1 s17 c0_t m1_0 vss sg13_lv_nmos w=2u l=0.13u
+XN1_1 s17 c0_t m1_0 vss sg13_lv_nmos w=4u l=0.13u
 XP1_1 s17 c0_b m1_0 vdd sg13_lv_pmos w=2u l=0.13u
-XN1_2 s19 c0_b m1_1 vss sg13_lv_nmos w=2u l=0.13u
+XN1_2 s19 c0_b m1_1 vss sg13_lv_nmos w=4u l=0.13u
 XP1_2 s19 c0_t m1_1 vdd sg13_lv_pmos w=2u l=0.13u
-XN1_3 s21 c0_t m1_1 vss sg13_lv_nmos w=2u l=0.13u
+XN1_3 s21 c0_t m1_1 vss sg13_lv_nmos w=4u l=0.13u
 XP1_3 s21 c0_b m1_1 vdd sg13_lv_pmos w=2u l=0.13u
-XN1_4 s23 c0_b m1_2 vss sg13_lv_nmos w=2u l=0.13u
+XN1_4 s23 c0_b m1_2 vss sg13_lv_nmos w=4u l=0.13u
 XP1_4 s23 c0_t m1_2 vdd sg13_lv_pmos w=2u l=0.13u
-XN1_5 s25 c0_t m1_2 vss sg13_lv_nmos w=2u l=0.13u
+XN1_5 s25 c0_t m1_2 vss sg13_lv_nmos w=4u l=0.13u
 XP1_5 s25 c0_b m1_2 vdd sg13_lv_pmos w=2u l=0.13u
-XN1_6 s27 c0_b m1_3 vss sg13_lv_nmos w=2u l=0.13u
+XN1_6 s27 c0_b m1_3 vss sg13_lv_nmos w=4u l=0.13u
 XP1_6 s27 c0_t m1_3 vdd sg13_lv_pmos w=2u l=0.13u
-XN1_7 s29 c0_t m1_3 vss sg13_lv_nmos w=2u l=0.13u
+XN1_7 s29 c0_t m1_3 vss sg13_lv_nmos w=4u l=0.13u
 XP1_7 s29 c0_b m1_3 vdd sg13_lv_pmos w=2u l=0.13u
-XN1_8 s31 c0_b m1_4 vss sg13_lv_nmos w=2u l=0.13u
+XN1_8 s31 c0_b m1_4 vss sg13_lv_nmos w=4u l=0.13u
 XP1_8 s31 c0_t m1_4 vdd sg13_lv_pmos w=2u l=0.13u
-XN1_9 s33 c0_t m1_4 vss sg13_lv_nmos w=2u l=0.13u
+XN1_9 s33 c0_t m1_4 vss sg13_lv_nmos w=4u l=0.13u
 XP1_9 s33 c0_b m1_4 vdd sg13_lv_pmos w=2u l=0.13u
-XN1_10 s35 c0_b m1_5 vss sg13_lv_nmos w=2u l=0.13u
+XN1_10 s35 c0_b m1_5 vss sg13_lv_nmos w=4u l=0.13u
 XP1_10 s35 c0_t m1_5 vdd sg13_lv_pmos w=2u l=0.13u
-XN1_11 s37 c0_t m1_5 vss sg13_lv_nmos w=2u l=0.13u
+XN1_11 s37 c0_t m1_5 vss sg13_lv_nmos w=4u l=0.13u
 XP1_11 s37 c0_b m1_5 vdd sg13_lv_pmos w=2u l=0.13u
-XN1_12 s39 c0_b m1_6 vss sg13_lv_nmos w=2u l=0.13u
+XN1_12 s39 c0_b m1_6 vss sg13_lv_nmos w=4u l=0.13u
 XP1_12 s39 c0_t m1_6 vdd sg13_lv_pmos w=2u l=0.13u
-XN1_13 s41 c0_t m1_6 vss sg13_lv_nmos w=2u l=0.13u
+XN1_13 s41 c0_t m1_6 vss sg13_lv_nmos w=4u l=0.13u
 XP1_13 s41 c0_b m1_6 vdd sg13_lv_pmos w=2u l=0.13u
-XN1_14 s43 c0_b m1_7 vss sg13_lv_nmos w=2u l=0.13u
+XN1_14 s43 c0_b m1_7 vss sg13_lv_nmos w=4u l=0.13u
 XP1_14 s43 c0_t m1_7 vdd sg13_lv_pmos w=2u l=0.13u
-XN1_15 s45 c0_t m1_7 vss sg13_lv_nmos w=2u l=0.13u
+XN1_15 s45 c0_t m1_7 vss sg13_lv_nmos w=4u l=0.13u
 XP1_15 s45 c0_b m1_7 vdd sg13_lv_pmos w=2u l=0.13u
 * Level 2 (code1): m1_2j, m1_2j+1 -> m2_j
-XN2_0 m1_0 c1_b m2_0 vss sg13_lv_nmos w=2u l=0.13u
+XN2_0 m1_0 c1_b m2_0 vss sg13_lv_nmos w=4u l=0.13u
 XP2_0 m1_0 c1_t m2_0 vdd sg13_lv_pmos w=2u l=0.13u
-XN2_1 m1_1 c1_t m2_0 vss sg13_lv_nmos w=2u l=0.13u
+XN2_1 m1_1 c1_t m2_0 vss sg13_lv_nmos w=4u l=0.13u
 XP2_1 m1_1 c1_b m2_0 vdd sg13_lv_pmos w=2u l=0.13u
-XN2_2 m1_2 c1_b m2_1 vss sg13_lv_nmos w=2u l=0.13u
+XN2_2 m1_2 c1_b m2_1 vss sg13_lv_nmos w=4u l=0.13u
 XP2_2 m1_2 c1_t m2_1 vdd sg13_lv_pmos w=2u l=0.13u
-XN2_3 m1_3 c1_t m2_1 vss sg13_lv_nmos w=2u l=0.13u
+XN2_3 m1_3 c1_t m2_1 vss sg13_lv_nmos w=4u l=0.13u
 XP2_3 m1_3 c1_b m2_1 vdd sg13_lv_pmos w=2u l=0.13u
-XN2_4 m1_4 c1_b m2_2 vss sg13_lv_nmos w=2u l=0.13u
+XN2_4 m1_4 c1_b m2_2 vss sg13_lv_nmos w=4u l=0.13u
 XP2_4 m1_4 c1_t m2_2 vdd sg13_lv_pmos w=2u l=0.13u
-XN2_5 m1_5 c1_t m2_2 vss sg13_lv_nmos w=2u l=0.13u
+XN2_5 m1_5 c1_t m2_2 vss sg13_lv_nmos w=4u l=0.13u
 XP2_5 m1_5 c1_b m2_2 vdd sg13_lv_pmos w=2u l=0.13u
-XN2_6 m1_6 c1_b m2_3 vss sg13_lv_nmos w=2u l=0.13u
+XN2_6 m1_6 c1_b m2_3 vss sg13_lv_nmos w=4u l=0.13u
 XP2_6 m1_6 c1_t m2_3 vdd sg13_lv_pmos w=2u l=0.13u
-XN2_7 m1_7 c1_t m2_3 vss sg13_lv_nmos w=2u l=0.13u
+XN2_7 m1_7 c1_t m2_3 vss sg13_lv_nmos w=4u l=0.13u
 XP2_7 m1_7 c1_b m2_3 vdd sg13_lv_pmos w=2u l=0.13u
 * Level 3 (code2): m2_2j, m2_2j+1 -> m3_j
-XN3_0 m2_0 c2_b m3_0 vss sg13_lv_nmos w=2u l=0.13u
+XN3_0 m2_0 c2_b m3_0 vss sg13_lv_nmos w=4u l=0.13u
 XP3_0 m2_0 c2_t m3_0 vdd sg13_lv_pmos w=2u l=0.13u
-XN3_1 m2_1 c2_t m3_0 vss sg13_lv_nmos w=2u l=0.13u
+XN3_1 m2_1 c2_t m3_0 vss sg13_lv_nmos w=4u l=0.13u
 XP3_1 m2_1 c2_b m3_0 vdd sg13_lv_pmos w=2u l=0.13u
-XN3_2 m2_2 c2_b m3_1 vss sg13_lv_nmos w=2u l=0.13u
+XN3_2 m2_2 c2_b m3_1 vss sg13_lv_nmos w=4u l=0.13u
 XP3_2 m2_2 c2_t m3_1 vdd sg13_lv_pmos w=2u l=0.13u
-XN3_3 m2_3 c2_t m3_1 vss sg13_lv_nmos w=2u l=0.13u
+XN3_3 m2_3 c2_t m3_1 vss sg13_lv_nmos w=4u l=0.13u
 XP3_3 m2_3 c2_b m3_1 vdd sg13_lv_pmos w=2u l=0.13u
 * Level 4 (code3): m3_0, m3_1 -> vth
-XN4_0 m3_0 c3_b vth vss sg13_lv_nmos w=2u l=0.13u
+XN4_0 m3_0 c3_b vth vss sg13_lv_nmos w=4u l=0.13u
 XP4_0 m3_0 c3_t vth vdd sg13_lv_pmos w=2u l=0.13u
-XN4_1 m3_1 c3_t vth vss sg13_lv_nmos w=2u l=0.13u
+XN4_1 m3_1 c3_t vth vss sg13_lv_nmos w=4u l=0.13u
 XP4_1 m3_1 c3_b vth vdd sg13_lv_pmos w=2u l=0.13u
 
-* ---- estimated wire loads (plain capacitors, removed once drawn) ----
-* string nodes 1 fF each (short straps between abutted units), taps 2 fF (strap to the selector),
-* selector nodes 2 fF, code nets 3 fF (run along the selector).
+* ---- estimated wire loads ----
+* string nodes 1 fF, taps 2 fF (strap to the selector), selector nodes 2 fF, code nets 3 fF
 cw_s01 s01 vss 1f
 cw_s02 s02 vss 1f
 cw_s03 s03 vss 1f
