@@ -86,6 +86,25 @@ named bench at the named corner.
 - **160 nA at fast 70 C with vdd gone** (keeper fed through the long PMOS). Fix: keeper fed from the rail.
 - **24 uA with vdd up at slow, 3.3 V** (an early keeper as strong as the vdd-gated hold-down). Fix: keeper
   10 um long, hold-down 0.3 um wide.
+- **Ladder tap error of 5.77 mV at slow under the comparator's real load** (limit 5 mV). Symptom:
+  blk_ladder max_err_mv 4.99 at typ, 5.77 at slow, 4.64 at fast and 5.06-5.68 mV at the crossings.
+  Cause: the comparator's reference branch puts 93-97 nA into the tap, through up to 51 kOhm of string
+  Thevenin resistance at typ (56 kOhm at slow) and, at code 15, slow, about 20 kOhm of selector, whose
+  NMOS has only 0.63 V of Vgs there. Fix: 60 units of 1 x 8.4 um rppd (135 kOhm, 4.4 uA at typ) and
+  4 um selector NMOS: 3.10, 3.22 and 2.98 mV at typ, slow and fast, 2.84-3.75 mV at the crossings.
+  Costs: 0.9 uW more from vref at typ, and 10 nA more disabled vdd current at fast 70 C from gate
+  tunnelling in the selector's 15 on NMOS (idle_vdd 58.6 nA, above the 50 nA budget, within the row).
+- **Open: the trip now sits where the benches hold V_fb, and the comparator stumbles there.** With the
+  lower tap resistance the code-5 trip moved from 251.6 to 249.8 mV at typ (trip250, no mismatch), as the
+  +12 % M2 unit now slightly overcompensates the tap's rise. Symptoms: power p_uw 9.76 uW at typ (limit 9
+  uW), because o3 rests at 2.5 V of a 3.3 V rail with V_fb held at 250.9 mV, about 1 mV above the trip; and
+  "timestep too small" on node vfb at the comparator's decision in trip (typ, 3.3 V, code 13) and trip250
+  (typ, sample 16 of 30). Cause: not the ladder. With the previous ladder the power bench also fails to
+  finish with V_fb held at 252.5 or 253 mV. The trip lane feeds V_fb through 10 kOhm with none of the 100
+  fF that the fixture puts there, the stiff node met before in the enable bench. Small changes to a failing
+  run (no KLU, reltol 1e-3, a 50 ns step limit, 100 fF on V_fb) let it finish, with trips that agree within
+  0.1 mV, and with 100 fF on V_fb and no KLU the trip bench finishes at typ on both rails. Next: a decision
+  that snaps in the comparator, and the fixture's V_fb load in the trip lane.
 
 ## Deglitcher, POR and bench parts
 
