@@ -5,12 +5,12 @@ CONFIG  ?= signoff/daub.toml
 CORNER  ?= typ
 AT      ?=
 JOBS    ?= 2
-BENCHES := channel trip trip250 step enable idle power por search supplies \
-           blk_cmp blk_ladder blk_ls blk_lsup blk_tsw blk_dg blk_dg_times blk_sink blk_rect
-DRAWN   := daub_tsw
+BENCHES := channel trip trip250 step enable enable_short idle power cross por search supplies \
+           blk_cmp blk_rg blk_ladder blk_ls blk_lsup blk_tsw blk_dg blk_dg_times blk_sink blk_rect
+DRAWN   := daub_tsw daub_cmp
 
 CROSSINGS        := crossings/daub_crossings.toml
-CROSSING_BENCHES := blk_cmp blk_ladder blk_ls blk_lsup blk_tsw blk_dg blk_sink step por
+CROSSING_BENCHES := blk_cmp blk_rg blk_ladder blk_ls blk_lsup blk_tsw blk_dg blk_sink step por
 CROSSING_CORNERS := ss_cold,ff_hot_low,ss_bcs,ff_wcs,tt_cold,tt_hot
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/tmp \

@@ -181,53 +181,4 @@ XRI3N r2   r1   vss  vss   sg13_hv_nmos w=0.3u l=0.5u
 XRI4P rdy_r r2  vrail vrail sg13_hv_pmos w=0.6u l=0.5u
 XRI4N rdy_r r2  vss  vss   sg13_hv_nmos w=0.3u l=0.5u
 
-* ---- estimated wire loads ----
-cw_vp   vp   vss 3f
-cw_vp2  vp2  vss 1f
-cw_v2x  v2x  vss 1f
-cw_vcg  vcg  vss 2f
-cw_ncg  ncg  vss 1f
-cw_vg   vg   vss 3f
-cw_d1   d1   vss 2f
-cw_s1   s1   vss 2f
-cw_s0   s0   vss 1f
-cw_vthi vthi vss 2f
-cw_xcl  xcl  vss 1f
-cw_xtw  xtw  vss 1f
-cw_gbd  gbd  vss 1f
-cw_na   na   vss 1f
-cw_nb   nb   vss 1f
-cw_nm   nm   vss 1f
-cw_cs   cs   vss 1f
-cw_o3   o3   vss 2f
-cw_o4   o4   vss 1f
-cw_i4   i4   vss 1f
-cw_rt   rt   vss 5f
-cw_st   st   vss 1f
-cw_sp   sp   vss 1f
-cw_rs1  rs1  vss 2f
-cw_rs2  rs2  vss 2f
-cw_rs3  rs3  vss 2f
-cw_rs4  rs4  vss 2f
-cw_rs6  rs6  vss 2f
-cw_rs7  rs7  vss 2f
-cw_rcs  rcs  vss 1f
-cw_rm   rm   vss 1f
-cw_rh1  rh1  vss 1f
-cw_rb   rb   vss 1f
-cw_rbb  rbb  vss 1f
-cw_bad  bad  vss 1f
-cw_ok1  ok1  vss 1f
-cw_okl  okl  vss 1f
-cw_ena  ena  vss 1f
-cw_bs1  bs1  vss 1f
-cw_tb   tb   vss 1f
-cw_q    q    vss 1f
-cw_q2   q2   vss 1f
-cw_t2   t2   vss 2f
-cw_t2x  t2x  vss 1f
-cw_bst  bst  vss 2f
-cw_tr   tr   vss 1f
-cw_r1   r1   vss 1f
-cw_r2   r2   vss 1f
 .ends daub_cmp

@@ -63,7 +63,7 @@ class Sheet:
         half = VIA / 2
         pad = half + VIA_ENC
         self.box("Via1", x - half, y - half, x + half, y + half)
-        self.box("Metal1", x - pad - 0.01, y - pad - 0.01, x + pad + 0.01, y + pad + 0.01)  # M1.d area
+        self.box("Metal1", x - pad - 0.02, y - pad, x + pad + 0.02, y + pad)  # M1.d area, wider only
         self.box("Metal2", x - pad, y - pad, x + pad, y + pad)
 
     def via(self, lower, x, y):
