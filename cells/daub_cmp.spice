@@ -25,13 +25,12 @@ XV2H  vp2  en_r vrail vrail sg13_hv_pmos w=0.3u l=0.5u
 
 * ---- switch gate vcg ----
 * Two long NMOS diodes put vcg at 1.19 V (fast) to 1.53 V (slow), so the series switches still
-* conduct at code 15. The cmim takes the kick of a V_fb fall from the rail, which would otherwise
-* pinch MS1 and MS2 for about 100 ns.
+* conduct at code 15. The net's own wiring, about 50 fF drawn, takes the kick of a V_fb fall from
+* the rail, which would otherwise pinch MS1 and MS2 for about 100 ns; a cmim on top slowed enable.
 XPCG  vcg  vp2  vrail vrail sg13_hv_pmos w=0.3u l=1u     ; 25 nA
 XNCG1 vcg  vcg  ncg  vss   sg13_hv_nmos w=0.5u l=4u
 XNCG2 ncg  ncg  vss  vss   sg13_hv_nmos w=0.5u l=4u
 XNCGL vcg  enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u
-XCCG  vcg  vss  cap_cmim w=5.2u l=5.2u
 XGBC  vcg  gbd  vrail vrail sg13_hv_pmos w=1u l=0.5u     ; charges the cmim in the window
 
 * ---- common-gate pair ----
@@ -70,7 +69,7 @@ XGBO  vg   gbd  vrail vrail sg13_hv_pmos w=1.5u l=0.5u
 * few mV at V_fb, because the d1 clamp keeps the first stage's gain near 16 on the OK side.
 XMA   na   d1   cs   vss   sg13_hv_nmos w=2u l=1u
 XMB   nb   vg   cs   vss   sg13_hv_nmos w=2u l=1u
-XNT   nt1  vbn  vss  vss   sg13_hv_nmos w=1u l=4u        ; tail 189 nA
+XNT   nt1  vbn  vss  vss   sg13_hv_nmos w=1.5u l=4u      ; tail 283 nA, for the drawn nodes
 XNTE  cs   en_r nt1  vss   sg13_hv_nmos w=1u l=0.5u
 XPA   na   na   vrail vrail sg13_hv_pmos w=0.5u l=0.5u
 XPAX  na   nb   vrail vrail sg13_hv_pmos w=0.75u l=0.5u
@@ -113,7 +112,7 @@ XRS8  vss  vss  rs7  rs7   sg13_lv_pmos w=1.3u l=1u
 XRC1  rt   st   cap_cmim w=5.2u l=5.2u
 XRC2  rt   st   cap_cmim w=5.2u l=5.2u
 XRC3  rt   st   cap_cmim w=5.2u l=5.2u
-XRCT  rt   st   cap_cmim w=2.9u l=2.9u                    ; trim for the tap's own load
+XRCT  rt   st   cap_cmim w=2.9u l=2.9u                    ; trim for the tap's gate and wiring
 XRC4  rt   vss  cap_cmim w=5.2u l=5.2u
 XRC5  rt   vss  cap_cmim w=5.2u l=5.2u
 XRC6  rt   vss  cap_cmim w=5.2u l=5.2u
@@ -123,14 +122,14 @@ XRC8  rt   vss  cap_cmim w=5.2u l=5.2u
 * detector: rb high (bad) when I(XRA) < I(XRB); the wider vref side sets the threshold a few mV
 * above vref at the tap. XRH joins the vref side as soon as rb starts to rise: the feedback shortens
 * the detector's lag on a slow ramp and adds hysteresis.
-XRT   rn1  vbn  vss  vss   sg13_hv_nmos w=1.2u l=8u      ; tail 115 nA
+XRT   rn1  vbn  vss  vss   sg13_hv_nmos w=1.5u l=8u      ; tail 143 nA, for the drawn nodes
 XRTE  rcs  en_r rn1  vss   sg13_hv_nmos w=1u l=0.5u
 XRA   rb   rt   rcs  vss   sg13_hv_nmos w=4u l=1u        ; wide: the tail keeps its headroom at slow
 XRB   rm   vref rcs  vss   sg13_hv_nmos w=5u l=1u
 XRH   rm   vref rh1  vss   sg13_hv_nmos w=1u l=1u
 XRHE  rh1  rb   rcs  vss   sg13_hv_nmos w=1u l=0.5u
-XRML  rm   rm   vrail vrail sg13_hv_pmos w=0.3u l=5u
-XRMO  rb   rm   vrail vrail sg13_hv_pmos w=0.3u l=5u
+XRML  rm   rm   vrail vrail sg13_hv_pmos w=0.3u l=2.5u
+XRMO  rb   rm   vrail vrail sg13_hv_pmos w=0.3u l=2.5u
 XRBL  rb   enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u
 XRI1P rbb  rb   vrail vrail sg13_hv_pmos w=0.6u l=0.5u
 XRI1N rbb  rb   vss  vss   sg13_hv_nmos w=0.3u l=0.5u
@@ -154,8 +153,8 @@ XENN  ena  enb_r vss  vss   sg13_hv_nmos w=0.3u l=0.5u
 XTBP  tb   ena  vrail vrail sg13_hv_pmos w=0.3u l=0.5u
 XTBN  tb   vbn  tb1  vss   sg13_hv_nmos w=0.9u l=4u      ; 170 nA
 XTBE  tb1  ena  vss  vss   sg13_hv_nmos w=1u l=0.5u
-XCTB  tb   vss  cap_cmim w=3.6u l=3.6u
-XQP   q    tb   vrail vrail sg13_hv_pmos w=0.3u l=1u
+XCTB  tb   vss  cap_cmim w=2.6u l=2.6u                  ; with about 12 fF of wiring
+XQP   q    tb   vrail vrail sg13_hv_pmos w=1u l=0.5u      ; q's wiring is 20 fF
 XQN   q    enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u
 XBP1  bs1  q    vrail vrail sg13_hv_pmos w=1u l=0.5u      ; bst = NOR(q, enb_r)
 XBP2  bst  enb_r bs1 vrail sg13_hv_pmos w=1u l=0.5u
@@ -166,15 +165,15 @@ XBN2  bst  enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u
 XT2P  t2   q    vrail vrail sg13_hv_pmos w=0.3u l=0.5u
 XT2N  t2x  vbn  vss  vss   sg13_hv_nmos w=0.8u l=8u      ; 73 nA
 XT2E  t2   q    t2x  vss   sg13_hv_nmos w=0.5u l=0.5u
-XQ2P  q2   t2   vrail vrail sg13_hv_pmos w=0.3u l=1u
+XQ2P  q2   t2   vrail vrail sg13_hv_pmos w=1u l=0.5u
 XQ2N  q2   enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u
 
 * ---- ready timer ----
+* tr has no capacitor of its own: its drawn wiring, about 17 fF, sets the time.
 XTRP  tr   q2   vrail vrail sg13_hv_pmos w=0.3u l=0.5u
 XTRN  tr1  vbn  vss  vss   sg13_hv_nmos w=1u l=8u        ; 94 nA
 XTRE  tr   q2   tr1  vss   sg13_hv_nmos w=1u l=0.5u
-XCTR  tr   vss  cap_cmim w=3.5u l=3.5u
-XRP1  r1   tr   vrail vrail sg13_hv_pmos w=0.3u l=1u
+XRP1  r1   tr   vrail vrail sg13_hv_pmos w=1u l=0.5u
 XRN1  r1   enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u
 XRI3P r2   r1   vrail vrail sg13_hv_pmos w=0.6u l=0.5u
 XRI3N r2   r1   vss  vss   sg13_hv_nmos w=0.3u l=0.5u

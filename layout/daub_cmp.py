@@ -25,44 +25,44 @@ ROWS = [
     ("n", ["D_N", "XM1A", "XM2C", "XM2A", "D_N"]),
     ("n", ["D_N", "XM2B", "D_N:1.2u:2u:1", "XM1B", "D_N"]),
     ("n", ["XCLS", "XCLA", "XMS1", "XMQ", "XMS2", "XTW", "XTWS", "XVGL"]),
-    ("n", ["XGBE", "XGBN", "XNTE", "XNT", "XMA", "XMB", "XNM", "XNMO", "XI4N", "XI4L", "XO4L"]),
-    ("p", ["XGBO", "XD1H", "XPA", "XPAX", "XPBX", "XPB", "XPBO", "XPAO", "XO3H", "XI4P"]),
+    ("n", ["XGBE", "XGBN", "XNTE", "XNT", "XMA", "XMB", "XNM", "XNMO", "XI4N", "XI4L", "XO4L", "XOKN1",
+           "XOKN2"]),
+    ("p", ["XGBO", "XD1H", "XPA", "XPAX", "XPBX", "XPB", "XPBO", "XPAO", "XO3H", "XI4P", "XOKL", "XOKB",
+           "XOKP1", "XOKP2"]),
     ("n", ["XRSN", "XENN", "XTBN", "XTBE", "XQN", "XBN1", "XBN2", "T", "XT2N", "XT2E", "XQ2N",
            "XTRN", "XTRE", "XRN1", "XRI3N", "XRI4N"]),
     ("p", ["XPVH", "XV2D", "XV2H", "XPCG", "XGBC", "XGBD", "XGBH", "XENP", "T", "XTBP", "XQP", "XBP1",
            "XBP2", "XT2P", "XQ2P", "XTRP", "XRP1", "XRI3P", "XRI4P"]),
-    ("n", ["XRT", "XRTE", "XRA", "XRB", "XRH", "XRHE", "XRBL", "XRI1N", "XRI2N", "XOKN1", "XOKN2"]),
-    ("p", ["XRML", "XRMO", "XRSI", "XRSP", "XRSQ", "XRI1P", "XRI2P", "XOKL", "XOKB", "XOKP1", "XOKP2"]),
+    ("c", ["XCTB"]),
+    ("n", ["XRT", "XRTE", "XRB", "XRH", "XRA", "XRHE", "XRBL", "XRI1N", "XRI2N"]),
+    ("p", ["XRML", "XRMO", "XRI1P", "XRI2P", "XRSI", "XRSP", "XRSQ"]),
     ("w", ["XRS1", "XRS2", "XRS3", "XRS4", "XRS5", "XRS6", "XRS7", "XRS8"]),
     ("c", ["XRC4", "XRC1", "XRC5"]),
     ("c", ["XRC6", "XRCT", "XRC2"]),
     ("c", ["XRC3", "XRC7", "XRC8"]),
-    ("c", ["XCCG", "XCTB", "XCTR"]),
 ]
 
 # ---- tracks: the nets of the channel above each row, bottom to top ----
 TRACKS = [
     ["nb1", "vbn", "vss", "vp", "en_r", "nb2", "bst", "v2x", "vp2", "vcg", "ncg", "enb_r"],
-    ["d1", "vg", "vp", "vrail"],
-    ["d1", "vg", "s1", "vthi", "vss"],
-    ["vg", "d1", "vthi", "s1", "vss"],
-    ["d1", "vg", "vthi", "s1", "xcl", "xtw", "s0", "vfb", "vth", "vcg", "q2", "enb_r", "vss"],
-    ["d1", "vg", "na", "nb", "cs", "nm", "o3", "o4", "i4", "nt1", "vbn", "vss", "en_r", "vcg", "enb_r",
-     "gbd", "gb1", "bst"],
-    ["d1", "vg", "na", "nb", "o3", "nm", "o4", "en_r", "vrail", "gbd"],
+    ["d1", "vp", "vrail", "vg"],
+    ["d1", "vss", "vg", "vthi", "s1"],
+    ["d1", "vss", "vg", "vthi", "s1"],
+    ["d1", "vss", "vg", "vthi", "s1", "xcl", "xtw", "s0", "vfb", "vth", "vcg", "q2", "enb_r"],
+    ["d1", "vss", "vg", "na", "vbn", "nb", "cs", "en_r", "nm", "vcg", "o3", "enb_r", "o4", "bad", "i4",
+     "nt1", "ok_r", "gbd", "gb1", "bst"],
+    ["d1", "vrail", "vg", "en_r", "na", "gbd", "nb", "vp", "o3", "okl", "nm", "bad", "o4", "ok1", "ok_r"],
     ["st", "enb_r", "vss", "ena", "tb", "vbn", "tb1", "q", "bst", "t2x", "t2", "q2", "tr1", "tr", "r1",
      "r2", "rdy_r"],
     ["vp", "en_r", "vp2", "vcg", "gbd", "ena", "enb_r", "vrail", "tb", "q", "bs1", "bst", "t2", "q2", "tr",
      "r1", "r2", "rdy_r"],
-    ["rn1", "vbn", "vss", "rcs", "en_r", "rb", "rt", "rm", "vref", "rh1", "enb_r", "rbb", "bad", "ok_r",
-     "o4"],
-    ["rm", "vrail", "rb", "st", "vp2", "sp", "enb_r", "q", "rbb", "bad", "okl", "vp", "en_r", "ok1", "o4",
-     "ok_r"],
+    ["tb", "vss"],
+    ["rn1", "vbn", "vss", "rcs", "en_r", "rb", "rt", "rm", "vref", "rh1", "enb_r", "rbb", "bad"],
+    ["rm", "vrail", "rb", "st", "vp2", "sp", "enb_r", "q", "rbb", "bad"],
     ["rs1", "st", "rs2", "rs3", "rs4", "rt", "rs6", "rs7", "vss"],
     ["rt", "vss", "st"],
     ["rt", "vss", "st"],
     ["rt", "st", "vss"],
-    ["vcg", "vss", "tb", "tr"],
 ]
 
 # ---- spines: Metal4 columns joining a net's tracks, placed amid its columns in this order ----
@@ -239,20 +239,19 @@ def route(sheet, rows):
     track_y = [{net: base + i * TRACK_PITCH for i, net in enumerate(TRACKS[k])}
                for k, (base, _, _) in enumerate(rows)]
     spine_x, taken = {}, []
+    for k, (base, columns, _) in enumerate(rows):
+        for column in columns:
+            if column.layer == "Metal4":  # cap plates rise on Metal4 to their tracks
+                taken.append((column.x, column.y - 0.5, track_y[k][column.net] + 0.5))
     for net in SPINES:
         ys = [t[net] for t in track_y if net in t]
         low, high = min(ys), max(ys)
         crossed = [k for k, (base, _, _) in enumerate(rows) if low <= base <= high]
-        if any(ROWS[k][0] == "c" for k in crossed):
-            # past the cap rows' Metal4 columns
-            start = 1.0 + max(rows[k][2] for k in crossed)
-            steps = [start + i * COLUMN_PITCH for i in range(200)]
-        else:
-            # over the devices, amid the net's own columns, so its tracks stay short
-            xs = [c.x for k in crossed for c in rows[k][1] if c.net == net]
-            start = sorted(xs)[len(xs) // 2]
-            steps = [start + (i // 2 + 1) * COLUMN_PITCH * (1 if i % 2 else -1) for i in range(400)]
-            steps.insert(0, start)
+        # amid the net's own columns, so its tracks stay short
+        xs = [c.x for k in crossed for c in rows[k][1] if c.net == net]
+        start = sorted(xs)[len(xs) // 2]
+        steps = [start + (i // 2 + 1) * COLUMN_PITCH * (1 if i % 2 else -1) for i in range(400)]
+        steps.insert(0, start)
         for x in steps:
             if not any(abs(x - x2) < COLUMN_PITCH and not (high < low2 or low > high2)
                        for x2, low2, high2 in taken):

@@ -59,6 +59,17 @@ X1 vrail 0 vfb vth vbn en_r enb_r ok_r rdy_r vref daub_cmp
 * leakage on the rail-good tap, zero except in the operating points
 Ilk  x1.rt 0 dc 0
 
+* stack current replicas
+* A drawn cell's devices are renumbered, so the stack's end elements are read through copies: a
+* diode of the same size across a buffered copy of each end element's voltage.
+Ebot  rbot_s 0 x1.rs7 0 1
+Vbot  rbot_d 0 0
+Xbot  rbot_d rbot_d rbot_s rbot_s sg13_lv_pmos w=1.3u l=1u
+Etop  rtop_s 0 x1.st 0 1
+Etp1  rtop_g 0 x1.rs1 0 1
+Vtop  rtop_d rtop_g 0
+Xtop  rtop_d rtop_d rtop_s rtop_s sg13_lv_pmos w=1.3u l=1u
+
 .control
 set num_threads=1
 
@@ -366,10 +377,10 @@ echo "rdy_min_over_rail = $&rdyr"
 alterparam dip=0
 alterparam vrail=1.6
 reset
-save v(x1.rt) v(x1.st) @n.x1.xrs8.nsg13_lv_pmos[ids]
+save v(x1.rt) v(x1.st) i(Vbot)
 dc v.xref.vref 0.5 0.6 0.01
 let k = length(v(x1.rt))-1
-let rgi = 1e12*@n.x1.xrs8.nsg13_lv_pmos[ids][k]
+let rgi = 1e12*i(Vbot)[k]
 let rge = 1000*(v(x1.rt)[k]-0.375*v(x1.st)[k])
 let rt0 = v(x1.rt)[k]
 set rt0 = "$&rt0"
@@ -388,10 +399,10 @@ echo "rg_leak_mv = $&rgl"
 alter Ilk dc = 0
 alterparam vrail=3.3
 reset
-save @n.x1.xrs1.nsg13_lv_pmos[ids]
+save i(Vtop)
 dc v.xref.vref 0.5 0.6 0.01
-let k = length(@n.x1.xrs1.nsg13_lv_pmos[ids])-1
-let p1 = 3.3e9*@n.x1.xrs1.nsg13_lv_pmos[ids][k]
+let k = length(i(Vtop))-1
+let p1 = 3.3e9*i(Vtop)[k]
 echo "rg_stack_nw = $&p1"
 .endc
 .end

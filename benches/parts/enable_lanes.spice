@@ -15,6 +15,10 @@
 Vdd   vdd   0 pwl(0 0 1u {vdd})
 Vpor  vdd_por vdd 0
 Vrail vrail 0 pwl(0 0 1u {vrail})
+* Breakpoints every 0.2 us through start-up hold the step down while the supplies settle: with 2 us
+* steps the 1 ms run at fast, 3.3 V stopped at 1.7 us ("timestep too small" on V_fb).
+Vbrk  brk   0 pwl(0 0 1.2u 0 1.4u 0 1.6u 0 1.8u 0 2.0u 0 2.2u 0 2.4u 0 2.6u 0 2.8u 0 3.0u 0 3.5u 0 4u 0 5u 0)
+Rbrk  brk   0 1k
 Ven   en_s  0 pwl(0 0 {ten} 0 {ten+5n} {vdd})
 Vten  tenn  0 {ten}
 Vlo   lo_s  0 0
