@@ -171,7 +171,7 @@ XQ2N  q2   enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u
 * ---- ready timer ----
 * tr has no capacitor of its own: its drawn wiring, about 17 fF, sets the time.
 XTRP  tr   q2   vrail vrail sg13_hv_pmos w=0.3u l=0.5u
-XTRN  tr1  vbn  vss  vss   sg13_hv_nmos w=1u l=8u        ; 94 nA
+XTRN  tr1  vbn  vss  vss   sg13_hv_nmos w=1.2u l=8u      ; 113 nA
 XTRE  tr   q2   tr1  vss   sg13_hv_nmos w=1u l=0.5u
 XRP1  r1   tr   vrail vrail sg13_hv_pmos w=1u l=0.5u
 XRN1  r1   enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u

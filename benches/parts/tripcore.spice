@@ -19,5 +19,6 @@ cw_okr ok_r 0 5f
 .subckt daub_triplane vrail vdd c0 c1 c2 c3 ok vfb vhi=0.280 vlo=0.220 tdrop=5u tramp=10u tend=40u
 Vf  f 0 pwl(0 0 1u {vrail} {tdrop} {vrail} {tdrop+10n} {vhi} {tramp} {vhi} {tend} {vlo})
 Rf  f vfb 10k
+Cf  vfb 0 100f   ; the sink's drain, its wiring and the pad, as in the fixture
 Xc  vrail vdd vfb c0 c1 c2 c3 ok daub_tripcore
 .ends daub_triplane

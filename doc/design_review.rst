@@ -1,0 +1,243 @@
+.. ==========================================================================================
+.. design_review.rst  design-review findings, fixes and covering runs
+.. ==========================================================================================
+
+DAUB design review
+==================
+
+1. Scope
+--------
+
+The plan was read by reviewers who had no part in it, each hunting one kind of failure (ordinary
+operation; limits, errors and mode changes; the budgets). A second review read the plan again, and a
+third read the first whole circuit, whose fixes a further reading checked. Each finding below gives the
+failing case, its severity, the fix or the reason for none, and the bench, row or recorded run that
+covers it. No limit was eased for any fix.
+
+Severity is graded as follows: a blocker fails a locked row at a corner the specification names; a
+major finding fails a row, or leaves a row that cannot show the case; a minor finding costs margin only.
+
+Status figures come from the CI run named in section 5. In that run the comparator (daub_cmp) and the
+test switch (daub_tsw) are simulated from their drawn and extracted layouts, with wiring capacitance,
+and every other block from its schematic. A figure tagged schematic comes from an earlier run on
+schematics alone, named where it is given.
+
+2. Findings on the plan
+-----------------------
+
+The following table lists the findings of the first review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 7 24 17 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-1
+     - Slow, code 15, 1.8 V rail, V_fb 400 mV, enable after a long disable: Vg rises 1.2 V on about 60 fF
+       from 40 nA, about 1.8 us. A floating Vg also lets M1 draw from V_fb while disabled.
+     - blocker
+     - Vg held at vss while disabled, a boost of the reference branch in a window after enable.
+     - enable bench (six monitors, codes 0 and 15, both rails, 1 ms disabled); power bench disabled
+       windows; rows enable_valid, ifb, idle_*.
+     - @DR1@
+   * - DR-2
+     - Typical, 3.3 V, 50 kOhm, enable at the pulse onset: the deglitcher is released while the
+       unbiased comparator reads fail, a flag pulse of about 0.5 us.
+     - major
+     - M1's drain and ok_r held at OK while disabled; the deglitcher armed by rdy from the rail side.
+     - enable bench case with V_fb falling from the rail as en rises; blk_dg startup_glitch; row
+       dg_startup.
+     - @DR2@
+   * - DR-3
+     - 50 kOhm channel with en at the onset: a 400 ns clock from the crossing fails a compliant design,
+       and a run with no crossing proves nothing.
+     - major
+     - en 2 us ahead of the pulse, a mid-pulse crossing at every corner, expected events printed, zero
+       expected counted as an error; a deglitcher with twice its time constant planted as a fault.
+     - channel bench at every corner; scorer tests; fault dg_resistor_double (fails dg_assert).
+     - @DR3@
+   * - DR-4
+     - Slow, wcs: holding a 65 % duty 13.56 MHz fail input needs about 160-290 ns of deglitch delay,
+       against the 400 ns step.
+     - major
+     - Asymmetric deglitcher (ignores fail pulses of 40 ns or less, asserts within 120 ns at slow) on
+       rppd; the comparator's own bandwidth averages the carrier.
+     - blk_dg with single pulses and carrier trains; blk_dg_times under mismatch; rows dg_ignore,
+       dg_assert, dg_ignore_mc, dg_assert_mc, step_delay.
+     - @DR4@
+   * - DR-5
+     - Typical, 3.3 V, a search decision at +10 mV: M1's drain climbs about 2 V with 25-36 nA, 1.4-2.2 us
+       against the 1 us clock.
+     - major
+     - The second stage compares M1's drain with Vg, so the drain moves about 0.2 V near the trip.
+     - search bench (1 MHz through the test switch, codes 5/6 and 13/14); blk_cmp 10 mV steps.
+     - @DR5@
+   * - DR-6
+     - Code 0 at 3.3 V against code 15 at 1.8 V: M1's drain-source voltage differs from M2's by up to
+       1.4 V, about 13 mV of offset.
+     - major
+     - At the trip point both drains sit at Vg, so channel-length modulation cancels.
+     - trip bench at both rails; rows trip_error, dnl, monotonic.
+     - @DR6@
+   * - DR-7
+     - 260 and 420 mV sit 10 mV from codes 5/6 and 13/14, so a 15 mV error can return 4 or 12; a model
+       fitted at 50 mV misses slow decisions.
+     - major
+     - Codes 5, 6, 13 and 14 within 5 mV at typical; a transistor search bench at every corner; the
+       model fits delay against overdrive.
+     - trip figures trip5 to trip14; search rows; model rows (pending).
+     - @DR7@
+   * - DR-8
+     - Typical, enabled, vrail 3.3 V to 0 V or to 1.2 V: the down-shifter's latch holds ok high with no
+       drive, and the comparator is out of range between 0.9 and 1.8 V.
+     - blocker
+     - Rail-good in daub_cmp forces ok_r low below about 1.6 V; daub_ls's output is forced low when the
+       rail is absent.
+     - supplies bench phases 3 and 4; rows supplies_errors, rail_collapse_flag; blk_cmp rail-good
+       figures.
+     - @DR8@
+   * - DR-9
+     - Fast, vrail 3.3 V, vdd lost or at 0.7 V: the up-shifters hold en_r and tst_r high, atest tied to
+       V_fb, M2 lifts the unpowered ladder.
+     - major
+     - daub_lsup forces its outputs off below about 0.7 V of vdd; an hv isolation switch between M2 and
+       the ladder; latches started wrong by .ic in the benches.
+     - supplies bench phases 1, 5 and 6; rows supplies_errors, supplies_vth; blk_lsup.
+     - @DR9@
+   * - DR-10
+     - Any corner, V_fb falling at 5 mV/us: the comparator's lag of 7-10 mV is read as trip error.
+     - major
+     - A ramp whose halved rate moves the trip by 1 mV or less.
+     - trip bench's half-rate twin at code 5; row trip_ramp_lag.
+     - @DR10@
+
+The second review of the plan found one more case, listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 7 24 17 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - Second review
+     - The channel rail vanishes while enabled: the down-shifters force ok and rdy low, and a deglitcher
+       armed by rdy AND en would hold flag at 0.
+     - blocker
+     - The deglitcher counts a low rdy as a failure once the enable's start-up blank is over (the blank
+       ends when rdy rises, or after 1.5-10 us when it never does).
+     - supplies bench phase 4; blk_dg t_blank_ns; rows rail_collapse_flag, dg_blank.
+     - @DRS@
+
+3. Findings on the first whole circuit
+--------------------------------------
+
+The following table lists the findings on the first whole circuit. Where the further reading amended a
+fix (DR-11a to DR-16a), the amended fix is the one built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 7 24 17 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-11, DR-11a
+     - 30 samples at typical, 1 ms ramp: 6 released at 0.35-0.39 V; at fast one sample re-asserted at
+       0.740 V. A larger pair alone would slow the cell's inputs on the 10 us ramps.
+     - blocker
+     - Delta-Vbe cell of ratio 48 with equal branches (gain from offset to trip about 4), compensated
+       by cmim so that its inputs follow the 10 us ramps; a 60 um2 pair with one long mirror; a clamped
+       first stage; an hv lockout with an always-on pull-up that holds por_n low below about 0.6 V.
+     - por bench, 30 samples at every corner and both ramps; rows por_release_mc, por_reassert_mc,
+       por_release, por_reassert, por_current.
+     - @DR11@
+   * - DR-12, DR-12a
+     - A 2-sigma draw in the second stage's 0.3/1.2 um mirror moves step delay at fast, 3.3 V, from 353
+       to 391 ns; the enable path's six small mirrors add about 245 ns by root sum of squares.
+     - major
+     - Mirrors, tail, boost and timer slaves lengthened (4-8 um), their gate capacitance in the nominal.
+     - step and enable_short benches, 10 samples at fast on both rails; rows step_delay_mc,
+       enable_valid_mc.
+     - @DR12@
+   * - DR-13, DR-13a
+     - At slow the rectifier held the rail near 3.2 V, so the least-headroom case was never run; at
+       1.8 V the scorer would count rail-good's own flag as wrong.
+     - major
+     - The rectifier's envelope follows the corner's rail; the scorer counts a flag as right while the
+       rail is below rail-good's rising threshold (1.75 V) and for 0.4 us after.
+     - channel bench at every corner; scorer tests; rows function_typ, channel, rect_crossing.
+     - @DR13@
+   * - DR-14
+     - A 25 nA stand-in loaded the ladder's tap where the comparator draws about 100 nA and its boost
+       more: up to 6 mV at slow, code 15.
+     - major
+     - The ladder bench loads each tap with daub_cmp itself; a 135 kOhm string of 8.4 um rppd units
+       and 4 um selectors.
+     - blk_ladder at every corner; row ladder_error.
+     - @DR14@
+   * - DR-15, DR-15a
+     - Eight hv PMOS diodes carry 54 fA near 1.6 V at slow, below the simulator's own shunts, so the
+       rail-good tap had no DC solution; widening them cannot span the corners.
+     - major
+     - Eight lv PMOS diodes, each in its own well, fed from the rail through a capped hv source, with a
+       precharge at enable; replicas read the stack current in the drawn cell.
+     - blk_cmp operating points at 1.6 and 3.3 V with a 6 pA leak on the tap; blk_rg under mismatch;
+       rows cmp_rg_stack, cmp_rg_power, cmp_rg_mc.
+     - @DR15@
+   * - DR-16, DR-16a
+     - Code 5, 3.3 V, V_fb 1 mV past the trip: the decision takes about 1 us and draws up to 80 uA, 57 uW
+       over 1 us at fast against 9 uW. Limiting current after the second stage would cost step delay.
+     - major
+     - A latching second stage (cross-coupled loads 1.5 times the diodes), a limited o4 inverter and
+       NOR pull-up, the fail side mirrored at half.
+     - cross bench at every corner; rows cross_power, step_delay.
+     - @DR16@
+
+4. Findings on the drawn comparator
+-----------------------------------
+
+Drawing the comparator changed the circuit (section Layout of the design-failures log), so the same
+kind of reading was applied to the drawn cell. The following table lists what it found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 7 24 17 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - Drawn nodes
+     - The first floorplan's 0.72 pF of wiring made the comparator three times slower (step at fast 364
+       ns, ready 1146 ns at slow).
+     - blocker
+     - Compacted routing, resized second-stage tail, timer pull-ups and timing capacitors, rail-good
+       trim and mirror for the drawn nodes.
+     - every bench on the extracted comparator; rows step_delay, cmp_delay, cmp_ready, supplies_errors.
+     - @DRD@
+   * - OK-going decision
+     - At 10 mV of overdrive the drawn comparator needs about 1 us to return to OK, because M1's drain
+       falls about 0.6 V on the fail side.
+     - major
+     - Not fixed yet: a fail-side clamp on d1 that leaves the trip untouched.
+     - search bench; rows search_260_typ, search_420_typ.
+     - @DRO@
+
+5. Run
+------
+
+@RUN@

@@ -1,7 +1,7 @@
 # Design failures
 
-Each failure met while building DAUB: symptom, cause, fix. Figures are schematic-level runs of the
-named bench at the named corner.
+Each failure met while building DAUB: symptom, cause, fix. Figures are runs of the named bench at the
+named corner, on the schematic unless the entry says the comparator was drawn.
 
 ## Comparator
 
@@ -272,3 +272,40 @@ named bench at the named corner.
   up at the comparator's edge. With the base resistance removed from a copy of the model the same run
   finished. Fix: the bench sets trtol=1 (about 40 % more run time); all 180 mismatch runs (30 samples,
   three corners, both ramps) then finished.
+
+## Layout
+
+- **The test switch's gate pads broke Metal1 space** (daub_tsw, M1.b, 0.175 um against 0.18 um) once the
+  via helper grew every Metal1 landing by 10 nm on each side for Metal1 area. Fix: the landing grows
+  sideways only.
+- **The drawn comparator was three times slower than its schematic** (blk_cmp, slow: fall to fail 228 ns
+  against 73 ns, ready 1146 ns against 331 ns; step at fast 364 ns against 165 ns). Cause: the wiring of
+  the first floorplan, 720 fF in all, on nodes that carry 50-200 nA. Runs with the wiring of one group of
+  nets removed at a time named the culprits: the latch nodes na, nb, cs and nm (fall 225 to 89 ns), the
+  timer logic q, q2 and r1 behind 0.3/1 um pull-ups (ready 605 to 234 ns), the ready timer's node tr, and
+  the rail-good nodes rt, st, rb and rm. Fix, in turn: spines placed amid their own columns across the
+  cap rows, the timing capacitors' row beside the timer rows, the NOR beside the second stage, switching
+  nets kept off each other's tracks (0.72 pF to 0.60 pF of wiring); the second-stage tail from 189 to
+  283 nA, 1/0.5 um pull-ups in the timer logic, the window capacitor cut to 2.6 um and the ready timer's
+  removed, so that each timer's capacitance with its wiring is what the schematic had; the vcg cmim
+  removed, since the net's own wiring is larger. Drawn: fall 148-176 ns, ready 397-439 ns, step at fast
+  316 ns (blk_cmp and step by signoff sim).
+- **Rail-good lagged 1 us and its falling threshold dropped to 1.44 V** (blk_cmp, slow, drawn; supplies
+  phase 3 at slow flagged 0.2 us late). Cause: 26 fF of wiring from the tap to vss put the capacitive
+  divider's ratio below 3/8, and the detector's 0.3/5 um mirror and tail were slow on the drawn rb and
+  rm. A larger trim capacitor made it worse (tap 27 mV high at 1.5 V). Fix: the trim kept at 2.9 um, the
+  mirror at 0.3/2.5 um and the tail at 143 nA: the flag rises 0.6 us after the rail reaches 1.5 V, and
+  the falling threshold on the ramp is 1.50-1.57 V.
+- **The stack current could not be read from the drawn cell** (blk_cmp: "no such variable" at fast).
+  Cause: the bench probed the bottom and top stack devices by instance name, and extraction renumbers
+  them. Fix: diode replicas of the same size across buffered copies of the end elements' voltages.
+- **"Timestep too small" on V_fb at 1.7 us** (enable, fast, 3.3 V rail, drawn). Cause: 2 us steps
+  through start-up once the comparator's nodes carried their wiring. Fix: breakpoints every 0.2 us up to
+  5 us in the enable lanes; trtol 1 also cured it but tripled the run time.
+- **Open: the OK-going decision at 10 mV takes about 1 us** (blk_cmp dly_rise10_ns 942-1049 ns, slow and
+  fast, drawn), so the transistor search at 1 MHz returns codes 4 and 12 at typ. Cause: on the fail side
+  d1 falls about 0.6 V, and 10 mV of overdrive leaves some 25 nA to lift its 45 fF (22 fF of it wiring).
+  Moving d1's tracks away from Vg and a smaller second-stage input pair changed nothing; halving d1's
+  wiring gave 806 ns. Next: a fail-side clamp that limits d1's swing without touching the trip.
+- **Open: a slow decision costs 10.6 uW over 1 us at fast** (cross, drawn; 8.6 uW held). Cause: the
+  larger second-stage tail, and a stage that rests mid-rail while the latch decides slowly.
