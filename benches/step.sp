@@ -25,6 +25,9 @@ Vfbs  fbs 0 pwl(0u 0 1u {vrail} 3.5u {vrail} 3.51u 0.200 5.0u 0.200 5.01u 0.100 
 Rfb   fbs vfb 10k
 Xd    vrail vdd vdd_por vfb atest en_s tst_s c0_s c1_s c2_s c3_s flag porn daub_fix
 Rat   atest 0 10Meg
+* trtol 1: with the drawn comparator a mismatch sample at fast, 3.3 V stopped at 15 us ("timestep too
+* small" on vref).
+.options trtol=1
 * No KLU: with it ngspice stopped at fast, 3.3 V, as the flag rose ("timestep too small").
 .control
 save v(vfb) v(flag) v(vdd)

@@ -23,6 +23,9 @@ Vc3   c3    0 pwl(0 0 1u {b3*vdd})
 X1    vrail vdd c0 c1 c2 c3 ok vfb daub_triplane vhi={vtap+0.03} vlo={vtap-0.03} tend={tstop}
 
 .option klu
+* trtol 1: with the drawn comparator the slow, 3.3 V run stopped at 0.27 us ("timestep too small" on
+* V_fb) as the supplies came up.
+.options trtol=1
 .control
 save v(vrail) v(ok) v(vfb)
 set trips = ( )

@@ -31,7 +31,7 @@ XPCG  vcg  vp2  vrail vrail sg13_hv_pmos w=0.3u l=1u     ; 25 nA
 XNCG1 vcg  vcg  ncg  vss   sg13_hv_nmos w=0.5u l=4u
 XNCG2 ncg  ncg  vss  vss   sg13_hv_nmos w=0.5u l=4u
 XNCGL vcg  enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u
-XGBC  vcg  gbd  vrail vrail sg13_hv_pmos w=1u l=0.5u     ; charges the cmim in the window
+XGBC  vcg  gbd  vrail vrail sg13_hv_pmos w=1u l=0.5u     ; charges vcg's wiring in the window
 
 * ---- common-gate pair ----
 * At the trip d1 equals Vg, so channel-length modulation cancels at every rail and code.

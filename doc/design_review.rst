@@ -44,7 +44,7 @@ The following table lists the findings of the first review of the plan.
      - Vg held at vss while disabled, a boost of the reference branch in a window after enable.
      - enable bench (six monitors, codes 0 and 15, both rails, 1 ms disabled); power bench disabled
        windows; rows enable_valid, ifb, idle_*.
-     - @DR1@
+     - Handled: enable_valid 528-746 ns over the corners and rails; ifb 97 nA; idle currents 2.0, 58.6 and 0.8 nA at fast.
    * - DR-2
      - Typical, 3.3 V, 50 kOhm, enable at the pulse onset: the deglitcher is released while the
        unbiased comparator reads fail, a flag pulse of about 0.5 us.
@@ -52,7 +52,7 @@ The following table lists the findings of the first review of the plan.
      - M1's drain and ok_r held at OK while disabled; the deglitcher armed by rdy from the rail side.
      - enable bench case with V_fb falling from the rail as en rises; blk_dg startup_glitch; row
        dg_startup.
-     - @DR2@
+     - Handled: no false flag in the falling cases at any corner in the nominal runs; dg_startup 0. Under mismatch at fast, 1.8 V, 7 of 10 samples flag falsely (open, enable_valid_mc).
    * - DR-3
      - 50 kOhm channel with en at the onset: a 400 ns clock from the crossing fails a compliant design,
        and a run with no crossing proves nothing.
@@ -60,7 +60,7 @@ The following table lists the findings of the first review of the plan.
      - en 2 us ahead of the pulse, a mid-pulse crossing at every corner, expected events printed, zero
        expected counted as an error; a deglitcher with twice its time constant planted as a fault.
      - channel bench at every corner; scorer tests; fault dg_resistor_double (fails dg_assert).
-     - @DR3@
+     - Handled: errors 0 at every corner, with 1, 2 and 1 expected events at typ, slow and fast; the planted fault fails dg_assert.
    * - DR-4
      - Slow, wcs: holding a 65 % duty 13.56 MHz fail input needs about 160-290 ns of deglitch delay,
        against the 400 ns step.
@@ -69,21 +69,21 @@ The following table lists the findings of the first review of the plan.
        rppd; the comparator's own bandwidth averages the carrier.
      - blk_dg with single pulses and carrier trains; blk_dg_times under mismatch; rows dg_ignore,
        dg_assert, dg_ignore_mc, dg_assert_mc, step_delay.
-     - @DR4@
+     - Handled: dg_ignore 50 ns, dg_assert 106 ns (slow); under mismatch 50.0 ns and 116.3 ns; step_delay 262-301 ns.
    * - DR-5
      - Typical, 3.3 V, a search decision at +10 mV: M1's drain climbs about 2 V with 25-36 nA, 1.4-2.2 us
        against the 1 us clock.
      - major
      - The second stage compares M1's drain with Vg, so the drain moves about 0.2 V near the trip.
      - search bench (1 MHz through the test switch, codes 5/6 and 13/14); blk_cmp 10 mV steps.
-     - @DR5@
+     - Open on the drawn comparator: the search returns 4 and 12 at typ and fast (within one code at every corner), because the OK-going 10 mV decision takes about 1 us.
    * - DR-6
      - Code 0 at 3.3 V against code 15 at 1.8 V: M1's drain-source voltage differs from M2's by up to
        1.4 V, about 13 mV of offset.
      - major
      - At the trip point both drains sit at Vg, so channel-length modulation cancels.
      - trip bench at both rails; rows trip_error, dnl, monotonic.
-     - @DR6@
+     - Handled: trip_error 1.9-3.3 mV over both rails and corners; dnl 0.012 LSB.
    * - DR-7
      - 260 and 420 mV sit 10 mV from codes 5/6 and 13/14, so a 15 mV error can return 4 or 12; a model
        fitted at 50 mV misses slow decisions.
@@ -91,7 +91,7 @@ The following table lists the findings of the first review of the plan.
      - Codes 5, 6, 13 and 14 within 5 mV at typical; a transistor search bench at every corner; the
        model fits delay against overdrive.
      - trip figures trip5 to trip14; search rows; model rows (pending).
-     - @DR7@
+     - Partly: trip figures within 5 mV at typ; the exact search codes miss as DR-5 says; the model is not built.
    * - DR-8
      - Typical, enabled, vrail 3.3 V to 0 V or to 1.2 V: the down-shifter's latch holds ok high with no
        drive, and the comparator is out of range between 0.9 and 1.8 V.
@@ -100,7 +100,7 @@ The following table lists the findings of the first review of the plan.
        rail is absent.
      - supplies bench phases 3 and 4; rows supplies_errors, rail_collapse_flag; blk_cmp rail-good
        figures.
-     - @DR8@
+     - Handled: supplies_errors 0 and rail_collapse_flag 0 at every corner.
    * - DR-9
      - Fast, vrail 3.3 V, vdd lost or at 0.7 V: the up-shifters hold en_r and tst_r high, atest tied to
        V_fb, M2 lifts the unpowered ladder.
@@ -108,13 +108,13 @@ The following table lists the findings of the first review of the plan.
      - daub_lsup forces its outputs off below about 0.7 V of vdd; an hv isolation switch between M2 and
        the ladder; latches started wrong by .ic in the benches.
      - supplies bench phases 1, 5 and 6; rows supplies_errors, supplies_vth; blk_lsup.
-     - @DR9@
+     - Handled: supplies_errors 0, supplies_vth 0.0015 mV; up-shifter off 2.6 us after vdd loss at slow (blk_lsup outside CI, schematic; open as lsup_vdd_loss).
    * - DR-10
      - Any corner, V_fb falling at 5 mV/us: the comparator's lag of 7-10 mV is read as trip error.
      - major
      - A ramp whose halved rate moves the trip by 1 mV or less.
      - trip bench's half-rate twin at code 5; row trip_ramp_lag.
-     - @DR10@
+     - Handled: ramp_lag 0.54-0.67 mV.
 
 The second review of the plan found one more case, listed below.
 
@@ -135,7 +135,7 @@ The second review of the plan found one more case, listed below.
      - The deglitcher counts a low rdy as a failure once the enable's start-up blank is over (the blank
        ends when rdy rises, or after 1.5-10 us when it never does).
      - supplies bench phase 4; blk_dg t_blank_ns; rows rail_collapse_flag, dg_blank.
-     - @DRS@
+     - Handled: rail_collapse_flag 0 at every corner; dg_blank 2.08-5.67 us.
 
 3. Findings on the first whole circuit
 --------------------------------------
@@ -162,7 +162,7 @@ fix (DR-11a to DR-16a), the amended fix is the one built.
        first stage; an hv lockout with an always-on pull-up that holds por_n low below about 0.6 V.
      - por bench, 30 samples at every corner and both ramps; rows por_release_mc, por_reassert_mc,
        por_release, por_reassert, por_current.
-     - @DR11@
+     - Handled at typ in CI: 30 samples on each ramp release at 0.901-0.958 V and re-assert at 0.827 V or above; por_current 0.98 uA. The slow and fast mismatch runs were not made for this commit (section 5).
    * - DR-12, DR-12a
      - A 2-sigma draw in the second stage's 0.3/1.2 um mirror moves step delay at fast, 3.3 V, from 353
        to 391 ns; the enable path's six small mirrors add about 245 ns by root sum of squares.
@@ -170,7 +170,7 @@ fix (DR-11a to DR-16a), the amended fix is the one built.
      - Mirrors, tail, boost and timer slaves lengthened (4-8 um), their gate capacitance in the nominal.
      - step and enable_short benches, 10 samples at fast on both rails; rows step_delay_mc,
        enable_valid_mc.
-     - @DR12@
+     - Step: 10 samples at fast on each rail, worst 340 ns (met). Enable: 7 of 10 samples at fast, 1.8 V, miss (worst 1776 ns, open as enable_valid_mc), and 8 of 9 with the faster ready timer of cf93589 (worst 1871 ns); 3.3 V samples 523-546 ns.
    * - DR-13, DR-13a
      - At slow the rectifier held the rail near 3.2 V, so the least-headroom case was never run; at
        1.8 V the scorer would count rail-good's own flag as wrong.
@@ -178,7 +178,7 @@ fix (DR-11a to DR-16a), the amended fix is the one built.
      - The rectifier's envelope follows the corner's rail; the scorer counts a flag as right while the
        rail is below rail-good's rising threshold (1.75 V) and for 0.4 us after.
      - channel bench at every corner; scorer tests; rows function_typ, channel, rect_crossing.
-     - @DR13@
+     - Handled: errors 0 at every corner, expected 1, 2 and 1; rect_crossing 14.1-15.8 us.
    * - DR-14
      - A 25 nA stand-in loaded the ladder's tap where the comparator draws about 100 nA and its boost
        more: up to 6 mV at slow, code 15.
@@ -186,7 +186,7 @@ fix (DR-11a to DR-16a), the amended fix is the one built.
      - The ladder bench loads each tap with daub_cmp itself; a 135 kOhm string of 8.4 um rppd units
        and 4 um selectors.
      - blk_ladder at every corner; row ladder_error.
-     - @DR14@
+     - Handled: ladder_error 3.22 mV worst (slow), with daub_cmp on each tap.
    * - DR-15, DR-15a
      - Eight hv PMOS diodes carry 54 fA near 1.6 V at slow, below the simulator's own shunts, so the
        rail-good tap had no DC solution; widening them cannot span the corners.
@@ -195,7 +195,7 @@ fix (DR-11a to DR-16a), the amended fix is the one built.
        precharge at enable; replicas read the stack current in the drawn cell.
      - blk_cmp operating points at 1.6 and 3.3 V with a 6 pA leak on the tap; blk_rg under mismatch;
        rows cmp_rg_stack, cmp_rg_power, cmp_rg_mc.
-     - @DR15@
+     - Handled: stack current 84 pA at slow, 1.6 V; feed 245-268 nW at 3.3 V; tap moves by a few mV with the 6 pA leak; 20 mismatch samples without error.
    * - DR-16, DR-16a
      - Code 5, 3.3 V, V_fb 1 mV past the trip: the decision takes about 1 us and draws up to 80 uA, 57 uW
        over 1 us at fast against 9 uW. Limiting current after the second stage would cost step delay.
@@ -203,7 +203,7 @@ fix (DR-11a to DR-16a), the amended fix is the one built.
      - A latching second stage (cross-coupled loads 1.5 times the diodes), a limited o4 inverter and
        NOR pull-up, the fail side mirrored at half.
      - cross bench at every corner; rows cross_power, step_delay.
-     - @DR16@
+     - Open: 10.7 uW at fast (8.6 uW held; 11.0 uW in the CI run of cf93589), 8.6 uW at typ, 5.5 uW at slow; step_delay is met. Listed as cross_power.
 
 4. Findings on the drawn comparator
 -----------------------------------
@@ -228,16 +228,27 @@ kind of reading was applied to the drawn cell. The following table lists what it
      - Compacted routing, resized second-stage tail, timer pull-ups and timing capacitors, rail-good
        trim and mirror for the drawn nodes.
      - every bench on the extracted comparator; rows step_delay, cmp_delay, cmp_ready, supplies_errors.
-     - @DRD@
+     - Handled: step 262-301 ns, comparator fall 160-176 ns, ready 397-460 ns in the CI run of section 5 (460 ns at slow missed, then the ready timer's slave was widened: 436 ns at slow in the CI run of cf93589).
    * - OK-going decision
      - At 10 mV of overdrive the drawn comparator needs about 1 us to return to OK, because M1's drain
        falls about 0.6 V on the fail side.
      - major
      - Not fixed yet: a fail-side clamp on d1 that leaves the trip untouched.
      - search bench; rows search_260_typ, search_420_typ.
-     - @DRO@
+     - Open: search_260_typ and search_420_typ.
 
 5. Run
 ------
 
-@RUN@
+The status figures come from the CI run of commit 242dbdd (`bash .ci/run` on a clean clone, signoff
+1.6c, ngspice 45), in which daub_cmp and daub_tsw were simulated from their extracted layouts and every
+other block from its schematic. That commit's ready timer carried 94 nA. The CI run of the next
+commit, cf93589 (ready timer at 113 nA, benches otherwise), gave the figures quoted for it above and
+the same figures elsewhere, but four of its runs stopped with "timestep too small" (trip at slow, 3.3 V;
+enable at fast, 3.3 V; a step sample and an enable sample at fast), so those rows had no value there.
+The decks then took trtol 1; the step sample rerun with it by hand gives 263 ns. CI has not run the
+commit that carries that change.
+
+Not run for this commit: the POR's 30 mismatch samples at slow and fast (the locked rows hold the
+typical corner), the crossings of the ranges on the drawn comparator, and noise. The crossings table of the previous circuit
+stands in `crossings/results.md` with the commit that made it.

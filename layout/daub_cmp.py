@@ -17,8 +17,8 @@ PORTS = "vrail vss vfb vth vbn en_r enb_r ok_r rdy_r vref".split()
 # Wells: n (hv NMOS), p (hv PMOS in one n-well at vrail), w (each PMOS in its own n-well, tied to its
 # bulk), c (cmim in slots of 5.2 um). T is a tie between runs of devices. D_N is a dummy unit of the
 # sensing pair, D_N:w:l:ng one of another size. The sensing pair is common-centroid over rows 2 and 3,
-# with the +12 % unit M2C at the centre and its dummy below it; the rail-good array is common-centroid over the first three cap rows with its trim
-# unit at the centre.
+# with the +12 % unit M2C at the centre and its dummy below it. The rail-good array is common-centroid
+# over the last three cap rows, with its trim unit at the centre.
 ROWS = [
     ("n", ["XNB", "XNBE", "XNPB", "XNPBE", "XV2N", "XV2E", "XNCG1", "XNCG2", "XNCGL"]),
     ("p", ["XPDA", "XPL1A", "XPL2A", "XPL2B", "XPL1B", "XPDB"]),

@@ -19,6 +19,9 @@ Vrail vrail 0 pwl(0 0 1u {vrail})
 * steps the 1 ms run at fast, 3.3 V stopped at 1.7 us ("timestep too small" on V_fb).
 Vbrk  brk   0 pwl(0 0 1.2u 0 1.4u 0 1.6u 0 1.8u 0 2.0u 0 2.2u 0 2.4u 0 2.6u 0 2.8u 0 3.0u 0 3.5u 0 4u 0 5u 0)
 Rbrk  brk   0 1k
+* trtol 1: the kit pnp in the POR stopped the 1 ms run at fast, 3.3 V at 0.89 us, as in the POR's own
+* bench.
+.options trtol=1
 Ven   en_s  0 pwl(0 0 {ten} 0 {ten+5n} {vdd})
 Vten  tenn  0 {ten}
 Vlo   lo_s  0 0

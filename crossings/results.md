@@ -71,3 +71,37 @@ The figures below have no row of their own and are given for the record.
 | up-shifter off after vdd loss (us) | 2.58 | 0.50 | 2.58 | 0.08 | 0.08 | 0.09 |
 | sink at code 6, 1 V (uA) | 50.15 | 50.29 | 50.15 | 50.29 | 50.21 | 50.23 |
 | sink knee (mV) | 182 | 195 | 182 | 195 | 180 | 198 |
+
+## 5 Rerun on the drawn comparator
+
+The comparator's, the ladder's and the POR's benches were run again at the same six corners on commit
+cf93589, with daub_cmp simulated from its extracted layout (`signoff sim crossings/daub_crossings.toml
+blk_cmp blk_ladder blk_tsw por --samples 0`, run by hand with the make target's corners). The run was
+stopped before the ladder at tt_hot and the test switch, for want of time; those and the step, level
+shifter, deglitcher and sink benches stand as in section 2, on the earlier schematic.
+
+| row | limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs | tt_cold | tt_hot |
+|---|---|---|---|---|---|---|---|
+| cmp_delay (ns) | <= 200 | 162.7 | 190.5 | 163.4 | 174.3 | 150.9 | no run |
+| cmp_ready (ns) | <= 450 | 431.3 | 340.1 | 426.8 | 384.8 | 434.7 | no run |
+| cmp_rg_stack (pA) | >= 60 | 83.9 | 23474 | 83.9 | 23474 | 493 | no run |
+| cmp_rg_power (nW) | <= 500 | 245 | 268 | 245 | 268 | 217 | no run |
+| ladder_error (mV) | <= 5 | 2.84 | 3.27 | 2.44 | 3.75 | 3.07 | not run |
+| ladder_vdd_absent (mV) | <= 100 | -0.003 | 0.001 | -0.003 | 0.002 | -0.001 | not run |
+| ladder_brownout (mV) | <= 800 | 0.0005 | 0.145 | 0.0005 | 0.146 | 0.0004 | not run |
+| por_release, 10 us ramp (V) | 0.80-1.05 | 0.979 | 0.895 | 0.983 | 0.890 | 0.972 | 0.907 |
+| por_release, 1 ms ramp (V) | 0.80-1.05 | 0.940 | 0.876 | 0.947 | 0.871 | 0.940 | 0.877 |
+| por_reassert, 10 us ramp (V) | >= 0.75 | 0.862 | 0.818 | 0.872 | 0.810 | 0.869 | 0.804 |
+| por_reassert, 1 ms ramp (V) | >= 0.75 | 0.903 | 0.836 | 0.911 | 0.829 | 0.904 | 0.835 |
+
+Failures of this rerun:
+
+- **blk_cmp at tt_cold made no figure for the sign-off.** A DC sweep of the static trip found no
+  operating point ("transient op failed, timestep too small") and its measure fell out of interval;
+  the transient parts printed the figures above. The run at tt_hot had not finished when the run was
+  stopped.
+- **The OK-going 10 mV decision is slow at every crossing** (dly_rise10_ns 849-1096 ns), as in CI.
+- **Vg settles slowly where the corner is hot or typical** (t_vg_ns 796-1325 ns at ff_hot_low, ff_wcs
+  and tt_cold, 342-346 ns at ss), as in CI (cmp_vg_settle).
+- **The rail-good falling threshold on the ramp is 1.46 V at ss_cold and ss_bcs** (1.51-1.57 V
+  elsewhere); the rising threshold stays at 1.68-1.75 V.

@@ -288,24 +288,40 @@ named corner, on the schematic unless the entry says the comparator was drawn.
   nets kept off each other's tracks (0.72 pF to 0.60 pF of wiring); the second-stage tail from 189 to
   283 nA, 1/0.5 um pull-ups in the timer logic, the window capacitor cut to 2.6 um and the ready timer's
   removed, so that each timer's capacitance with its wiring is what the schematic had; the vcg cmim
-  removed, since the net's own wiring is larger. Drawn: fall 148-176 ns, ready 397-439 ns, step at fast
-  316 ns (blk_cmp and step by signoff sim).
+  removed, since the net's own wiring is larger. Drawn: comparator fall 160-176 ns and step 262-301 ns
+  over the corners (CI run of 242dbdd).
 - **Rail-good lagged 1 us and its falling threshold dropped to 1.44 V** (blk_cmp, slow, drawn; supplies
   phase 3 at slow flagged 0.2 us late). Cause: 26 fF of wiring from the tap to vss put the capacitive
   divider's ratio below 3/8, and the detector's 0.3/5 um mirror and tail were slow on the drawn rb and
   rm. A larger trim capacitor made it worse (tap 27 mV high at 1.5 V). Fix: the trim kept at 2.9 um, the
-  mirror at 0.3/2.5 um and the tail at 143 nA: the flag rises 0.6 us after the rail reaches 1.5 V, and
-  the falling threshold on the ramp is 1.50-1.57 V.
+  mirror at 0.3/2.5 um and the tail at 143 nA: the supplies bench passes at every corner, and the falling
+  threshold on the ramp is 1.47 V at slow and 1.57 V at fast (blk_cmp, drawn).
 - **The stack current could not be read from the drawn cell** (blk_cmp: "no such variable" at fast).
   Cause: the bench probed the bottom and top stack devices by instance name, and extraction renumbers
   them. Fix: diode replicas of the same size across buffered copies of the end elements' voltages.
 - **"Timestep too small" on V_fb at 1.7 us** (enable, fast, 3.3 V rail, drawn). Cause: 2 us steps
   through start-up once the comparator's nodes carried their wiring. Fix: breakpoints every 0.2 us up to
-  5 us in the enable lanes; trtol 1 also cured it but tripled the run time.
-- **Open: the OK-going decision at 10 mV takes about 1 us** (blk_cmp dly_rise10_ns 942-1049 ns, slow and
+  5 us in the enable lanes (trtol 1, which also cured it, was later added for the POR's pnp).
+- **Ready came 460 ns after enable at slow** (cmp_ready, CI run of 242dbdd, drawn; row 450 ns). Cause:
+  the ready timer's 94 nA on its wiring alone. Fix: its slave at 1.2 um, 113 nA: 428 ns at typ and 436
+  ns at slow (blk_cmp by signoff sim).
+- **A trip mismatch sample stopped at its decision** (trip250, typ, samples 13 and 8 on two layouts,
+  "timestep too small" on V_fb), even with V_fb's 100 fF pad load added to the trip lanes. Fix: trtol 1
+  for that deck; sample 1 trips at 249.256 mV against 249.246 mV without it, and all 30 finish.
+- **Four runs stopped in the CI run of cf93589** ("timestep too small": trip at slow, 3.3 V at 0.27 us on
+  V_fb; enable at fast, 3.3 V at 0.89 us in the POR's pnp; a step sample at fast, 3.3 V at 15 us on vref;
+  one enable_short sample), after a change of one device's width moved the comparator's wiring. Fix:
+  trtol 1 in the trip, step and enable decks, as in the POR's bench; rerun by hand, the step sample
+  gives 263 ns.
+- **Open: false flags after enable under mismatch** (enable_valid_mc, fast, 1.8 V, CI run of 242dbdd,
+  drawn: 7 of 10 samples at 1.35-1.78 us; nominal 547 ns). With V_fb 50 mV on the OK side the comparator
+  reads fail for up to 1.8 us after enable, past the ready timer, while Vg settles (t_vg 1320 ns at
+  fast). Doubling the Vg boost in one sample cleared the code-0 case and left the code-15 case at 1478 ns.
+- **Open: the OK-going decision at 10 mV takes about 1 us** (blk_cmp dly_rise10_ns 990-1050 ns, slow and
   fast, drawn), so the transistor search at 1 MHz returns codes 4 and 12 at typ. Cause: on the fail side
   d1 falls about 0.6 V, and 10 mV of overdrive leaves some 25 nA to lift its 45 fF (22 fF of it wiring).
   Moving d1's tracks away from Vg and a smaller second-stage input pair changed nothing; halving d1's
   wiring gave 806 ns. Next: a fail-side clamp that limits d1's swing without touching the trip.
-- **Open: a slow decision costs 10.6 uW over 1 us at fast** (cross, drawn; 8.6 uW held). Cause: the
-  larger second-stage tail, and a stage that rests mid-rail while the latch decides slowly.
+- **Open: a slow decision costs 10.7 uW over 1 us at fast** (cross, CI run of 242dbdd, drawn; 8.6 uW
+  held). Cause: the larger second-stage tail, and a stage that rests mid-rail while the latch decides
+  slowly.
