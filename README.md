@@ -101,12 +101,14 @@ sample and the rail-good rows above); every open row now stands in `signoff/pend
 A second CI run, of commit cf93589 (the ready timer at 113 nA, the trip lanes' pad load and tighter
 steps, the rail-good rows' reason), gave cmp_ready 436 ns (slow), trip_sigma 1.84 mV (3-sigma -6.6 mV),
 cmp_rg_stack 84 pA and cmp_rg_power 268 nW, cross_power 11.0 uW (fast), and otherwise the figures above
-within a few tenths of a percent; `signoff/daub.toml` took 2638 s. Its verdict was again SIGNOFF FAIL,
+within a few tenths of a percent; `signoff/daub.toml` took 2638 s, `signoff/daub_cmp.toml` 150 s,
+`signoff/daub_tsw.toml` 15 s, the whole of `.ci/run` 2826 s; both drawn cells' configurations gave
+SIGNOFF PASS. Its verdict was again SIGNOFF FAIL,
 this time only because four runs stopped with "timestep too small" during start-up or at a decision
 (trip at slow, 3.3 V at 0.27 us; enable at fast, 3.3 V at 0.89 us in the POR's pnp; one step sample at
 fast, 3.3 V at 15 us; one enable_short sample), so their rows had no value. The decks then took trtol 1,
-the cure the POR bench already uses for the kit's pnp; the failing runs were rerun with it by hand (see
-the design-review document, section 5), and CI has not yet run that commit.
+the cure the POR bench already uses for the kit's pnp. Rerun with it by hand, the step sample gives
+263 ns and the trip run at slow, 3.3 V a worst error of 1.96 mV; CI has not yet run that commit.
 
 The crossings of the ranges (six corners beyond CI's, `make crossings`) are recorded in
 `crossings/results.md` with their runs. Their worst figures, as the table below gives them, come from
