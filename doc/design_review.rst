@@ -247,7 +247,7 @@ commit, cf93589 (ready timer at 113 nA, benches otherwise), gave the figures quo
 the same figures elsewhere, but four of its runs stopped with "timestep too small" (trip at slow, 3.3 V;
 enable at fast, 3.3 V; a step sample and an enable sample at fast), so those rows had no value there.
 The decks then took trtol 1; rerun with it by hand, the step sample gives 263 ns and the trip run at
-slow, 3.3 V a worst error of 1.96 mV. CI has not run the
+slow, 3.3 V a worst error of 1.96 mV, and the 1 ms enable run at fast, 3.3 V 508 ns. CI has not run the
 commit that carries that change.
 
 Not run for this commit: the POR's 30 mismatch samples at slow and fast (the locked rows hold the

@@ -108,7 +108,8 @@ this time only because four runs stopped with "timestep too small" during start-
 (trip at slow, 3.3 V at 0.27 us; enable at fast, 3.3 V at 0.89 us in the POR's pnp; one step sample at
 fast, 3.3 V at 15 us; one enable_short sample), so their rows had no value. The decks then took trtol 1,
 the cure the POR bench already uses for the kit's pnp. Rerun with it by hand, the step sample gives
-263 ns and the trip run at slow, 3.3 V a worst error of 1.96 mV; CI has not yet run that commit.
+263 ns and the trip run at slow, 3.3 V a worst error of 1.96 mV, and the 1 ms enable run at fast, 3.3 V
+508 ns; CI has not yet run that commit.
 
 The crossings of the ranges (six corners beyond CI's, `make crossings`) are recorded in
 `crossings/results.md` with their runs. Their worst figures, as the table below gives them, come from

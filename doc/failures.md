@@ -312,7 +312,8 @@ named corner, on the schematic unless the entry says the comparator was drawn.
   V_fb; enable at fast, 3.3 V at 0.89 us in the POR's pnp; a step sample at fast, 3.3 V at 15 us on vref;
   one enable_short sample), after a change of one device's width moved the comparator's wiring. Fix:
   trtol 1 in the trip, step and enable decks, as in the POR's bench; rerun by hand, the step sample
-  gives 263 ns and the trip run at slow, 3.3 V a worst error of 1.96 mV.
+  gives 263 ns, the trip run at slow, 3.3 V a worst error of 1.96 mV, and the 1 ms enable run at fast,
+  3.3 V 508 ns.
 - **Open: false flags after enable under mismatch** (enable_valid_mc, fast, 1.8 V, CI run of 242dbdd,
   drawn: 7 of 10 samples at 1.35-1.78 us; nominal 547 ns). With V_fb 50 mV on the OK side the comparator
   reads fail for up to 1.8 us after enable, past the ready timer, while Vg settles (t_vg 1320 ns at
