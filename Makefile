@@ -10,7 +10,7 @@ BENCHES := channel trip trip250 step enable enable_short idle power cross por se
 DRAWN   := daub_tsw daub_cmp
 
 CROSSINGS        := crossings/daub_crossings.toml
-CROSSING_BENCHES := blk_cmp blk_rg blk_ladder blk_ls blk_lsup blk_tsw blk_dg blk_sink step por
+CROSSING_BENCHES := blk_cmp blk_ladder blk_ls blk_lsup blk_tsw blk_dg blk_sink step por
 CROSSING_CORNERS := ss_cold,ff_hot_low,ss_bcs,ff_wcs,tt_cold,tt_hot
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/tmp \

@@ -128,8 +128,8 @@ XRA   rb   rt   rcs  vss   sg13_hv_nmos w=4u l=1u        ; wide: the tail keeps 
 XRB   rm   vref rcs  vss   sg13_hv_nmos w=5u l=1u
 XRH   rm   vref rh1  vss   sg13_hv_nmos w=1u l=1u
 XRHE  rh1  rb   rcs  vss   sg13_hv_nmos w=1u l=0.5u
-XRML  rm   rm   vrail vrail sg13_hv_pmos w=0.3u l=2.5u
-XRMO  rb   rm   vrail vrail sg13_hv_pmos w=0.3u l=2.5u
+XRML  rm   rm   vrail vrail sg13_hv_pmos w=0.3u l=2.5u    ; half of 5 um: rm's gates were the lag
+XRMO  rb   rm   vrail vrail sg13_hv_pmos w=0.3u l=2.5u    ; as XRML
 XRBL  rb   enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u
 XRI1P rbb  rb   vrail vrail sg13_hv_pmos w=0.6u l=0.5u
 XRI1N rbb  rb   vss  vss   sg13_hv_nmos w=0.3u l=0.5u
@@ -165,7 +165,7 @@ XBN2  bst  enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u
 XT2P  t2   q    vrail vrail sg13_hv_pmos w=0.3u l=0.5u
 XT2N  t2x  vbn  vss  vss   sg13_hv_nmos w=0.8u l=8u      ; 73 nA
 XT2E  t2   q    t2x  vss   sg13_hv_nmos w=0.5u l=0.5u
-XQ2P  q2   t2   vrail vrail sg13_hv_pmos w=1u l=0.5u
+XQ2P  q2   t2   vrail vrail sg13_hv_pmos w=1u l=0.5u      ; q2's wiring is 19 fF
 XQ2N  q2   enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u
 
 * ---- ready timer ----
@@ -173,7 +173,7 @@ XQ2N  q2   enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u
 XTRP  tr   q2   vrail vrail sg13_hv_pmos w=0.3u l=0.5u
 XTRN  tr1  vbn  vss  vss   sg13_hv_nmos w=1.2u l=8u      ; 113 nA
 XTRE  tr   q2   tr1  vss   sg13_hv_nmos w=1u l=0.5u
-XRP1  r1   tr   vrail vrail sg13_hv_pmos w=1u l=0.5u
+XRP1  r1   tr   vrail vrail sg13_hv_pmos w=1u l=0.5u      ; r1's wiring is 12 fF
 XRN1  r1   enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u
 XRI3P r2   r1   vrail vrail sg13_hv_pmos w=0.6u l=0.5u
 XRI3N r2   r1   vss  vss   sg13_hv_nmos w=0.3u l=0.5u

@@ -160,7 +160,7 @@ fix (DR-11a to DR-16a), the amended fix is the one built.
      - Delta-Vbe cell of ratio 48 with equal branches (gain from offset to trip about 4), compensated
        by cmim so that its inputs follow the 10 us ramps; a 60 um2 pair with one long mirror; a clamped
        first stage; an hv lockout with an always-on pull-up that holds por_n low below about 0.6 V.
-     - por bench, 30 samples at every corner and both ramps; rows por_release_mc, por_reassert_mc,
+     - por bench, 30 samples at typical on both ramps in CI; rows por_release_mc, por_reassert_mc,
        por_release, por_reassert, por_current.
      - Handled at typ in CI: 30 samples on each ramp release at 0.901-0.958 V and re-assert at 0.827 V or above; por_current 0.98 uA. The slow and fast mismatch runs were not made for this commit (section 5).
    * - DR-12, DR-12a

@@ -51,14 +51,16 @@ worst value over the corners (and rails or ramps where the row has them) is give
 | ifb: current from V_fb, any state | <= 200 nA | 97.1 nA | fast | 97.1 nA |
 | por_release: 10 us and 1 ms ramps | 0.80-1.05 V | 0.884-0.974 V | fast / slow | 0.896-0.995 V |
 | por_reassert | >= 0.75 V | 0.823 V | fast, 10 us | 0.787 V |
-| por_release_mc: 30 samples a ramp | 0.80-1.05 V | 0.901-0.958 V | typ | 0.348 V (missed) |
-| por_reassert_mc: 30 samples a ramp | >= 0.75 V | 0.827 V | typ | 0.767 V |
+| por_release_mc: 30 samples a ramp | 0.80-1.05 V | 0.901-0.958 V | typ | 0.348 V, missed (4) |
+| por_reassert_mc: 30 samples a ramp | >= 0.75 V | 0.827 V | typ | 0.767 V (4) |
 | area_cmp / area_tsw (stretch) | none | 11063 / 62.9 um2 | layout | not drawn |
 | model_trip250, seq_*, logic_*, flow_*, slack_* | | not built yet | | pending |
 
 (1) In that run one of the 30 samples stopped at its decision ("timestep too small"), so the row gave no
 value; the figure given is from `signoff sim signoff/daub.toml trip250 --corner typ --samples 30` on the
 next commit, whose trip bench steps tightly at the decision (sigma 1.84 mV, 3-sigma -6.6 mV).
+
+(4) From the CI run of commit 4bb2f03 (schematic, the first POR); the rows were locked after 9ea2b16.
 
 The project's own rows, same run (drawn core):
 

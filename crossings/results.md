@@ -78,7 +78,9 @@ The comparator's, the ladder's and the POR's benches were run again at the same 
 cf93589, with daub_cmp simulated from its extracted layout (`signoff sim crossings/daub_crossings.toml
 blk_cmp blk_ladder blk_tsw por --samples 0`, run by hand with the make target's corners). The run was
 stopped before the ladder at tt_hot and the test switch, for want of time; those and the step, level
-shifter, deglitcher and sink benches stand as in section 2, on the earlier schematic.
+shifter, deglitcher and sink benches stand as in section 2, on the earlier schematic. The rail-good
+mismatch bench (blk_rg) is left out of `make crossings`: signoff refused it at these corners ("the
+deck never uses {vdd}") although its row gives the reason.
 
 | row | limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|
