@@ -1,15 +1,17 @@
-DAUB disabled current from each supply
-* Supplies ramp from 0 in 1 us; en, test and the code pins stay low; V_fb sits at vrail (between pulses).
-* After 80 us the currents are averaged over 20 us (DAUB architecture, section Benches): i_rail_na from
-* the channel rail, i_vdd_na from the 1.2 V supply with the POR's own pin apart (excluded by the
-* specification), i_vref_na from the ladder reference. Currents are those drawn by DAUB (positive in).
+* ==========================================================================================
+* idle.sp  disabled current from each supply
+* ==========================================================================================
 .include benches/parts/vbn.spice
 .include benches/parts/vref.spice
 .include benches/parts/fixture.spice
+* ---- supplies and logic ----
 Vdd   vdd   0 pwl(0 0 1u {vdd})
+* The POR's pin is fed apart, because the disabled-current limit on vdd excludes it.
 Vpor  vdd_por 0 pwl(0 0 1u {vdd})
 Vrail vrail 0 pwl(0 0 1u {vrail})
+* en, test and the code pins low
 Vlo   lo_s  0 0
+* V_fb at vrail, as between pulses
 Vfbs  fbs 0 pwl(0 0 1u {vrail})
 Rfb   fbs vfb 10k
 Xd    vrail vdd vdd_por vfb atest lo_s lo_s lo_s lo_s lo_s lo_s flag porn daub_fix
@@ -22,6 +24,7 @@ if t_last < 100e-6*0.999
   echo "idle: the transient stopped at $&t_last s, before 100e-6 s"
   quit 1
 end
+* ---- averages over 80-100 us, positive into DAUB ----
 meas tran irail avg i(vrail) from=80u to=100u > /dev/null
 meas tran ivdd  avg i(vdd)   from=80u to=100u > /dev/null
 meas tran ivref avg i(v.xd.xvref.vref) from=80u to=100u > /dev/null

@@ -1,24 +1,25 @@
-DAUB enabled power and the current drawn from V_fb
-* Code 5 (250 mV). Supplies ramp from 0 in 1 us. Disabled windows: V_fb at vrail (20-30 us), V_fb at
-* 250 mV (35-45 us, DR-1). en rises at 46 us; enabled windows: V_fb at vrail, at vth + 50 mV, held at
-* the trip point, at vth - 50 mV, swept through vth (350 -> 150 mV in 10 us) and at 0 V. In each window the
-* power of every pin (vrail, vdd, vdd_por, vref's source, V_fb) is averaged; p_uw is the worst enabled
-* window. ifb_na is the worst |average current| drawn from V_fb over all windows, enabled or not.
+* ==========================================================================================
+* power.sp  enabled power and the current drawn from V_fb
+* ==========================================================================================
 .include benches/parts/vbn.spice
 .include benches/parts/vref.spice
 .include benches/parts/fixture.spice
+* ---- supplies and logic, code 5 (250 mV) ----
 Vdd   vdd   0 pwl(0 0 1u {vdd})
 Vpor  vdd_por 0 pwl(0 0 1u {vdd})
 Vrail vrail 0 pwl(0 0 1u {vrail})
 Vlo   lo_s  0 0
 Vhi   hi_s  0 pwl(0 0 1u {vdd})
 Ven   en_s  0 pwl(0 0 46u 0 46.005u {vdd})
+* ---- V_fb windows ----
+* disabled: vrail (20-30 us), 250 mV (35-45 us)
+* enabled from 46 us: vrail, vth + 50 mV, vth, vth - 50 mV, 350 to 150 mV over 10 us, 0 V
 Vfbs  fbs 0 pwl(0 0 1u {vrail} 30u {vrail} 30.01u 0.25 45u 0.25 45.01u {vrail} 55u {vrail} 55.01u 0.30
 + 60u 0.30 60.01u 0.25 65u 0.25 65.01u 0.20 70u 0.20 70.01u 0.35 80u 0.15 80.01u 0)
 Rfb   fbs vfb 10k
 Xd    vrail vdd vdd_por vfb atest en_s lo_s hi_s lo_s hi_s lo_s flag porn daub_fix
 Rat   atest 0 10Meg
-* power into DAUB from every pin (the vref source's current flows out of the 0.6 V reference)
+* power into DAUB from every pin (vref's current flows out of its 0.6 V source)
 Bp    pw 0 V = -(v(vrail)*i(vrail) + v(vdd)*i(vdd) + v(vdd_por)*i(vpor) + 0.6*i(v.xd.xvref.vref) + v(vfb)*i(vfbs))
 .control
 tran 5n 85u 0 50n
@@ -28,6 +29,7 @@ if t_last < 85e-6*0.999
   echo "power: the transient stopped at $&t_last s, before 85e-6 s"
   quit 1
 end
+* ---- V_fb current, every window ----
 meas tran fd1 avg i(vfbs) from=20u to=30u > /dev/null
 meas tran fd2 avg i(vfbs) from=35u to=45u > /dev/null
 meas tran fe1 avg i(vfbs) from=50u to=55u > /dev/null
@@ -36,6 +38,7 @@ meas tran fe3 avg i(vfbs) from=61u to=65u > /dev/null
 meas tran fe4 avg i(vfbs) from=66u to=70u > /dev/null
 meas tran fe5 avg i(vfbs) from=70.5u to=80u > /dev/null
 meas tran fe6 avg i(vfbs) from=81u to=85u > /dev/null
+* ---- power, enabled windows ----
 meas tran pe1 avg v(pw) from=50u to=55u > /dev/null
 meas tran pe2 avg v(pw) from=56u to=60u > /dev/null
 meas tran pe3 avg v(pw) from=61u to=65u > /dev/null

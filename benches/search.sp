@@ -1,20 +1,18 @@
-DAUB binary search of the trip code on transistors, V_fb forced through the test switch
-* Production test (DAUB specification, production test): the sink is off and the tester forces V_fb
-* through atest and daub_tsw (test = 1) at 260 mV in monitor a and 420 mV in monitor b, from a 1 kOhm
-* source. A successive-approximation search steps each monitor's code at 1 MHz: at each clock the next
-* trial code is applied (edges through the pins' 2 kOhm), and 20 ns before the next clock the flag is
-* read: flag low (V_fb above the trial's threshold) keeps the trial bit. The search logic lives in this
-* deck's control section (the SystemVerilog sequencer, not built yet, gets a bench of its own); the decisions are the
-* transistors'. Prints code_260 and code_420.
+* ==========================================================================================
+* search.sp  trip-code binary search through the test switch
+* ==========================================================================================
+* The successive-approximation search runs in the control section, so that every decision is the
+* transistors' own.
 .include benches/parts/vbn.spice
 .include benches/parts/vref.spice
 .include benches/parts/fixture.spice
+* ---- supplies and enable ----
 Vdd   vdd   0 pwl(0 0 1u {vdd})
 Vpor  vdd_por vdd 0
 Vrail vrail 0 pwl(0 0 1u {vrail})
 Vpr   pr    0 {vdd}
 Ven   en_s  0 pwl(0 0 1.5u 0 1.505u {vdd})
-* tester: force 260 and 420 mV through 1 kOhm, following the rail up
+* ---- tester: 260 and 420 mV through 1 kOhm, following the rail up ----
 Vta   tfa 0 pwl(0 0 1u 0.260)
 Vtb   tfb 0 pwl(0 0 1u 0.420)
 Rta   tfa atest_a 1k
@@ -28,11 +26,13 @@ Vcb0  cb0 0 0
 Vcb1  cb1 0 0
 Vcb2  cb2 0 0
 Vcb3  cb3 0 0
+* ---- two monitors, test switch on with en ----
 Xa vrail vdd vdd_por vfb_a atest_a en_s en_s ca0 ca1 ca2 ca3 flag_a porn_a daub_fix
 Xb vrail vdd vdd_por vfb_b atest_b en_s en_s cb0 cb1 cb2 cb3 flag_b porn_b daub_fix
 .option klu
 .control
 save v(flag_a) v(flag_b) v(vfb_a) v(vfb_b) v(pr)
+* clock edges at 3, 4, 5 and 6 us, each flag read 20 ns before the next edge
 stop when time = 3u
 stop when time = 3.98u
 stop when time = 4u
@@ -68,7 +68,7 @@ while bit >= 1
   alter vcb2 dc = b2
   alter vcb3 dc = b3
   resume
-* 20 ns before the next clock: read the flags
+* 20 ns before the next clock: read the flags, low keeps the trial bit
   let fa = v(flag_a)[length(v(flag_a))-1]
   let fb = v(flag_b)[length(v(flag_b))-1]
   if fa < vh

@@ -1,38 +1,34 @@
-DAUB supplies in any order: rail first, vdd loss and brown-out, rail droop and collapse
-* One monitor at code 5 through a 110 us schedule (DAUB architecture, sections Modes and states; DR-8,
-* DR-9). Phases and what must hold:
-*  1  0-20 us    vrail up first, vdd = 0, latches started wrong (.ic): en_r, tst_r low, rail current
-*                < 100 nA (avg 10-20 us), vth below vdd + 0.1 V
-*  2  20-30 us   vdd up, en (and its pin) high at 22 us, V_fb healthy at 0.8 V: flag 0 (26-30 us)
-*  3  30-50 us   vrail falls to 1.5 V in 1 us, back at 40 us: flag 1 (32-40 us), 0 (44-50 us)
-*  4  50-65 us   vrail collapses to 0 in 1 us with V_fb following, back at 58 us: flag 1 (52-58 us),
-*                0 (62-65 us)
-*  5  65-80 us   test high at 65 us (tst_r high at 68 us); vdd collapses to 0 at 70 us with the logic
-*                pins: en_r, tst_r low (72-80 us), rail current < 100 nA (75-80 us), vth below vdd + 0.1
-*  6  80-100 us  vdd back at 80 us, flag 0 (86-90 us); brown-out to 0.7 V at 90 us: en_r, tst_r low and
-*                vth below vdd + 0.1 (92-100 us)
-*  7  100-110 us vdd back: flag 0 (106-110 us)
-* Prints errors (failed checks), collapse_errors (those of phase 4 alone: the rail vanishing while
-* enabled) and vth_over_mv, the peak of vth - vdd while vdd is low or absent.
+* ==========================================================================================
+* supplies.sp  supplies in any order, brown-out and rail collapse
+* ==========================================================================================
 .include benches/parts/vbn.spice
 .include benches/parts/vref.spice
 .include benches/parts/fixture.spice
+* ---- supplies, one monitor at code 5 ----
+*   phase  time (us)  events
+*   1      0-20       rail first, vdd absent
+*   2      20-30      vdd up, en at 22 us
+*   3      30-50      rail down to 1.5 V from 31 to 40 us
+*   4      50-65      rail and V_fb collapsed to 0 from 51 to 58 us
+*   5      65-80      test at 65 us, vdd and the logic pins lost at 70 us
+*   6      80-100     vdd back, brown-out to 0.7 V at 90 us
+*   7      100-110    vdd back
 .param vb=0.7
 Vrail vrail 0 pwl(0 0 1u {vrail} 30u {vrail} 31u 1.5 40u 1.5 41u {vrail} 50u {vrail} 51u 0 58u 0 59u {vrail})
 Vdd   vdd   0 pwl(0 0 20u 0 21u {vdd} 70u {vdd} 71u 0 80u 0 81u {vdd} 90u {vdd} 91u {vb} 100u {vb} 101u {vdd})
 Vpor  vdd_por vdd 0
-* logic pins follow vdd where they are high (driven from the same 1.2 V domain)
+* logic pins follow vdd where they are high, as they share its 1.2 V domain
 Ven   en_s  0 pwl(0 0 22u 0 22.005u {vdd} 70u {vdd} 71u 0 80u 0 81u {vdd} 90u {vdd} 91u {vb} 100u {vb} 101u {vdd})
 Vtst  tst_s 0 pwl(0 0 65u 0 65.005u {vdd} 70u {vdd} 71u 0 80u 0 81u {vdd} 90u {vdd} 91u {vb} 100u {vb} 101u {vdd})
 Vhi   hi_s  0 pwl(0 0 20u 0 21u {vdd} 70u {vdd} 71u 0 80u 0 81u {vdd} 90u {vdd} 91u {vb} 100u {vb} 101u {vdd})
 Vlo   lo_s  0 0
-* V_fb: healthy 0.8 V; falls with the rail in phase 4
+* V_fb healthy at 0.8 V, falling with the rail in phase 4
 Vfbs  fbs 0 pwl(0 0 1u 0.8 50u 0.8 50.6u 0 58.4u 0 59u 0.8)
 Rfb   fbs vfb 10k
 Xm    vrail vdd vdd_por vfb atest en_s tst_s hi_s lo_s hi_s lo_s flag porn daub_fix
 Rat   atest 0 10Meg
-* no KLU here: with it ngspice stopped at slow ("timestep too small" in a glue gate as vdd returned
-* from the brown-out); the sparse solver runs it clean
+* No KLU: with it ngspice stopped at slow ("timestep too small" in a glue gate as vdd returned from
+* the brown-out).
 .control
 save v(vrail) v(vdd) v(flag) v(xm.xd.en_r) v(xm.xd.tst_r) v(xm.xd.vth) i(vrail)
 tran 2n 110u 0 20n
@@ -50,6 +46,7 @@ let fl = v(flag)
 let enr = v(xm.xd.en_r)
 let tsr = v(xm.xd.tst_r)
 let over = v(xm.xd.vth) - v(vdd)
+* ---- checks, by phase ----
 let errors = 0
 let collapse = 0
 * phase 1
@@ -140,6 +137,7 @@ if maximum(fl*w) > vd/2
   echo "supplies: flag high after brown-out ended (phase 7)"
   let errors = errors + 1
 end
+* ---- vth above vdd while vdd is low or absent ----
 compose ovs values $&ov1 $&ov5 $&ov6
 let ovmv = maximum(ovs)*1000
 if ovmv >= 100

@@ -14,7 +14,7 @@ XNBE  vp   en_r nb1  vss   sg13_hv_nmos w=1u   l=0.5u
 XPDA  vp   vp   vrail vrail sg13_hv_pmos w=0.3u l=5u     ; load unit as diode
 XPDB  vp   vp   vrail vrail sg13_hv_pmos w=0.3u l=5u
 XPVH  vp   en_r vrail vrail sg13_hv_pmos w=0.3u l=0.5u
-XNPB  vp   vbn  nb2  vss   sg13_hv_nmos w=0.7u l=4u      ; vp boost in the window, 133 nA
+XNPB  vp   vbn  nb2  vss   sg13_hv_nmos w=1.4u l=4u      ; vp boost in the window, 266 nA
 XNPBE nb2  bst  vss  vss   sg13_hv_nmos w=1u   l=0.5u
 
 * second line vp2 for the sources that need no matching
@@ -56,6 +56,16 @@ XCLS  xcl  vcg  vthi vss   sg13_hv_nmos w=0.5u l=0.5u
 XTW   vg   vg   xtw  vss   sg13_hv_nmos w=0.3u l=3.6u
 XTWS  xtw  vcg  vthi vss   sg13_hv_nmos w=0.5u l=0.5u
 
+* d1 fail-side clamp: XFC holds d1 about 0.15 V below Vg, set by the W/L ratio of XGH to XFC, so a
+* 10 mV OK decision lifts d1 by 0.15 V rather than 0.6 V. One load unit caps the clamp's current, so a
+* deep fail draws at most one unit more from V_fb. vgh's feed flows into Vg, and its twin feeds d1.
+XGHP  vgh  vp2  vrail vrail sg13_hv_pmos w=0.3u l=1.5u   ; vgh feed, 17 nA
+XGHT  d1   vp2  vrail vrail sg13_hv_pmos w=0.3u l=1.5u   ; twin of XGHP
+XGH   vgh  vgh  vg   vss   sg13_hv_nmos w=2u   l=0.5u    ; vgh = Vg + Vgs, wide
+XFCP  fcs  vp   vrail vrail sg13_hv_pmos w=0.3u l=5u     ; clamp limit, one load unit
+XFC   fcs  vgh  d1   vss   sg13_hv_nmos w=0.3u l=3u      ; 1/40 of XGH's W/L
+XGBV  vgh  gbd  vrail vrail sg13_hv_pmos w=0.3u l=0.5u   ; lifts vgh in the window
+
 * Vg boost in the window; M2 takes the excess
 XGBN  gbd  vbn  gb1  vss   sg13_hv_nmos w=1u l=2u        ; 387 nA
 XGBE  gb1  bst  vss  vss   sg13_hv_nmos w=2u   l=0.5u
@@ -76,9 +86,9 @@ XPAX  na   nb   vrail vrail sg13_hv_pmos w=0.75u l=0.5u
 XPB   nb   nb   vrail vrail sg13_hv_pmos w=0.5u l=0.5u
 XPBX  nb   na   vrail vrail sg13_hv_pmos w=0.75u l=0.5u
 
-* output: o3 pulled up by twice the na side, down by twice the nb side; high = OK. The nb side
+* output: o3 pulled up by four times the na side, down by twice the nb side; high = OK. The nb side
 * mirrors at half, so the fail state costs 95 nA rather than 190.
-XPAO  o3   na   vrail vrail sg13_hv_pmos w=1u l=0.5u
+XPAO  o3   na   vrail vrail sg13_hv_pmos w=2u l=0.5u      ; 4x: outruns XNMO, held on by o3's rise
 XPBO  nm   nb   vrail vrail sg13_hv_pmos w=0.5u l=1u
 XNM   nm   nm   vss  vss   sg13_hv_nmos w=0.5u l=0.5u
 XNMO  o3   nm   vss  vss   sg13_hv_nmos w=2u l=0.5u
@@ -88,16 +98,17 @@ XO3H  o3   en_r vrail vrail sg13_hv_pmos w=0.3u l=0.5u
 * not vbn: i4 jumps at every OK decision, and on vbn that kick moved every slave at once.
 XI4P  o4   o3   vrail vrail sg13_hv_pmos w=0.6u l=0.5u
 XI4N  o4   o3   i4   vss   sg13_hv_nmos w=0.3u l=0.5u
-XI4L  i4   vcg  vss  vss   sg13_hv_nmos w=0.3u l=16u     ; 350-640 nA
+XI4L  i4   vcg  vss  vss   sg13_hv_nmos w=0.3u l=8u      ; 0.7-1.3 uA
 XO4L  o4   enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u    ; o4 low (OK) while vcg is off
 
 * ---- rail-good: 3/8 of the rail against vref ----
 * Eight equal lv PMOS diodes, each in its own well, give a threshold-free 3/8 tap. The feed caps
-* the stack at about 75 nA on a high rail and drops only a few mV near 1.6 V; st then sits below
-* the rail (2.0 V at fast), which still reads good. The cmim units (3 + trim : 5) hold the same
-* ratio for anything faster than the stack. st is precharged from enable to the window's end,
-* because the feed alone would take microseconds to lift the caps.
-XRSI  st   vp2  vrail vrail sg13_hv_pmos w=1.5u l=1u     ; stack feed
+* the stack at about 115 nA on a high rail and drops only a few mV near 1.6 V; st then sits below
+* the rail at fast, which still reads good. The feed hangs on vp, not vp2: vp2 takes a microsecond to
+* settle after enable and lags a falling rail, and either let st sag or stay high. The cmim units
+* (3 + trim : 5) hold the same ratio for anything faster than the stack. st is precharged from
+* enable to the window's end, because the feed alone would take microseconds to lift the caps.
+XRSI  st   vp   vrail vrail sg13_hv_pmos w=0.5u l=3u     ; stack feed, 115 nA
 XRSP  sp   enb_r vrail vrail sg13_hv_pmos w=1u l=0.5u
 XRSQ  st   q    sp   vrail sg13_hv_pmos w=1u l=0.5u
 XRSN  st   enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u
@@ -138,7 +149,7 @@ XRI2N bad  rbb  vss  vss   sg13_hv_nmos w=0.3u l=0.5u
 
 * ---- ok_r = NOR(o4, bad) ----
 * The pull-up is limited (bypassed while disabled), so a slow fall of o4 draws little.
-XOKL  okl  vp   vrail vrail sg13_hv_pmos w=0.6u l=1u
+XOKL  okl  vp   vrail vrail sg13_hv_pmos w=1.2u l=1u      ; about 0.9 uA
 XOKB  okl  en_r vrail vrail sg13_hv_pmos w=0.3u l=0.5u
 XOKP1 ok1  o4   okl  vrail sg13_hv_pmos w=1u l=0.5u
 XOKP2 ok_r bad  ok1  vrail sg13_hv_pmos w=1u l=0.5u

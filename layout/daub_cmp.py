@@ -21,14 +21,14 @@ PORTS = "vrail vss vfb vth vbn en_r enb_r ok_r rdy_r vref".split()
 # over the last three cap rows, with its trim unit at the centre.
 ROWS = [
     ("n", ["XNB", "XNBE", "XNPB", "XNPBE", "XV2N", "XV2E", "XNCG1", "XNCG2", "XNCGL"]),
-    ("p", ["XPDA", "XPL1A", "XPL2A", "XPL2B", "XPL1B", "XPDB"]),
+    ("p", ["XPDA", "XPL1A", "XPL2A", "XGHT", "T", "XGHP", "XPL2B", "XPL1B", "XPDB"]),
     ("n", ["D_N", "XM1A", "XM2C", "XM2A", "D_N"]),
     ("n", ["D_N", "XM2B", "D_N:1.2u:2u:1", "XM1B", "D_N"]),
     ("n", ["XCLS", "XCLA", "XMS1", "XMQ", "XMS2", "XTW", "XTWS", "XVGL"]),
-    ("n", ["XGBE", "XGBN", "XNTE", "XNT", "XMA", "XMB", "XNM", "XNMO", "XI4N", "XI4L", "XO4L", "XOKN1",
-           "XOKN2"]),
-    ("p", ["XGBO", "XD1H", "XPA", "XPAX", "XPBX", "XPB", "XPBO", "XPAO", "XO3H", "XI4P", "XOKL", "XOKB",
-           "XOKP1", "XOKP2"]),
+    ("n", ["XGBE", "XGBN", "XNTE", "XNT", "XMA", "XMB", "XGH", "XFC", "XNM", "XNMO", "XI4N", "XI4L",
+           "XO4L", "XOKN1", "XOKN2"]),
+    ("p", ["XGBV", "XFCP", "XGBO", "XD1H", "T", "XPA", "XPAX", "XPBX", "XPB", "XPBO", "XPAO", "XO3H",
+           "XI4P", "XOKL", "XOKB", "XOKP1", "XOKP2"]),
     ("n", ["XRSN", "XENN", "XTBN", "XTBE", "XQN", "XBN1", "XBN2", "T", "XT2N", "XT2E", "XQ2N",
            "XTRN", "XTRE", "XRN1", "XRI3N", "XRI4N"]),
     ("p", ["XPVH", "XV2D", "XV2H", "XPCG", "XGBC", "XGBD", "XGBH", "XENP", "T", "XTBP", "XQP", "XBP1",
@@ -45,20 +45,21 @@ ROWS = [
 # ---- tracks: the nets of the channel above each row, bottom to top ----
 TRACKS = [
     ["nb1", "vbn", "vss", "vp", "en_r", "nb2", "bst", "v2x", "vp2", "vcg", "ncg", "enb_r"],
-    ["d1", "vp", "vrail", "vg"],
+    ["d1", "vp", "vrail", "vg", "vp2", "vgh"],
     ["d1", "vss", "vg", "vthi", "s1"],
     ["d1", "vss", "vg", "vthi", "s1"],
     ["d1", "vss", "vg", "vthi", "s1", "xcl", "xtw", "s0", "vfb", "vth", "vcg", "q2", "enb_r"],
     ["d1", "vss", "vg", "na", "vbn", "nb", "cs", "en_r", "nm", "vcg", "o3", "enb_r", "o4", "bad", "i4",
-     "nt1", "ok_r", "gbd", "gb1", "bst"],
-    ["d1", "vrail", "vg", "en_r", "na", "gbd", "nb", "vp", "o3", "okl", "nm", "bad", "o4", "ok1", "ok_r"],
+     "nt1", "ok_r", "gbd", "gb1", "bst", "vgh", "fcs"],
+    ["d1", "vrail", "vg", "en_r", "na", "gbd", "nb", "vp", "o3", "okl", "nm", "bad", "o4", "ok1", "ok_r",
+     "vgh", "fcs"],
     ["st", "enb_r", "vss", "ena", "tb", "vbn", "tb1", "q", "bst", "t2x", "t2", "q2", "tr1", "tr", "r1",
      "r2", "rdy_r"],
     ["vp", "en_r", "vp2", "vcg", "gbd", "ena", "enb_r", "vrail", "tb", "q", "bs1", "bst", "t2", "q2", "tr",
      "r1", "r2", "rdy_r"],
     ["tb", "vss"],
     ["rn1", "vbn", "vss", "rcs", "en_r", "rb", "rt", "rm", "vref", "rh1", "enb_r", "rbb", "bad"],
-    ["rm", "vrail", "rb", "st", "vp2", "sp", "enb_r", "q", "rbb", "bad"],
+    ["rm", "vrail", "rb", "st", "vp", "sp", "enb_r", "q", "rbb", "bad"],
     ["rs1", "st", "rs2", "rs3", "rs4", "rt", "rs6", "rs7", "vss"],
     ["rt", "vss", "st"],
     ["rt", "vss", "st"],
@@ -69,8 +70,11 @@ TRACKS = [
 SPINES = [
     "d1", "vg", "vthi", "s1", "na", "nb", "o3", "nm", "o4", "vbn", "vss", "vp", "en_r", "bst", "vp2",
     "vcg", "enb_r", "vrail", "q2", "gbd", "st", "ena", "tb", "q", "t2", "tr", "r1", "r2", "rdy_r", "rb",
-    "rt", "rm", "rbb", "bad", "ok_r",
+    "rt", "rm", "rbb", "bad", "ok_r", "vgh", "fcs",
 ]
+
+# ---- quiet spines: the bias line, which a switching neighbour would kick, and the slow d1 ----
+QUIET = {"vbn", "d1"}
 
 # ---- pitches (um) ----
 COLUMN_PITCH = 0.62      # Metal2 columns: 0.20 wire, 0.29 pads, 0.21 space
@@ -234,6 +238,11 @@ def build():
     return sheet
 
 
+def keep(net, other):
+    """Least distance between two spines: a quiet net keeps an empty column on each side."""
+    return 2 * COLUMN_PITCH if net in QUIET or other in QUIET else COLUMN_PITCH
+
+
 def route(sheet, rows):
     """Columns up to their tracks, tracks across to their spines, ports labelled."""
     track_y = [{net: base + i * TRACK_PITCH for i, net in enumerate(TRACKS[k])}
@@ -242,7 +251,7 @@ def route(sheet, rows):
     for k, (base, columns, _) in enumerate(rows):
         for column in columns:
             if column.layer == "Metal4":  # cap plates rise on Metal4 to their tracks
-                taken.append((column.x, column.y - 0.5, track_y[k][column.net] + 0.5))
+                taken.append((column.x, column.y - 0.5, track_y[k][column.net] + 0.5, column.net))
     for net in SPINES:
         ys = [t[net] for t in track_y if net in t]
         low, high = min(ys), max(ys)
@@ -253,10 +262,10 @@ def route(sheet, rows):
         steps = [start + (i // 2 + 1) * COLUMN_PITCH * (1 if i % 2 else -1) for i in range(400)]
         steps.insert(0, start)
         for x in steps:
-            if not any(abs(x - x2) < COLUMN_PITCH and not (high < low2 or low > high2)
-                       for x2, low2, high2 in taken):
+            if not any(abs(x - x2) < keep(net, net2) and not (high < low2 or low > high2)
+                       for x2, low2, high2, net2 in taken):
                 break
-        taken.append((x, low, high))
+        taken.append((x, low, high, net))
         spine_x[net] = x
     spine_span = {}
     for k, (base, columns, _) in enumerate(rows):

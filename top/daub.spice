@@ -1,29 +1,29 @@
-* daub: one channel's compliance monitor with power-on reset (top level, included by the benches).
-* Blocks as in the DAUB architecture, section Blocks; glue from kit sg13g2 standard cells.
-* Ports: vrail vdd vdd_por vss vref vbn vfb atest en test code0 code1 code2 code3 flag por_n
-*
-* The rail-loss path: daub_dg treats a low rdy after the enable's start-up blank as a failure, so flag
-* rises when the channel rail vanishes or droops while enabled (the down-shifters force ok and rdy low
-* when vrail is absent; the comparator's rail-good forces ok_r low below its working range).
+* ==========================================================================================
+* daub.spice  one channel's compliance monitor with power-on reset
+* ==========================================================================================
 .subckt daub vrail vdd vdd_por vss vref vbn vfb atest en test code0 code1 code2 code3 flag por_n
-* -- power-on reset on its own pin, and the glue that holds the rail side off in reset
+* ---- power-on reset and its gating ----
 Xpor    vdd_por vss por_n daub_por
 Xg_en   en_i  en   por_n vdd vss sg13g2_and2_1   ; en_i = en . por_n
 Xg_tst  tst_i test por_n vdd vss sg13g2_and2_1   ; tst_i = test . por_n
-* -- up-shifters: enable and test switch into the rail domain (off when vdd is absent)
+* ---- up-shifters ----
 Xup_en  vrail vdd vss en_i  en_r  enb_r  daub_lsup
 Xup_tst vrail vdd vss tst_i tst_r tstb_r daub_lsup
-* -- threshold ladder and tap tree (1.2 V domain), comparator (rail domain)
+* ---- threshold ladder and comparator ----
 Xlad    vref vss vdd en_i code0 code1 code2 code3 vth daub_ladder
 Xcmp    vrail vss vfb vth vbn en_r enb_r ok_r rdy_r vref daub_cmp
-* -- down-shifters for the decision and the ready signal, then the deglitcher
+* ---- down-shifters and deglitcher ----
+* The down-shifters force ok and rdy low when vrail is absent, and rail-good forces ok_r low below the
+* working range. daub_dg counts a low rdy after the start-up blank as a fail, so flag rises when the
+* rail vanishes or droops while enabled.
 Xls_ok  vrail vdd vss ok_r  ok  daub_ls
 Xls_rdy vrail vdd vss rdy_r rdy daub_ls
 Xdg     vdd vss ok rdy en_i flag daub_dg
-* -- production-test switch: atest forces vfb
+* ---- production-test switch ----
 Xtsw    vrail vss vfb atest tst_r tstb_r daub_tsw
-* -- estimated wire loads of the top-level nets (about 0.1 fF/um of Metal2 route, lengths from the
-*    floor plan: comparator and test switch beside the vfb pin, ladder and logic 50-100 um away)
+* ---- estimated wire loads ----
+* Routes are taken at about 0.1 fF/um of Metal2. The comparator and test switch sit beside the vfb
+* pin, with the ladder and logic 50-100 um away.
 cw_vfb   vfb   vss 8f     ; vfb pin to comparator source and test switch, ~60 um with the pin's pad wire
 cw_vth   vth   vss 6f     ; ladder tap tree to the comparator's isolation switch, ~60 um
 cw_okr   ok_r  vss 5f     ; comparator to down-shifter, ~50 um

@@ -1,23 +1,10 @@
-* blk_dg: daub_dg block bench (deglitcher with start-up blank), schematic, one corner per run.
-* Every input comes from a pair of sg13g2_inv_1 stages (as the down-shifters' outputs) fed from a PWL or
-* PULSE source through 5 kOhm with 2 ns edges; flag drives 20 fF (its output pin). Supplies ramp from 0.
-* One block runs one scenario after another (times in us):
-*   0.5 en rises with ok low (the unbiased comparator reads "fail"); 1.2 rdy rises, ok 20 ns later:
-*       startup_glitch (any flag from power-up until the first test pulse)
-*   1.6..4.4 single fail pulses (ok low) of 30, 40, .. 100 ns, one each 0.4 us: ignore_ns
-*   4.55..4.75 enabled and healthy: i_vdd_on_na; 4.8..5.8 steady fail: assert_ns, release_ns
-*   6.0..14.2 13.56 MHz fail trains of 40, 45, .. 70 % duty, 13 cycles each, one each 1.2 us: hold_pct,
-*       the largest duty that does not flag (every lower duty holding too)
-*   14.6 rdy falls (rail collapse, 13 us after start-up): rdyloss_ns; 15.0..15.4 flagged: i_vdd_flag_na
-*   15.6 en falls, ok falls (rail absent): flag_off_ns (en falling to flag falling); 16.3..16.9 disabled:
-*       i_vdd_off_na
-*   17.0 en rises with the rail absent (rdy, ok stay 0): t_blank_ns (en rising to flag rising)
-*   23.5 en falls; 24.5 en rises again with ok low, rdy rises at 25.2 (ok 20 ns later) and falls at 26.2,
-*       1 us after start-up, before T_blank could have run out: rdyloss_early_ns (the timer holds "done"
-*       because rdy set it, not because it timed out); a flag before 26.2 counts in startup_glitch
+* ==========================================================================================
+* blk_dg.sp  daub_dg block bench
+* ==========================================================================================
 
 Vpr pr 0 {vdd}                                  ; .control reads {vdd} here
 .param tc=73.75n                                 ; 13.56 MHz carrier period
+* ---- input drivers ----
 Vdrv vdrv 0 pwl(0 0 200n {vdd})                  ; supply of the input drivers
 .subckt drv in out vdrv
 Rs in g1 5k                                      ; source impedance of the stimulus
@@ -25,11 +12,24 @@ X1 g2 g1 vdrv 0 sg13g2_inv_1
 X2 out g2 vdrv 0 sg13g2_inv_1                    ; the down-shifter's output stage
 .ends drv
 
+* ---- supplies and stimulus ----
+*   time (us)    event
+*   0.5          en with ok low, rdy at 1.2, ok 20 ns later
+*   1.6-4.4      single fail pulses of 30 to 100 ns, one each 0.4 us
+*   4.8-5.8      steady fail
+*   6.0-14.2     13.56 MHz fail trains of 40 to 70 % duty, 13 cycles, one each 1.2 us
+*   14.6         rdy falls, as on a rail collapse
+*   15.6         en and ok fall
+*   17.0         en with the rail absent, rdy and ok low
+*   23.5         en falls
+*   24.5         en with ok low, rdy from 25.2 to 26.2, ok 20 ns after rdy
+* ok is low at each enable, as the unbiased comparator reads fail until rdy rises.
 Vd vd 0 pwl(0 0 200n {vdd})                      ; the block's own supply, for its current
 Ven sen 0 pwl(0 0 500n 0 502n {vdd} 15600n {vdd} 15602n 0 17000n 0 17002n {vdd} 23500n {vdd} 23502n 0
 + 24500n 0 24502n {vdd})
+* rdy falls at 26.2 us, before T_blank could run out, so only rdy itself can have set the timer.
 Vrd srd 0 pwl(0 0 1200n 0 1202n {vdd} 14600n {vdd} 14602n 0 25200n 0 25202n {vdd} 26200n {vdd} 26202n 0)
-* ok: the scenario's PWL in series with the seven carrier trains (each pulls ok to 0 for duty*tc)
+* ok: the scenario's PWL in series with the seven carrier trains, each pulling ok to 0 for duty*tc
 Vok sok0 sokA pwl(0 0 1220n 0 1222n {vdd}
 + 1600n {vdd} 1602n 0 1630n 0 1632n {vdd}
 + 2000n {vdd} 2002n 0 2040n 0 2042n {vdd}
@@ -48,6 +48,7 @@ Vtr4 str3 str4 pulse(0 {-vdd} 9.6u 2n 2n {0.55*tc-2n} {tc} 13)   ; 55 %
 Vtr5 str4 str5 pulse(0 {-vdd} 10.8u 2n 2n {0.60*tc-2n} {tc} 13)   ; 60 %
 Vtr6 str5 str6 pulse(0 {-vdd} 12.0u 2n 2n {0.65*tc-2n} {tc} 13)   ; 65 %
 Vtr7 str6 0 pulse(0 {-vdd} 13.2u 2n 2n {0.70*tc-2n} {tc} 13)   ; 70 %
+* ---- block and its output pin ----
 XD1 sen en vdrv drv
 XD2 srd rdy vdrv drv
 XD3 sok0 ok vdrv drv
@@ -55,11 +56,10 @@ XDG vd 0 ok rdy en flag daub_dg
 CL flag 0 20f                                    ; flag's output pin
 
 .control
-* measures go to /dev/null: only the echoed lines below are figures
 save v(pr) v(flag) v(ok) v(en) v(rdy) i(Vd)
 tran 1n 28u 0 10n
 let vh = v(pr)[0]/2
-* start-up: no flag from power-up until the first test pulse
+* ---- no flag from either enable until its first fail ----
 meas tran fsmax max v(flag) from=0 to=1.55u > /dev/null
 meas tran fsmax2 max v(flag) from=24.4u to=26.15u > /dev/null
 let glitch = 0
@@ -70,7 +70,7 @@ if fsmax2 > vh
   let glitch = 1
 end
 echo "startup_glitch = $&glitch"
-* single pulses of 30..100 ns at 1.6..4.4 us: the longest one that no shorter one beats
+* ---- single pulses: the longest one that no shorter one beats ----
 let ign = 0
 let flagged = 0
 let k = 0
@@ -88,7 +88,7 @@ while k < 8
   let k = k + 1
 end
 echo "ignore_ns = $&ign"
-* steady fail 4.8..5.8 us
+* ---- steady fail ----
 meas tran tokf when v(ok)=vh fall=1 from=4.75u > /dev/null
 meas tran tflr when v(flag)=vh rise=1 from=4.75u > /dev/null
 meas tran tokr when v(ok)=vh rise=1 from=5.75u > /dev/null
@@ -97,7 +97,7 @@ let ass = (tflr - tokf)*1e9
 let rel = (tflf - tokr)*1e9
 echo "assert_ns = $&ass"
 echo "release_ns = $&rel"
-* carrier trains at 6.0 + 1.2k us: largest duty that does not flag, every lower duty holding too
+* ---- carrier trains: the largest duty held, every lower one held too ----
 let hold = 0
 let flagged = 0
 let k = 0
@@ -115,27 +115,27 @@ while k < 7
   let k = k + 1
 end
 echo "hold_pct = $&hold"
-* rdy lost at 14.6 us
+* ---- rdy lost ----
 meas tran trdf when v(rdy)=vh fall=1 from=14.5u > /dev/null
 meas tran tfld when v(flag)=vh rise=1 from=14.5u > /dev/null
 let rdl = (tfld - trdf)*1e9
 echo "rdyloss_ns = $&rdl"
-* en falls at 15.6 us: flag drops at once
+* ---- en falls, flag must drop at once ----
 meas tran tenf when v(en)=vh fall=1 from=15.5u > /dev/null
 meas tran tflo when v(flag)=vh fall=1 from=15.5u > /dev/null
 let doff = (tflo - tenf)*1e9
 echo "flag_off_ns = $&doff"
-* enabling with the rail absent at 17 us
+* ---- start-up blank with the rail absent ----
 meas tran tenr when v(en)=vh rise=1 from=16.9u > /dev/null
 meas tran tflc when v(flag)=vh rise=1 from=16.9u > /dev/null
 let tbl = (tflc - tenr)*1e9
 echo "t_blank_ns = $&tbl"
-* rdy lost 1 us after the second start-up
+* ---- rdy lost 1 us after the second start-up ----
 meas tran trdf2 when v(rdy)=vh fall=1 from=26.1u > /dev/null
 meas tran tfld2 when v(flag)=vh rise=1 from=26.1u > /dev/null
 let rdl2 = (tfld2 - trdf2)*1e9
 echo "rdyloss_early_ns = $&rdl2"
-* steady-state supply current of the block alone
+* ---- supply current: enabled, flagged and disabled ----
 meas tran ion avg i(Vd) from=4.55u to=4.75u > /dev/null
 meas tran iflg avg i(Vd) from=15.0u to=15.4u > /dev/null
 meas tran ioff avg i(Vd) from=16.3u to=16.9u > /dev/null

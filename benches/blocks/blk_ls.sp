@@ -1,39 +1,34 @@
-* blk_ls: daub_ls on its own, schematic (transistor) level
-* Each instance has its own supplies; each out drives a kit inverter (the deglitcher's input).
-* A: normal use. vdd and the rail ramp from 0 in 1 us; in_r comes from an hv inverter on the rail
-*    (a stand-in for the comparator's output stage) fed through 1 kOhm with 2 ns edges: in_r high at
-*    3-6 us and 9-12 us. Delays from in_r's 50 % to out's 50 %; static currents from vdd and from the
-*    rail averaged over 5-5.9 us (out high) and 7-8.9 us (out low).
-* B: rail absent (0 V), vdd up: out level at 10 us.
-* C: vdd up from 0-1 us; the rail ramps 0 -> 3.3 V in 1 us at 3 us and collapses 3.3 -> 0 in 1 us at
-*    8 us, with in_r following the rail through 1 kOhm (worst case: an output stage whose state is not
-*    yet made). out must make one clean rise and one clean fall: edges counted at vdd/2.
-* D: as C with in_r held low (1 kOhm to 0): out must stay low throughout.
+* ==========================================================================================
+* blk_ls.sp  daub_ls block bench
+* ==========================================================================================
 Vpr pr 0 {vdd}                            ; {vdd} as a node, for the control section
 Vpv pv 0 {vrail}                          ; {vrail} as a node
-* ---- A ----
+* ---- A: normal use ----
 VddA vddA_s 0 pwl(0 0 1u {vdd})
 VmdA vddA_s vddA 0                        ; ammeter: A's vdd current
 VrA vrA_s 0 pwl(0 0 1u {vrail})
 VmrA vrA_s vrA 0                          ; ammeter: A's rail current
 VrdA vrdA 0 pwl(0 0 1u {vrail})           ; the input driver's own rail supply
+* in_r high at 3-6 and 9-12 us, from an hv inverter standing in for the comparator's output stage
 VinA ing 0 pwl(0 {vrail} 3u {vrail} 3.002u 0 6u 0 6.002u {vrail} 9u {vrail} 9.002u 0 12u 0 12.002u {vrail})
 RinA ing ina 1k
 XdrvP inrA ina vrdA vrdA sg13_hv_pmos w=1u l=0.45u
 XdrvN inrA ina 0 0 sg13_hv_nmos w=0.5u l=0.45u
 XA vrA vddA 0 inrA outA daub_ls
+* load: a kit inverter, as the deglitcher's input
 XlA ldA outA vddA 0 sg13g2_inv_1
-* ---- B ----
+* ---- B: rail absent ----
 VddB vddB 0 pwl(0 0 1u {vdd})
 XB 0 vddB 0 0 outB daub_ls
 XlB ldB outB vddB 0 sg13g2_inv_1
-* ---- C ----
+* ---- C: rail up at 3 us, collapsing at 8 us ----
+* in_r follows the rail through 1 kOhm, the worst case of an output stage whose state is not yet made.
 VddC vddC 0 pwl(0 0 1u {vdd})
 VrC vrC 0 pwl(0 0 3u 0 4u 3.3 8u 3.3 9u 0)
 RinC vrC inrC 1k
 XC vrC vddC 0 inrC outC daub_ls
 XlC ldC outC vddC 0 sg13g2_inv_1
-* ---- D ----
+* ---- D: as C, in_r held low ----
 VddD vddD 0 pwl(0 0 1u {vdd})
 VrD vrD 0 pwl(0 0 3u 0 4u 3.3 8u 3.3 9u 0)
 RinD inrD 0 1k
@@ -101,7 +96,7 @@ while i < n
   end
   let i = i + 1
 end
-* one rise on the way up and one fall on the way down are expected; anything more is a glitch
+* one rise on the way up and one fall on the way down, anything more is a glitch
 let glitches = abs(edges_up - 1) + abs(edges_dn - 1)
 echo "ramp_glitches = $&glitches"
 if von > 0

@@ -1,26 +1,21 @@
-* blk_lsup: daub_lsup on its own, schematic (transistor) level
-* Each instance has its own supplies. in comes from two kit inverters on the 1.2 V side, fed through
-* 1 kOhm with 2 ns edges. Each output drives ~20 fF of hv gates (an hv NMOS and an hv PMOS, 2u/1u),
-* as the comparator's enable gates and the test switch do.
-* A: normal use. The rail ramps from 0 to {vrail} in 0-1 us, vdd after it in 2-3 us (in low): out_r
-*    must stay low throughout. in high at 6-12 us and 18-24 us. Delays from in's 50 % to the
-*    outputs' 50 %; static currents averaged over 9-11.9 us (on) and 14-17.9 us (off).
-* B: vdd absent (0 V), rail at {vrail} and at 3.3 V, latch forced "on" by .ic: the outputs must go
-*    off. C: vdd browned out at 0.7 V with in low (the POR holds it low there), rail 3.3 V, latch
-*    forced "on": the outputs must go off. Levels read at 80 us, recovery timed at out_r's 50 %.
+* ==========================================================================================
+* blk_lsup.sp  daub_lsup block bench
+* ==========================================================================================
 Vpr pr 0 {vdd}                            ; {vdd} as a node, for the control section
 Vpv pv 0 {vrail}                          ; {vrail} as a node
-* ---- A ----
+* ---- A: normal use, rail before vdd ----
 VrA vrA_s 0 pwl(0 0 1u {vrail})
 VmrA vrA_s vrA 0                          ; ammeter: A's rail current
 VddA vddA_s 0 pwl(0 0 2u 0 3u {vdd})
 VmdA vddA_s vddA 0                        ; ammeter: A's vdd current
 VdrA vdrA 0 pwl(0 0 2u 0 3u {vdd})        ; the input driver's own supply
+* in high at 6-12 and 18-24 us, through two kit inverters
 VinA ing 0 pwl(0 0 6u 0 6.002u {vdd} 12u {vdd} 12.002u 0 18u 0 18.002u {vdd} 24u {vdd} 24.002u 0)
 RinA ing ina 1k
 XdA1 inb_a ina vdrA 0 sg13g2_inv_1
 XdA2 inA inb_a vdrA 0 sg13g2_inv_1
 XA vrA vddA 0 inA outA outbA daub_lsup
+* Each output drives about 20 fF of hv gates, as the comparator's enable gates and the test switch do.
 XlA1 0 outA 0 0 sg13_hv_nmos w=2u l=1u
 XlA2 vrA outA vrA vrA sg13_hv_pmos w=2u l=1u
 XlA3 0 outbA 0 0 sg13_hv_nmos w=2u l=1u
@@ -41,6 +36,7 @@ XlB2b vrB2 outB2 vrB2 vrB2 sg13_hv_pmos w=2u l=1u
 XlB2c 0 outbB2 0 0 sg13_hv_nmos w=2u l=1u
 XlB2d vrB2 outbB2 vrB2 vrB2 sg13_hv_pmos w=2u l=1u
 * ---- C: vdd = 0.7 V, in low, rail 3.3 V ----
+* in is low, as the POR holds it in a brown-out.
 VrC vrC_s 0 3.3
 VmC vrC_s vrC 0
 VddC vddC 0 0.7
@@ -52,8 +48,8 @@ XlCa 0 outC 0 0 sg13_hv_nmos w=2u l=1u
 XlCb vrC outC vrC vrC sg13_hv_pmos w=2u l=1u
 XlCc 0 outbC 0 0 sg13_hv_nmos w=2u l=1u
 XlCd vrC outbC vrC vrC sg13_hv_pmos w=2u l=1u
-* the latches of B and C start "on": qa low, qb and out_r at the rail, outb_r low; the vdd-missing
-* detector starts as vdd left it: d at vss, e at the rail
+* The latches of B and C start on (qa low, qb and out_r at the rail), and each vdd-missing detector
+* starts as vdd left it (d at vss, e at the rail).
 .ic v(xB1.qa)=0 v(xB1.qb)={vrail} v(outB1)={vrail} v(outbB1)=0 v(xB1.d)=0 v(xB1.e)={vrail}
 .ic v(xB2.qa)=0 v(xB2.qb)=3.3 v(outB2)=3.3 v(outbB2)=0 v(xB2.d)=0 v(xB2.e)=3.3
 .ic v(xC.qa)=0 v(xC.qb)=3.3 v(outC)=3.3 v(outbC)=0 v(xC.d)=0 v(xC.e)=3.3

@@ -1,18 +1,16 @@
-* blk_sink: the bench sink part (daub_sink) at one corner, transistor level (schematic).
-* Three copies at codes 6, 0 and 15 share one drain source vo through 0 V ammeters. Logic pins come from
-* 1.2 V sources through 1 kOhm; on through a 1 kOhm source with 2 ns edges (high at t = 0, so the DC sweep
-* sees the sink on). Prints:
-*   i_ua       current at code 6 (50 uA nominal) at V_out = 1 V
-*   knee_mv    V_out where the code-6 current is 95 % of its value at 1 V
-*   i0_ua      current at code 0 (20 uA nominal) at 1 V;  i15_ua at code 15 (95 uA nominal)
-*   ton_ns     on rising to the code-6 current reaching 90 % (V_out = 1 V); toff_ns: on falling to 10 %
+* ==========================================================================================
+* blk_sink.sp  bench sink at codes 6, 0 and 15
+* ==========================================================================================
 Vpr pr 0 {vdd}                                  ; .control reads {vdd} here
+* ---- supplies and logic ----
 Vd vdd 0 {vdd}
+* on is high at t = 0, so that the operating point and the DC sweep see the sink on.
 Von son 0 pwl(0 {vdd} 200n {vdd} 202n 0 1000n 0 1002n {vdd} 2000n {vdd} 2002n 0)
 Ron son on 1k
 Vhi shi 0 {vdd}
 Rhi shi hi 1k
 Rlo lo 0 1k
+* ---- codes 6, 0 and 15 (50, 20 and 95 uA) on one drain source ----
 Vo vo 0 1
 Va6 vo o6 0
 Va0 vo o0 0
@@ -22,7 +20,7 @@ XS0 o0 0 vdd on lo lo lo lo daub_sink           ; code 0
 XS15 o15 0 vdd on hi hi hi hi daub_sink         ; code 15
 .include benches/parts/sink.spice
 .control
-* measures go to /dev/null: only the echoed lines are figures
+* ---- currents at 1 V ----
 op
 let i6 = i(Va6)*1e6
 let i0 = i(Va0)*1e6
@@ -31,12 +29,14 @@ echo "i_ua = $&i6"
 echo "i0_ua = $&i0"
 echo "i15_ua = $&i15"
 set i6ref = "$&i6"
+* ---- knee: 95 % of the current at 1 V ----
 dc Vo 0 1.2 0.005
 let i6v = i(Va6)*1e6
 let lim = 0.95*$i6ref
 meas dc vk when i6v=lim cross=1 > /dev/null
 let kmv = vk*1000
 echo "knee_mv = $&kmv"
+* ---- on to 90 %, off to 10 % ----
 tran 0.5n 2.5u
 let i6t = i(Va6)*1e6
 let hi90 = 0.9*$i6ref

@@ -1,9 +1,7 @@
-* blk_tsw: daub_tsw on its own, schematic (transistor) level
-* The rail ramps from 0 to {vrail} in 1 us; on_r / onb_r come through 1 kOhm from sources that stand
-* in for daub_lsup's outputs (on: on_r follows the rail, onb_r = 0; off: the reverse).
-* On-resistance: atest held by the tester at 0.15, 0.45, 1.8 V, vrail/2 and vrail, vfb 10 mV below;
-* R = 10 mV / I. Off leakage: the current drawn from vfb with vfb at vrail and at 0.2 V, atest at 0 and
-* at vrail (the larger magnitude is printed). Everything read as averages over 8-10 us.
+* ==========================================================================================
+* blk_tsw.sp  daub_tsw on-resistance and off leakage
+* ==========================================================================================
+* ---- rail and switch drive, as from daub_lsup through 1 kOhm ----
 Vrl vrail 0 pwl(0 0 1u {vrail})
 Vpr pr 0 {vrail}                          ; {vrail} as a node, for the control section
 Von on_s 0 pwl(0 0 1u {vrail})            ; daub_lsup's out_r when on: follows the rail
@@ -13,7 +11,7 @@ Roff off_r 0 1k                           ; out_r when off: 0
 Voffb offb_s 0 pwl(0 0 1u {vrail})        ; outb_r when off: the rail
 Roffb offb_s offb_r 1k
 
-* ---- on: the tester forces atest, vfb 10 mV lower (the comparator side) ----
+* ---- on: atest forced, vfb 10 mV below ----
 Va1 a1 0 pwl(0 0 1u 0.15)
 Vf1 f1 0 pwl(0 0 1u 0.14)
 X1 vrail 0 f1 a1 on_r onb_r daub_tsw
@@ -42,7 +40,7 @@ X9 vrail 0 f9 vrail off_r offb_r daub_tsw
 
 .control
 tran 10n 10u
-* current drawn from each vfb source (positive = out of the vfb node into the switch)
+* ---- average current into each vfb source's + terminal ----
 meas tran i1 avg i(Vf1) from=8u to=10u > /dev/null
 meas tran i2 avg i(Vf2) from=8u to=10u > /dev/null
 meas tran i3 avg i(Vf3) from=8u to=10u > /dev/null
@@ -52,13 +50,13 @@ meas tran i6 avg i(Vf6) from=8u to=10u > /dev/null
 meas tran i7 avg i(Vf7) from=8u to=10u > /dev/null
 meas tran i8 avg i(Vf8) from=8u to=10u > /dev/null
 meas tran i9 avg i(Vf9) from=8u to=10u > /dev/null
-* on: current flows atest -> vfb -> into Vf's + terminal
+* on: R = 10 mV / I
 let ron_150m_kohm = 0.01/i1/1000
 let ron_450m_kohm = 0.01/i2/1000
 let ron_1v8_kohm = 0.01/i3/1000
 let ron_mid_kohm = 0.01/i4/1000
 let ron_rail_kohm = 0.01/i5/1000
-* off: the source feeding vfb delivers -i(Vf)
+* off: the larger of the two atest cases
 let ioff_rail_na = abs(i6)*1e9
 if abs(i7) > abs(i6)
   let ioff_rail_na = abs(i7)*1e9

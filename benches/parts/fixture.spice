@@ -1,14 +1,14 @@
-* daub_fix: one DAUB instance as the chip around it drives it (bench part, not IP).
-* The chip's bias master on vbn, its 0.600 V reference behind 100 Ohm, each logic pin driven from the
-* bench's source through 2 kOhm into the pin (a standard-cell driver's order of output resistance; with the
-* pin and wire capacitance, ~5 ns edges), flag and por_n loaded as an output pin (20 fF), and V_fb
-* loaded by the sink's drain, its wiring and the pad (100 fF).
-* Nodes *_s are the bench's logic sources (0/vdd). vdd_por is a port so that a bench can measure the POR's
-* current apart; benches tie it to vdd through 0 V sources, as the contract says.
+* ==========================================================================================
+* fixture.spice  DAUB with the chip's bias, reference, drivers and loads
+* ==========================================================================================
+* vdd_por is a port of its own so that a bench can measure the POR's current apart.
 .include top/daub.spice
 .subckt daub_fix vrail vdd vdd_por vfb atest en_s test_s c0_s c1_s c2_s c3_s flag por_n
+* bias master and reference
 Xvbn  vbn  0 daub_vbn_master
 Xvref vref 0 daub_vref_src
+* Each logic pin is driven through 2 kOhm, a standard-cell driver's order of output
+* resistance, which with the pin and wire capacitance gives edges of about 5 ns.
 Ren   en_s   en    2k
 Rtst  test_s test  2k
 Rc0   c0_s   code0 2k
@@ -22,6 +22,7 @@ Cc1   code1 0 2f
 Cc2   code2 0 2f
 Cc3   code3 0 2f
 Xd vrail vdd vdd_por 0 vref vbn vfb atest en test code0 code1 code2 code3 flag por_n daub
+* pin loads
 Cflag flag  0 20f
 Cfb   vfb   0 100f   ; the sink's drain, its wiring and the pad on V_fb (bench side of the pin)
 Cporn por_n 0 20f

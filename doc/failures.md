@@ -314,15 +314,38 @@ named corner, on the schematic unless the entry says the comparator was drawn.
   trtol 1 in the trip, step and enable decks, as in the POR's bench; rerun by hand, the step sample
   gives 263 ns, the trip run at slow, 3.3 V a worst error of 1.96 mV, and the 1 ms enable run at fast,
   3.3 V 508 ns.
-- **Open: false flags after enable under mismatch** (enable_valid_mc, fast, 1.8 V, CI run of 242dbdd,
-  drawn: 7 of 10 samples at 1.35-1.78 us; nominal 547 ns). With V_fb 50 mV on the OK side the comparator
-  reads fail for up to 1.8 us after enable, past the ready timer, while Vg settles (t_vg 1320 ns at
-  fast). Doubling the Vg boost in one sample cleared the code-0 case and left the code-15 case at 1478 ns.
-- **Open: the OK-going decision at 10 mV takes about 1 us** (blk_cmp dly_rise10_ns 990-1050 ns, slow and
-  fast, drawn), so the transistor search at 1 MHz returns codes 4 and 12 at typ. Cause: on the fail side
-  d1 falls about 0.6 V, and 10 mV of overdrive leaves some 25 nA to lift its 45 fF (22 fF of it wiring).
-  Moving d1's tracks away from Vg and a smaller second-stage input pair changed nothing; halving d1's
-  wiring gave 806 ns. Next: a fail-side clamp that limits d1's swing without touching the trip.
-- **Open: a slow decision costs 10.7 uW over 1 us at fast** (cross, CI run of 242dbdd, drawn; 8.6 uW
-  held). Cause: the larger second-stage tail, and a stage that rests mid-rail while the latch decides
-  slowly.
+- **False flags after enable under mismatch** (enable_valid_mc, fast, 1.8 V, CI run of 242dbdd, drawn:
+  7 of 10 samples at 1.35-1.78 us; nominal 547 ns). The comparator's own output stayed OK: waveforms of
+  one sample (seed 1) showed d1 above Vg and o3 high throughout while ok_r fell from 1.3 to 1.8 us,
+  because rail-good read bad. Cause: vp2, the gate line of the stack feed, starts at the rail, is kicked
+  above it at enable and comes down on 26 nA in about a microsecond; the starved feed let st sag from
+  1.80 to 1.57 V, and rt fell 14 mV below vref. The earlier reading (Vg settling) was wrong, and the
+  doubled Vg boost tried on it did not help. A vp2 boost in the window cured the sag but slowed the ready
+  timer (463 ns at typ, 485 ns at slow). Fix: the stack feed hangs on vp, which the window boosts, at
+  0.5/3 um (115 nA): st stays above 1.76 V and rt above 0.652 V at fast, 1.8 V (by hand, nominal).
+- **Rail-good read a falling rail late once vp2 carried more** (blk_cmp t_rg_bad_1v6_ns at typ 498 ns to
+  1033 ns, drawn). Cause: two more gates and 6 fF more wiring on vp2, which follows a falling rail only on
+  its 26 nA, so the feed stayed off in reverse and st stayed 0.3 V above a rail at 1.5 V. Fix: the feed
+  on vp, as above: 567 ns at typ, 362 ns at fast and 1086 ns at slow (the supplies bench at slow passes).
+- **The OK-going decision at 10 mV took about 1 us** (blk_cmp dly_rise10_ns 990-1100 ns, drawn), so the
+  transistor search at 1 MHz returned codes 4 and 12 at typ. Causes: on the fail side d1 fell about 0.6 V
+  below Vg, and 10 mV of overdrive leaves some 25 nA to lift it; after d1 crossed Vg, o3, o4 and the NOR
+  took another 440 ns, because o3's pull-up (twice the na side) fought XNMO, whose gate o3's own rise
+  holds up, and the o4 and NOR limits were small. Moving d1's tracks away from Vg and a smaller second-
+  stage pair changed nothing; halving d1's wiring gave 806 ns. Fix: a fail-side clamp (XFC on vgh, one
+  load unit of current) holds d1 about 0.15 V below Vg; o3's pull-up at four times the na side, the o4
+  limit and the NOR's pull-up doubled. blk_cmp dly_rise10_ns 461 ns at typ, 414 ns at slow, 487 ns at
+  fast; the search at typ returns 5 and 13, the flag falling 500 ns before it is read (by hand).
+- **Ready came at 619 ns once the clamp was drawn** (by hand, typ, drawn). Cause: the two new devices at
+  the left of the second-stage row moved vbn's spine, placed amid its columns, next to enb_r's: 6.5 fF
+  between them kicked vbn at enable and slowed every timer. Fix: the new devices beside the second-stage
+  pair, so vbn's columns keep their place, and vbn and d1 keep an empty column on each side of their
+  spines: ready 411 ns at typ and 427 ns at slow (blk_cmp).
+- **Open: a slow decision costs 10.7-11.1 uW over 1 us at fast** (cross, drawn; row 9 uW). The steady
+  power at fast is already 8.35-8.57 uW: 3.1 uW from the rail, 2.5 uW from the POR's supply and 2.7 uW
+  in the ladder from vref. A decision adds about 1.1 uA from vdd for 1 us, which is the deglitcher
+  charging its 0.66 pF to 1.32 V (1.15 pJ each fail), and about 0.3 uA from the rail in the output
+  stages. Attempts: the NOR's pull-up limited (schematic, 9.8 to 8.2 uW); the second-stage and rail-good
+  tails cut back (drawn, 11.1 to 10.6 uW); o3's pull-up, the o4 limit and the NOR's pull-up made
+  stronger for speed (drawn, 11.1 uW, by hand on the cross bench). The row leaves less than 0.5 pJ for a
+  decision at fast, less than the deglitcher's capacitor takes alone.
