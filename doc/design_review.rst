@@ -44,7 +44,7 @@ The following table lists the findings of the first review of the plan.
      - Vg held at vss while disabled, a boost of the reference branch in a window after enable.
      - enable bench (six monitors, codes 0 and 15, both rails, 1 ms disabled); power bench disabled
        windows; rows enable_valid, ifb, idle_*.
-     - Handled: enable_valid 528-746 ns over the corners and rails; ifb 97 nA; idle currents 2.0, 58.6 and 0.8 nA at fast.
+     - Handled: enable_valid 494-695 ns over the corners and rails; ifb 161.5 nA (97 nA before the d1 clamp); idle currents 2.09, 58.6 and 0.80 nA at fast.
    * - DR-2
      - Typical, 3.3 V, 50 kOhm, enable at the pulse onset: the deglitcher is released while the
        unbiased comparator reads fail, a flag pulse of about 0.5 us.
@@ -52,7 +52,7 @@ The following table lists the findings of the first review of the plan.
      - M1's drain and ok_r held at OK while disabled; the deglitcher armed by rdy from the rail side.
      - enable bench case with V_fb falling from the rail as en rises; blk_dg startup_glitch; row
        dg_startup.
-     - Handled: no false flag in the falling cases at any corner in the nominal runs; dg_startup 0. Under mismatch at fast, 1.8 V, 7 of 10 samples flag falsely (open, enable_valid_mc).
+     - Handled: no false flag in the falling cases at any corner in the nominal runs; dg_startup 0; under mismatch at fast, 1.8 V, 10 samples valid at 581-686 ns (the false flags of earlier runs came from rail-good, section 4).
    * - DR-3
      - 50 kOhm channel with en at the onset: a 400 ns clock from the crossing fails a compliant design,
        and a run with no crossing proves nothing.
@@ -69,21 +69,21 @@ The following table lists the findings of the first review of the plan.
        rppd; the comparator's own bandwidth averages the carrier.
      - blk_dg with single pulses and carrier trains; blk_dg_times under mismatch; rows dg_ignore,
        dg_assert, dg_ignore_mc, dg_assert_mc, step_delay.
-     - Handled: dg_ignore 50 ns, dg_assert 106 ns (slow); under mismatch 50.0 ns and 116.3 ns; step_delay 262-301 ns.
+     - Handled: dg_ignore 50 ns, dg_assert 106.4 ns (slow); under mismatch 50.0 ns and 116.3 ns; step_delay 258-299 ns.
    * - DR-5
      - Typical, 3.3 V, a search decision at +10 mV: M1's drain climbs about 2 V with 25-36 nA, 1.4-2.2 us
        against the 1 us clock.
      - major
      - The second stage compares M1's drain with Vg, so the drain moves about 0.2 V near the trip.
      - search bench (1 MHz through the test switch, codes 5/6 and 13/14); blk_cmp 10 mV steps.
-     - Open on the drawn comparator: the search returns 4 and 12 at typ and fast (within one code at every corner), because the OK-going 10 mV decision takes about 1 us.
+     - Handled: the search returns 5 and 13 at every corner; the OK-going 10 mV decision takes 414-487 ns (blk_cmp dly_rise10), with d1 clamped on the fail side (section 4).
    * - DR-6
      - Code 0 at 3.3 V against code 15 at 1.8 V: M1's drain-source voltage differs from M2's by up to
        1.4 V, about 13 mV of offset.
      - major
      - At the trip point both drains sit at Vg, so channel-length modulation cancels.
      - trip bench at both rails; rows trip_error, dnl, monotonic.
-     - Handled: trip_error 1.9-3.3 mV over both rails and corners; dnl 0.012 LSB.
+     - Handled: trip_error 1.7-6.0 mV over both rails and corners (6.0 mV at slow, 1.8 V on the high codes, section 4); dnl 0.061 LSB.
    * - DR-7
      - 260 and 420 mV sit 10 mV from codes 5/6 and 13/14, so a 15 mV error can return 4 or 12; a model
        fitted at 50 mV misses slow decisions.
@@ -91,7 +91,7 @@ The following table lists the findings of the first review of the plan.
      - Codes 5, 6, 13 and 14 within 5 mV at typical; a transistor search bench at every corner; the
        model fits delay against overdrive.
      - trip figures trip5 to trip14; search rows; model rows (pending).
-     - Partly: trip figures within 5 mV at typ; the exact search codes miss as DR-5 says; the model is not built.
+     - Partly: codes 5, 6, 13 and 14 within 2.0 mV at typ, 3.3 V, and 3.7 mV at typ, 1.8 V; the search returns the exact codes; the model is not built.
    * - DR-8
      - Typical, enabled, vrail 3.3 V to 0 V or to 1.2 V: the down-shifter's latch holds ok high with no
        drive, and the comparator is out of range between 0.9 and 1.8 V.
@@ -114,7 +114,7 @@ The following table lists the findings of the first review of the plan.
      - major
      - A ramp whose halved rate moves the trip by 1 mV or less.
      - trip bench's half-rate twin at code 5; row trip_ramp_lag.
-     - Handled: ramp_lag 0.54-0.67 mV.
+     - Handled: ramp_lag 0.54-0.69 mV.
 
 The second review of the plan found one more case, listed below.
 
@@ -170,7 +170,7 @@ fix (DR-11a to DR-16a), the amended fix is the one built.
      - Mirrors, tail, boost and timer slaves lengthened (4-8 um), their gate capacitance in the nominal.
      - step and enable_short benches, 10 samples at fast on both rails; rows step_delay_mc,
        enable_valid_mc.
-     - Step: 10 samples at fast on each rail, worst 340 ns (met). Enable: 7 of 10 samples at fast, 1.8 V, miss (worst 1776 ns, open as enable_valid_mc), and 8 of 9 with the faster ready timer of cf93589 (worst 1871 ns); 3.3 V samples 523-546 ns.
+     - Handled: step, 10 samples at fast on each rail, worst 353.9 ns; enable, 10 samples at fast, 1.8 V, 581-686 ns. Earlier runs missed on enable (7 of 10 samples, worst 1776 ns), through rail-good, not the mirrors (section 4).
    * - DR-13, DR-13a
      - At slow the rectifier held the rail near 3.2 V, so the least-headroom case was never run; at
        1.8 V the scorer would count rail-good's own flag as wrong.
@@ -186,7 +186,7 @@ fix (DR-11a to DR-16a), the amended fix is the one built.
      - The ladder bench loads each tap with daub_cmp itself; a 135 kOhm string of 8.4 um rppd units
        and 4 um selectors.
      - blk_ladder at every corner; row ladder_error.
-     - Handled: ladder_error 3.22 mV worst (slow), with daub_cmp on each tap.
+     - Handled: ladder_error 3.75 mV worst (slow), with daub_cmp on each tap.
    * - DR-15, DR-15a
      - Eight hv PMOS diodes carry 54 fA near 1.6 V at slow, below the simulator's own shunts, so the
        rail-good tap had no DC solution; widening them cannot span the corners.
@@ -195,7 +195,7 @@ fix (DR-11a to DR-16a), the amended fix is the one built.
        precharge at enable; replicas read the stack current in the drawn cell.
      - blk_cmp operating points at 1.6 and 3.3 V with a 6 pA leak on the tap; blk_rg under mismatch;
        rows cmp_rg_stack, cmp_rg_power, cmp_rg_mc.
-     - Handled: stack current 84 pA at slow, 1.6 V; feed 245-268 nW at 3.3 V; tap moves by a few mV with the 6 pA leak; 20 mismatch samples without error.
+     - Handled: stack current 83.9 pA at slow, 1.6 V; feed 285-407 nW at 3.3 V (on vp since section 4's finding); tap moves by a few mV with the 6 pA leak; 20 mismatch samples without error.
    * - DR-16, DR-16a
      - Code 5, 3.3 V, V_fb 1 mV past the trip: the decision takes about 1 us and draws up to 80 uA, 57 uW
        over 1 us at fast against 9 uW. Limiting current after the second stage would cost step delay.
@@ -203,7 +203,7 @@ fix (DR-11a to DR-16a), the amended fix is the one built.
      - A latching second stage (cross-coupled loads 1.5 times the diodes), a limited o4 inverter and
        NOR pull-up, the fail side mirrored at half.
      - cross bench at every corner; rows cross_power, step_delay.
-     - Open: 10.7 uW at fast (8.6 uW held; 11.0 uW in the CI run of cf93589), 8.6 uW at typ, 5.5 uW at slow; step_delay is met. Listed as cross_power.
+     - Open: 11.50 uW at fast, 9.07 uW at typ, 5.59 uW at slow, against steady 8.84, 7.04 and 4.37 uW; step_delay is met. At fast the row leaves 0.2 pJ a decision, and the deglitcher's 0.66 pF alone takes 1.15 pJ; three attempts are recorded in the failures log. Listed as cross_power.
 
 4. Findings on the drawn comparator
 -----------------------------------
@@ -228,28 +228,48 @@ kind of reading was applied to the drawn cell. The following table lists what it
      - Compacted routing, resized second-stage tail, timer pull-ups and timing capacitors, rail-good
        trim and mirror for the drawn nodes.
      - every bench on the extracted comparator; rows step_delay, cmp_delay, cmp_ready, supplies_errors.
-     - Handled: step 262-301 ns, comparator fall 160-176 ns, ready 397-460 ns in the CI run of section 5 (460 ns at slow missed, then the ready timer's slave was widened: 436 ns at slow in the CI run of cf93589).
+     - Handled: step 258-299 ns, comparator fall 159-173 ns, ready 364-427 ns.
    * - OK-going decision
-     - At 10 mV of overdrive the drawn comparator needs about 1 us to return to OK, because M1's drain
-       falls about 0.6 V on the fail side.
+     - At 10 mV of overdrive the drawn comparator needed about 1 us to return to OK, because M1's drain
+       fell about 0.6 V on the fail side and o3, o4 and the NOR then took 440 ns more.
      - major
-     - Not fixed yet: a fail-side clamp on d1 that leaves the trip untouched.
-     - search bench; rows search_260_typ, search_420_typ.
-     - Open: search_260_typ and search_420_typ.
+     - A fail-side clamp on d1 (XFC on vgh, about 0.15 V below Vg, one load unit of current, a twin
+       feed on d1 so the trip is not moved); o3's pull-up at four times the na side, the o4 limit and
+       the NOR's pull-up doubled.
+     - search bench at every corner; blk_cmp dly_rise10_ns; rows search_260_typ, search_420_typ.
+     - Handled: search 5 and 13 at every corner; dly_rise10 414-487 ns.
+   * - Rail-good at enable
+     - Fast, 1.8 V rail, under mismatch: ok_r fell 1.3-1.8 us after enable with the comparator's own
+       output at OK, because vp2, the stack feed's gate line, took a microsecond to come down from
+       above the rail and st sagged to 1.57 V.
+     - major
+     - The stack feed on vp, which the window boosts, at 0.5/3 um (115 nA).
+     - enable_short, 10 samples at fast, 1.8 V; blk_cmp rail-good figures; row enable_valid_mc.
+     - Handled: 581-686 ns; rail-good on a 1.5 V drop 362-1086 ns after the rail passes 1.6 V.
+   * - Clamp twin at 1.8 V
+     - Slow, 1.8 V, codes 12 to 15: the clamp's gate node would sit above the rail, so its feed into
+       Vg falls while the twin still feeds d1, and the trip moves about 3 mV low (6.0 mV worst).
+     - minor
+     - Not made yet: the twin feeds d1 through a diode matched to XGH, so both feeds lose their
+       headroom together.
+     - trip bench at both rails; row trip_error.
+     - Met with margin: trip_error 6.0 mV against 25 mV; codes 5, 6, 13 and 14 within 3.7 mV at typ.
+   * - Bias line in the layout
+     - Adding the clamp moved vbn's spine beside enb_r's (6.5 fF), and the enable edge slowed every
+       timer: ready 619 ns at typ.
+     - major
+     - The new devices placed so that vbn's columns keep their place; vbn and d1 keep an empty column
+       on each side of their spines.
+     - blk_cmp at every corner; row cmp_ready.
+     - Handled: ready 364-427 ns.
 
 5. Run
 ------
 
-The status figures come from the CI run of commit 242dbdd (`bash .ci/run` on a clean clone, signoff
+The status figures come from the CI run of commit b90d04a (`bash .ci/run` on a clean clone, signoff
 1.6c, ngspice 45), in which daub_cmp and daub_tsw were simulated from their extracted layouts and every
-other block from its schematic. That commit's ready timer carried 94 nA. The CI run of the next
-commit, cf93589 (ready timer at 113 nA, benches otherwise), gave the figures quoted for it above and
-the same figures elsewhere, but four of its runs stopped with "timestep too small" (trip at slow, 3.3 V;
-enable at fast, 3.3 V; a step sample and an enable sample at fast), so those rows had no value there.
-The decks then took trtol 1; rerun with it by hand, the step sample gives 263 ns and the trip run at
-slow, 3.3 V a worst error of 1.96 mV, and the 1 ms enable run at fast, 3.3 V 508 ns. CI has not run the
-commit that carries that change.
+other block from its schematic. Figures quoted as by hand come from the same commit's benches run
+singly with `signoff sim` or ngspice on a copy of their run folders.
 
 Not run for this commit: the POR's 30 mismatch samples at slow and fast (the locked rows hold the
-typical corner), the crossings of the ranges on the drawn comparator, and noise. The crossings table of the previous circuit
-stands in `crossings/results.md` with the commit that made it.
+typical corner) and noise. The crossings of the ranges on this commit are in `crossings/results.md`.

@@ -28,7 +28,7 @@ low rdy as a failure once the enable's start-up blank is over.
 
 ## Results
 
-Figures from the CI run of commit 242dbdd on 2026-12-21 (`bash .ci/run` on a clean clone: `signoff run`
+Figures from the CI run of commit b90d04a on 2026-12-21 (`bash .ci/run` on a clean clone: `signoff run`
 on each configuration, signoff 1.6c, ngspice 45, the kit's tt/ss/ff corners). In that run the comparator
 (daub_cmp) and the test switch (daub_tsw) were simulated from their **extracted** layouts (device sizes
 and wiring capacitance, no wire resistance), and every other block from its **schematic**; signoff labels
@@ -40,96 +40,67 @@ worst value over the corners (and rails or ramps where the row has them) is give
 |---|---|---|---|---|
 | function_typ: whole channel, wrong or late flags | 0 | 0 (1 expected) | typ | 0 |
 | channel: the same at every corner | 0 | 0 (1, 2, 1 expected) | typ, slow, fast | 0 |
-| trip_error: worst of 16 codes | <= 25 mV | 3.32 mV | fast, vrail 1.8 V | 3.42 mV |
-| monotonic: smallest step | >= 0 mV | 19.81 mV | typ, vrail 1.8 V | 19.76 mV |
-| dnl | <= 0.3 LSB | 0.012 LSB | typ, vrail 1.8 V | 0.018 LSB |
-| trip_sigma: 250 mV trip, 30 samples | <= 6 mV | 1.84 mV (1) | typ | 1.84 mV |
-| step_delay: 50 mV past threshold | <= 400 ns | 301 ns | slow, vrail 1.8 V | 353 ns |
-| enable_valid: flag valid after enable | <= 1000 ns | 746 ns | slow, vrail 3.3 V | 877 ns |
-| idle_rail / idle_vdd / idle_vref | <= 100 nA each | 2.0 / 58.6 / 0.8 nA | fast, 70 C | 1.9 / 48.2 / 0.8 nA |
-| power_enabled | <= 9 uW | 6.89 uW | typ | 5.24 uW |
-| ifb: current from V_fb, any state | <= 200 nA | 97.1 nA | fast | 97.1 nA |
+| trip_error: worst of 16 codes | <= 25 mV | 6.04 mV (1) | slow, vrail 1.8 V | 3.42 mV |
+| monotonic: smallest step | >= 0 mV | 18.79 mV | typ, vrail 1.8 V | 19.76 mV |
+| dnl | <= 0.3 LSB | 0.061 LSB | typ, vrail 1.8 V | 0.018 LSB |
+| trip_sigma: 250 mV trip, 30 samples | <= 6 mV | 2.23 mV (3-sigma -7.8 mV) | typ | 1.84 mV |
+| step_delay: 50 mV past threshold | <= 400 ns | 298.5 ns | slow, vrail 1.8 V | 353 ns |
+| enable_valid: flag valid after enable | <= 1000 ns | 694.5 ns | slow, vrail 3.3 V | 877 ns |
+| idle_rail / idle_vdd / idle_vref | <= 100 nA each | 2.09 / 58.6 / 0.80 nA | fast, 70 C | 1.9 / 48.2 / 0.8 nA |
+| power_enabled | <= 9 uW | 7.20 uW | typ | 5.24 uW |
+| ifb: current from V_fb, any state | <= 200 nA | 161.5 nA (2) | fast | 97.1 nA |
 | por_release: 10 us and 1 ms ramps | 0.80-1.05 V | 0.884-0.974 V | fast / slow | 0.896-0.995 V |
 | por_reassert | >= 0.75 V | 0.823 V | fast, 10 us | 0.787 V |
-| por_release_mc: 30 samples a ramp | 0.80-1.05 V | 0.901-0.958 V | typ | 0.348 V, missed (4) |
-| por_reassert_mc: 30 samples a ramp | >= 0.75 V | 0.827 V | typ | 0.767 V (4) |
-| area_cmp / area_tsw (stretch) | none | 11063 / 62.9 um2 | layout | not drawn |
+| por_release_mc: 30 samples a ramp | 0.80-1.05 V | 0.901-0.958 V | typ | 0.348 V, missed (3) |
+| por_reassert_mc: 30 samples a ramp | >= 0.75 V | 0.827 V | typ | 0.767 V (3) |
+| area_cmp / area_tsw (stretch) | none | 11285 / 62.9 um2 | layout | not drawn |
 | model_trip250, seq_*, logic_*, flow_*, slack_* | | not built yet | | pending |
 
-(1) In that run one of the 30 samples stopped at its decision ("timestep too small"), so the row gave no
-value; the figure given is from `signoff sim signoff/daub.toml trip250 --corner typ --samples 30` on the
-next commit, whose trip bench steps tightly at the decision (sigma 1.84 mV, 3-sigma -6.6 mV).
-
-(4) From the CI run of commit 4bb2f03 (schematic, the first POR); the rows were locked after 9ea2b16.
+(1) 3.3 mV before the d1 clamp. At code 15 on a 1.8 V rail the clamp's gate node would sit above the
+rail, so its feed into Vg falls while the twin feed into d1 does not (`doc/failures.md`). (2) 97 nA
+before the clamp, which adds up to one load unit and the twin's 17 nA on the fail side. (3) From the CI
+run of commit 4bb2f03 (schematic, the first POR); the rows were locked after 9ea2b16.
 
 The project's own rows, same run (drawn core):
 
 | row | limit | worst value | where |
 |---|---|---|---|
-| search_260_typ / search_420_typ: exact code at 1 MHz | 5 / 13 | **4 / 12** (open) | typ |
-| search_260 / search_420: within one code | 4-6 / 12-14 | 4 / 12 | typ, fast |
+| search_260_typ / search_420_typ: exact code at 1 MHz | 5 / 13 | 5 / 13 | typ |
+| search_260 / search_420: within one code | 4-6 / 12-14 | 5 / 13 at every corner | all |
 | supplies_errors, rail_collapse_flag | 0 | 0 | all |
 | supplies_vth: vth above vdd with vdd low or absent | <= 100 mV | 0.0015 mV | fast |
-| trip_ramp_lag | <= 1 mV | 0.67 mV | fast, vrail 1.8 V |
-| cmp_delay / cmp_ready: comparator alone | <= 200 / 450 ns | 176 / **460** ns (2) | fast / slow |
-| cmp_rg_stack / cmp_rg_power / cmp_rg_mc | >= 60 pA / <= 500 nW / 0 | 84 pA / 268 nW / 0 (20 samples) | slow / fast / typ (3) |
-| step_delay_mc: 10 samples at fast, each rail | <= 400 ns | 340 ns | vrail 1.8 V |
-| enable_valid_mc: 10 samples at fast | <= 1000 ns | **1776 ns** (open) | vrail 1.8 V |
-| cross_power: 1 us windows at slow decisions | <= 9 uW | **10.7 uW** (open) | fast |
-| ladder_error: taps with daub_cmp on them | <= 5 mV | 3.22 mV | slow |
-| ladder_vdd_absent / ladder_brownout | <= 100 / 800 mV | 0.0013 / 0.14 mV | fast |
-| dg_ignore / dg_assert / dg_blank | >= 40 ns / <= 120 ns / 1.5-10 us | 50 ns / 106 ns / 2.08-5.67 us | fast / slow / both |
+| trip_ramp_lag | <= 1 mV | 0.69 mV | fast, vrail 1.8 V |
+| cmp_delay / cmp_ready: comparator alone | <= 200 / 450 ns | 172.5 / 426.5 ns | fast / slow |
+| cmp_rg_stack / cmp_rg_power / cmp_rg_mc | >= 60 pA / <= 500 nW / 0 | 83.9 pA / 406.5 nW / 0 (20 samples) | slow / fast / typ |
+| step_delay_mc: 10 samples at fast, each rail | <= 400 ns | 353.9 ns | vrail 1.8 V |
+| enable_valid_mc: 10 samples at fast | <= 1000 ns | 685.8 ns | vrail 1.8 V |
+| cross_power: 1 us windows at slow decisions | <= 9 uW | **11.50 uW** (open; 9.07 uW at typ) | fast |
+| ladder_error: taps with daub_cmp on them | <= 5 mV | 3.75 mV | slow |
+| ladder_vdd_absent / ladder_brownout | <= 100 / 800 mV | 0.0008 / 0.14 mV | fast |
+| dg_ignore / dg_assert / dg_blank | >= 40 ns / <= 120 ns / 1.5-10 us | 50 ns / 106.4 ns / 2.08-5.67 us | fast / slow / both |
 | dg_ignore_mc / dg_assert_mc: 30 samples | >= 40 / <= 120 ns | 50.0 / 116.3 ns | fast / slow |
 | dg_startup, ls_glitch | 0 | 0 | all |
 | tsw_leak: test switch off | <= 5 nA | 0.09 nA | fast |
 | rect_crossing, sink_current | 10-20 us, 47.5-52.5 uA | 14.1-15.8 us, 49.2-50.7 uA | all |
 | por_current | <= 1 uA | 0.98 uA | typ |
 
-(2) The ready timer's slave was then widened from 1 to 1.2 um: 428 ns at typ and 436 ns at slow
-(`signoff sim signoff/daub.toml blk_cmp`, drawn). (3) The two rail-good operating-point rows gave no
-value in that run, for want of a reason saying that the cell has no vdd; the figures are from `signoff
-sim` at slow and fast on the same layout.
-
 The drawn cells have configurations of their own, which CI also runs: `signoff/daub_cmp.toml` (DRC, LVS,
 extraction, cmp_delay on the extracted cell, and the planted layout fault) and `signoff/daub_tsw.toml`.
-Both gave SIGNOFF PASS in that run: DRC 0 and LVS match for each, cmp_delay 160-176 ns.
+Both gave SIGNOFF PASS in that run: DRC 0 and LVS match for each, cmp_delay 158-173 ns. The verdict of
+`signoff/daub.toml` was SIGNOFF OPEN: every row that failed stands in `signoff/pending`, which holds the
+parts of the third step and cross_power.
 
-CI time on this machine (2 cores): `signoff/daub.toml` 2784 s, `signoff/daub_cmp.toml` 197 s,
-`signoff/daub_tsw.toml` 16 s; the whole of `.ci/run`, 3018 s, above the 45 minutes aimed at. The enable
-mismatch row then moved to the one rail on which it misses (its samples took a third of the spec time).
-The verdict of `signoff/daub.toml` in that run was SIGNOFF FAIL (cmp_ready, enable_valid_mc, the trip
-sample and the rail-good rows above); every open row now stands in `signoff/pending`.
-
-A second CI run, of commit cf93589 (the ready timer at 113 nA, the trip lanes' pad load and tighter
-steps, the rail-good rows' reason), gave cmp_ready 436 ns (slow), trip_sigma 1.84 mV (3-sigma -6.6 mV),
-cmp_rg_stack 84 pA and cmp_rg_power 268 nW, cross_power 11.0 uW (fast), and otherwise the figures above
-within a few tenths of a percent; `signoff/daub.toml` took 2638 s, `signoff/daub_cmp.toml` 150 s,
-`signoff/daub_tsw.toml` 15 s, the whole of `.ci/run` 2826 s; both drawn cells' configurations gave
-SIGNOFF PASS. Its verdict was again SIGNOFF FAIL,
-this time only because four runs stopped with "timestep too small" during start-up or at a decision
-(trip at slow, 3.3 V at 0.27 us; enable at fast, 3.3 V at 0.89 us in the POR's pnp; one step sample at
-fast, 3.3 V at 15 us; one enable_short sample), so their rows had no value. The decks then took trtol 1,
-the cure the POR bench already uses for the kit's pnp. Rerun with it by hand, the step sample gives
-263 ns and the trip run at slow, 3.3 V a worst error of 1.96 mV, and the 1 ms enable run at fast, 3.3 V
-508 ns; CI has not yet run that commit.
+CI time on this machine (2 cores, with a crossings run sharing one of them): `signoff/daub.toml` 3764 s,
+`signoff/daub_cmp.toml` 175 s, `signoff/daub_tsw.toml` 17 s; the whole of `.ci/run`, 3981 s, with 418
+minutes of processor time. That is about 52 minutes on 8 cores at best, above the 45 minutes aimed at;
+a third of it is the ten enable mismatch samples, which take 9 to 16 minutes each.
 
 The crossings of the ranges (six corners beyond CI's, `make crossings`) are recorded in
-`crossings/results.md` with their runs. Their worst figures, as the table below gives them, come from
-the rerun on the drawn comparator (commit cf93589) where one was made, else from the schematic run of
-commit 02b003c.
-
-| row | limit | worst over the crossings | where | run |
-|---|---|---|---|---|
-| cmp_delay / cmp_ready | <= 200 / 450 ns | 190.5 / 434.7 ns | ff_hot_low / tt_cold | drawn, 5 of 6 corners |
-| ladder_error | <= 5 mV | 3.75 mV | ff_wcs | drawn, 5 of 6 corners |
-| por_release | 0.80-1.05 V | 0.871-0.983 V | ff_wcs / ss_bcs | drawn, all six |
-| por_reassert | >= 0.75 V | 0.804 V | tt_hot, 10 us | drawn, all six |
-| step_delay | <= 400 ns | 374.5 ns | ff_wcs, 3.3 V | schematic, 02b003c |
-| tsw_leak, dg_ignore, dg_assert | <= 5 nA, >= 40 ns, <= 120 ns | 0.088 nA, 60 ns, 89.9 ns | ff_wcs, ff_hot_low, ss_cold | schematic, 02b003c |
+`crossings/results.md` with their run.
 
 The layouts, drawn from the kit's KLayout PCells by `layout/*.py` (generated by `make plots`):
 
-| daub_cmp (11063 um2) | daub_tsw (62.9 um2) |
+| daub_cmp (11285 um2) | daub_tsw (62.9 um2) |
 |---|---|
 | ![daub_cmp](doc/plots/daub_cmp.png) | ![daub_tsw](doc/plots/daub_tsw.png) |
 
@@ -173,12 +144,13 @@ signoff's extraction and LVS), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 wi
 ## Status
 
 This is the second of three steps: the whole circuit over corners and mismatch, with the comparator and
-the test switch drawn from the kit's PCells, extracted and simulated in every bench. Two faults are
-planted: a deglitcher resistor of twice its length (fails dg_assert) and a comparator layout without the
-vias of its substrate ties (fails LVS). What is not built yet, or not met, stands in `signoff/pending`
-and is printed by CI: the Verilog-A model, the SystemVerilog sequencer with its bench, reset test and
-flow, the model and logic faults; and on the drawn comparator the exact search codes at typical, flag
-valid after enable under mismatch at fast, 1.8 V, and the power of a slow decision at fast. The verdict
+the test switch drawn from the kit's PCells, extracted and simulated in every bench. Every locked row of
+the transistors is met on the extracted core. Two faults are planted: a deglitcher resistor of twice
+its length (fails dg_assert) and a comparator layout without the vias of its substrate ties (fails
+LVS). What is not built yet, or not met, stands in `signoff/pending` and is printed by CI: the
+Verilog-A model, the SystemVerilog sequencer with its bench, reset test and flow, the model and logic
+faults, the power of a slow decision (cross_power, out of reach at fast with the present steady power),
+Vg's settling budget after enable, and the crossing bench of rail-good that signoff refuses. The verdict
 is therefore not `SIGNOFF PASS`: nothing here is signed off.
 
 Interfaces that differ from the plan: daub_dg has the ports `vdd vss ok rdy en flag` (it counts a low rdy
@@ -187,6 +159,5 @@ on which its rail-good detector rests; the ladder is cut at its vref end, not at
 0 V when it is disabled or vdd is gone. Design failures met on the way are in `doc/failures.md`; each
 design-review finding with the run that covers it is in `doc/design_review.rst`.
 
-Not run for this commit: the POR's mismatch samples at slow and fast, the crossings on the drawn
-comparator (`crossings/results.md` holds the run on the earlier schematic), wire resistance in the
-extraction, and noise (ngspice's devices are silent in transient).
+Not run for this commit: the POR's mismatch samples at slow and fast, wire resistance in the extraction,
+and noise (ngspice's devices are silent in transient).

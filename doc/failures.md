@@ -322,7 +322,8 @@ named corner, on the schematic unless the entry says the comparator was drawn.
   1.80 to 1.57 V, and rt fell 14 mV below vref. The earlier reading (Vg settling) was wrong, and the
   doubled Vg boost tried on it did not help. A vp2 boost in the window cured the sag but slowed the ready
   timer (463 ns at typ, 485 ns at slow). Fix: the stack feed hangs on vp, which the window boosts, at
-  0.5/3 um (115 nA): st stays above 1.76 V and rt above 0.652 V at fast, 1.8 V (by hand, nominal).
+  0.5/3 um (115 nA): st stays above 1.76 V and rt above 0.652 V at fast, 1.8 V (by hand, nominal), and
+  the ten samples are valid at 581-686 ns (CI run of b90d04a).
 - **Rail-good read a falling rail late once vp2 carried more** (blk_cmp t_rg_bad_1v6_ns at typ 498 ns to
   1033 ns, drawn). Cause: two more gates and 6 fF more wiring on vp2, which follows a falling rail only on
   its 26 nA, so the feed stayed off in reverse and st stayed 0.3 V above a rail at 1.5 V. Fix: the feed
@@ -335,17 +336,24 @@ named corner, on the schematic unless the entry says the comparator was drawn.
   stage pair changed nothing; halving d1's wiring gave 806 ns. Fix: a fail-side clamp (XFC on vgh, one
   load unit of current) holds d1 about 0.15 V below Vg; o3's pull-up at four times the na side, the o4
   limit and the NOR's pull-up doubled. blk_cmp dly_rise10_ns 461 ns at typ, 414 ns at slow, 487 ns at
-  fast; the search at typ returns 5 and 13, the flag falling 500 ns before it is read (by hand).
+  fast; the search returns 5 and 13 at every corner (CI run of b90d04a), the flag at typ falling 500 ns
+  before it is read.
 - **Ready came at 619 ns once the clamp was drawn** (by hand, typ, drawn). Cause: the two new devices at
   the left of the second-stage row moved vbn's spine, placed amid its columns, next to enb_r's: 6.5 fF
   between them kicked vbn at enable and slowed every timer. Fix: the new devices beside the second-stage
   pair, so vbn's columns keep their place, and vbn and d1 keep an empty column on each side of their
   spines: ready 411 ns at typ and 427 ns at slow (blk_cmp).
-- **Open: a slow decision costs 10.7-11.1 uW over 1 us at fast** (cross, drawn; row 9 uW). The steady
-  power at fast is already 8.35-8.57 uW: 3.1 uW from the rail, 2.5 uW from the POR's supply and 2.7 uW
-  in the ladder from vref. A decision adds about 1.1 uA from vdd for 1 us, which is the deglitcher
-  charging its 0.66 pF to 1.32 V (1.15 pJ each fail), and about 0.3 uA from the rail in the output
-  stages. Attempts: the NOR's pull-up limited (schematic, 9.8 to 8.2 uW); the second-stage and rail-good
-  tails cut back (drawn, 11.1 to 10.6 uW); o3's pull-up, the o4 limit and the NOR's pull-up made
-  stronger for speed (drawn, 11.1 uW, by hand on the cross bench). The row leaves less than 0.5 pJ for a
-  decision at fast, less than the deglitcher's capacitor takes alone.
+- **Open: a slow decision costs 11.5 uW over 1 us at fast and 9.07 uW at typ** (cross, CI run of
+  b90d04a, drawn; row 9 uW; 10.7 and 8.6 uW in the CI run of 242dbdd). The steady power at fast is
+  already 8.84 uW: 3.1 uW from the rail, 2.5 uW from the POR's supply and 2.7 uW in the ladder from
+  vref. A decision adds about 1.1 uA from vdd for 1 us, which is the deglitcher charging its 0.66 pF to
+  1.32 V (1.15 pJ each fail), and about 0.3 uA from the rail in the output stages. Attempts: the NOR's
+  pull-up limited (schematic, 9.8 to 8.2 uW); the second-stage and rail-good tails cut back (drawn, 11.1
+  to 10.6 uW); o3's pull-up, the o4 limit and the NOR's pull-up made stronger for the search (drawn,
+  11.5 uW). The row leaves 0.2 pJ for a decision at fast, less than the deglitcher's capacitor takes
+  alone; at typ the stronger output stages and the larger rail-good feed cost the last 0.5 uW.
+- **Open: trip error of 6.0 mV at slow, 1.8 V on the high codes** (trip, CI run of b90d04a, drawn;
+  3.3 mV before the clamp; row 25 mV). Cause: at code 15 on a 1.8 V rail vgh would sit above the rail,
+  so XGHP's feed into Vg falls while its twin still feeds d1, and the comparator reads OK about 3 mV
+  lower. Fix, not yet made: the twin feeds d1 through a diode matched to XGH, so both feeds lose their
+  headroom together.
