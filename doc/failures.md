@@ -78,10 +78,15 @@ named corner, on the schematic unless the entry says the comparator was drawn.
   7.2 uW held below the trip). Fix: the nb side mirrors at half: 95 nA.
 - **Enlarged timer slaves delayed rdy_r to 511 ns** (blk_cmp t_rdy_ns, typ; row 450 ns): a long slave
   carries less than a short one of the same W/L. Fix: widths re-tuned: 326 ns.
-- **Open: Vg settles later after enable** (blk_cmp t_vg_ns 385, 353 and 1116 ns at typ, slow and fast,
-  against a 250 ns budget). Cause: the drain-switched vbn slaves kick vbn by up to +46 mV at enable, and
-  the timer slaves dip it by a few mV as their nodes reach 0; Vg follows by a few mV, common to M1 and
-  M2. Listed as cmp_vg_settle.
+- **Open: Vg settles later after enable** (blk_cmp t_vg_ns 385, 353 and 1116 ns at typ, slow and fast on
+  the schematic; 1762, 1895 and 1521 ns on the drawn comparator with the d1 clamp, CI run of b90d04a;
+  budget 250 ns). Cause: the drain-switched vbn slaves kick vbn by up to +46 mV at enable, and the timer
+  slaves dip it by 12-17 mV as their nodes reach 0 and they enter triode; Vg follows, common to M1 and
+  M2, and vcg's slow decay after its boost moves Vg and vthi alike. Neither moves the trip, and the
+  enable rows are met. Attempts: the Vg boost doubled (one sample, tail unchanged); the vp boost doubled
+  (kept: Vg 26 mV rather than 57 mV high 200 ns after enable, tail unchanged); the timer slaves at a
+  quarter of their area (vbn dip 3 mV, t_vg 851 ns at fast by hand; not kept, because it moves the
+  ready timer). Listed as cmp_vg_settle.
 - **The step bench stopped at fast, 3.3 V** ("timestep too small" on vfb as the flag rose, with KLU).
   Fix: the step deck uses the default sparse solver: 170 ns, same run time.
 
