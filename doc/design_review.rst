@@ -253,7 +253,7 @@ kind of reading was applied to the drawn cell. The following table lists what it
      - Not made yet: the twin feeds d1 through a diode matched to XGH, so both feeds lose their
        headroom together.
      - trip bench at both rails; row trip_error.
-     - Met with margin: trip_error 6.0 mV against 25 mV; codes 5, 6, 13 and 14 within 3.7 mV at typ.
+     - Met with margin: trip_error 6.0 mV against 25 mV; codes 5, 6, 13 and 14 within 3.7 mV at typ. The diode added by hand to the extracted netlist gives 2.04 mV at slow, 1.8 V (trip bench, not in CI).
    * - Bias line in the layout
      - Adding the clamp moved vbn's spine beside enb_r's (6.5 fF), and the enable edge slowed every
        timer: ready 619 ns at typ.

@@ -360,5 +360,6 @@ named corner, on the schematic unless the entry says the comparator was drawn.
 - **Open: trip error of 6.0 mV at slow, 1.8 V on the high codes** (trip, CI run of b90d04a, drawn;
   3.3 mV before the clamp; row 25 mV). Cause: at code 15 on a 1.8 V rail vgh would sit above the rail,
   so XGHP's feed into Vg falls while its twin still feeds d1, and the comparator reads OK about 3 mV
-  lower. Fix, not yet made: the twin feeds d1 through a diode matched to XGH, so both feeds lose their
-  headroom together.
+  lower. Fix, not yet drawn: the twin feeds d1 through a diode matched to XGH, so both feeds lose their
+  headroom together. With that diode added to the extracted netlist by hand (no wiring on its new node),
+  the trip bench at slow, 1.8 V gives 2.04 mV worst and a DNL of 0.012 LSB.
