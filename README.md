@@ -93,7 +93,9 @@ parts of the third step and cross_power.
 CI time on this machine (2 cores, with a crossings run sharing one of them): `signoff/daub.toml` 3764 s,
 `signoff/daub_cmp.toml` 175 s, `signoff/daub_tsw.toml` 17 s; the whole of `.ci/run`, 3981 s, with 418
 minutes of processor time. That is about 52 minutes on 8 cores at best, above the 45 minutes aimed at;
-a third of it is the ten enable mismatch samples, which take 9 to 16 minutes each.
+a third of it is the ten enable mismatch samples, which take 9 to 16 minutes each. A second clean-clone
+run, of commit 40d791a (documents and the pending list only), gave the same verdicts and figures in
+3783 s with 412 minutes of processor time.
 
 The crossings of the ranges (six corners beyond CI's) were run by `make crossings` on the same commit and
 are recorded in `crossings/results.md`. Every row is met at every crossing but por_current, which holds
