@@ -108,7 +108,7 @@ The following table lists the findings of the first review of the plan.
      - daub_lsup forces its outputs off below about 0.7 V of vdd; an hv isolation switch between M2 and
        the ladder; latches started wrong by .ic in blk_lsup.
      - supplies bench phases 1, 5 and 6; rows supplies_errors, supplies_vth; blk_lsup.
-     - Handled: supplies_errors 0, supplies_vth 0.0015 mV; with its input held high, the up-shifter turns off 2.6 us after vdd steps to 0 at slow, 1.8 V (blk_lsup, outside CI, schematic, whose .ic starts its latches wrong; no row sets a time).
+     - Handled: supplies_errors 0, supplies_vth 0.0015 mV; with its input held high, the up-shifter turns off 2.58 us after vdd steps to 0 at ss_cold, 1.8 V (blk_lsup in the crossings run of b90d04a, outside CI, schematic, whose .ic starts its latches wrong; no row sets a time).
    * - DR-10
      - Any corner, V_fb falling at 5 mV/us: the comparator's lag of 7-10 mV is read as trip error.
      - major

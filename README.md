@@ -98,7 +98,8 @@ run, of commit 40d791a (documents and the pending list only), gave the same verd
 3783 s with 412 minutes of processor time.
 
 The crossings of the ranges (six corners beyond CI's) were run by `make crossings` on the same commit and
-are recorded in `crossings/results.md`. Every row is met at every crossing but por_current, which holds
+are recorded in `crossings/results.md` (comparator and test switch extracted, every other block
+schematic). Every row is met at every crossing but por_current, which holds
 the POR's share of the power row at typical and which the sign-off also judged at the hot crossings
 (1.09-1.24 uA). The worst figures are given below.
 

@@ -330,9 +330,9 @@ named corner, on the schematic unless the entry says the comparator was drawn.
   0.5/3 um (115 nA): st stays above 1.76 V and rt above 0.652 V at fast, 1.8 V (by hand, nominal), and
   the ten samples are valid at 581-686 ns (CI run of b90d04a).
 - **Rail-good read a falling rail late once vp2 carried more** (blk_cmp t_rg_bad_1v6_ns at typ 498 ns to
-  1033 ns, drawn). Cause: two more gates and 6 fF more wiring on vp2, which follows a falling rail only on
+  1033 ns, drawn, by hand on copies of blk_cmp's run folder). Cause: two more gates and 6 fF more wiring on vp2, which follows a falling rail only on
   its 26 nA, so the feed stayed off in reverse and st stayed 0.3 V above a rail at 1.5 V. Fix: the feed
-  on vp, as above: 567 ns at typ, 362 ns at fast and 1086 ns at slow (the supplies bench at slow passes).
+  on vp, as above: 567 ns at typ, 362 ns at fast and 1086 ns at slow (CI run of b90d04a; the supplies bench at slow passes).
 - **The OK-going decision at 10 mV took about 1 us** (blk_cmp dly_rise10_ns 990-1100 ns, drawn), so the
   transistor search at 1 MHz returned codes 4 and 12 at typ. Causes: on the fail side d1 fell about 0.6 V
   below Vg, and 10 mV of overdrive leaves some 25 nA to lift it; after d1 crossed Vg, o3, o4 and the NOR
