@@ -27,11 +27,12 @@ Xd    vrail vdd vdd_por vfb atest en_s tst_s c0_s c1_s c2_s c3_s flag porn daub_
 Rat   atest 0 10Meg
 * trtol 1: with the drawn comparator a mismatch sample at fast, 3.3 V stopped at 15 us ("timestep too
 * small" on vref).
-.options trtol=1
+* reltol 1e-3 and 20 ns steps: delay 260.34 against 260.37 ns at fast, 3.3 V, in half the time.
+.options trtol=1 reltol=1e-3
 * No KLU: with it ngspice stopped at fast, 3.3 V, as the flag rose ("timestep too small").
 .control
 save v(vfb) v(flag) v(vdd)
-tran 1n 26u 0 5n
+tran 1n 26u 0 20n
 * a transient that stops early (timestep too small) leaves no figure
 let t_last = time[length(time)-1]
 if t_last < 26e-6*0.999
