@@ -16,7 +16,7 @@ CROSSING_CORNERS := ss_cold,ff_hot_low,ss_bcs,ff_wcs,tt_cold,tt_hot
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/tmp \
            PYTHONPYCACHEPREFIX=$(CURDIR)/build/tmp klayout -zz
 
-.PHONY: all sim test unit signoff layout plots crossings $(BENCHES)
+.PHONY: all sim test unit signoff layout plots crossings rtl flow $(BENCHES)
 all: sim
 
 # ---- the whole channel at typical ----
@@ -45,9 +45,17 @@ crossings: layout
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
 	  --out build/crossings
 
+# ---- sequencer: RTL bench and reset test, stock OpenROAD flow ----
+rtl:
+	tclsh benches/rtl.tcl
+
+flow:
+	tclsh flow/flow.tcl
+
 # ---- tests and CI ----
 unit:
 	python3 -m pytest -q tests
+	tclsh tests/all.tcl
 
 signoff: layout
 	signoff run $(CONFIG)

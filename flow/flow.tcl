@@ -63,7 +63,9 @@ proc printed_figure {text name} {
     set found [regexp -all -inline -line "^$name = (\\S+)\\s*\$" $text]
     if {[llength $found] != 2} { error "expected one '$name = ...' line, found [expr {[llength $found] / 2}]" }
     set value [lindex $found 1]
-    if {![string is double -strict $value]} { error "'$name = $value' is not a number" }
+    if {![regexp {^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$} $value]} {
+        error "'$name = $value' is not a number"
+    }
     return $value
 }
 

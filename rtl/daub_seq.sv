@@ -31,8 +31,7 @@ module daub_seq (
   // A flag of 1 means V_fb is below the trial threshold, so the trial bit is cleared
   assign decided = flag_sample ? code & ~trial : code;
 
-  // flag is asynchronous to clk, so it passes two flops before it steers anything:
-  // flag_sample, then the register that takes the decision one clock later.
+  // flag is asynchronous to clk: first stage of its synchroniser
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) flag_sample <= 1'b0;
     else        flag_sample <= flag;
@@ -76,9 +75,9 @@ module daub_seq (
         end
 
         // Each trial code is held for one full clock, so that a decision near the threshold
-        // (up to 700 ns) has settled when flag_sample takes it. The bit is decided from
-        // flag_sample one clock later, the synchroniser's second stage, so each of the four
-        // decisions spans two clocks.
+        // (up to 700 ns) has settled when flag_sample takes it. The register that takes the
+        // decision from flag_sample one clock later is the synchroniser's second stage, so
+        // each of the four decisions spans two clocks.
         SEARCH:
           if (!settled) begin
             settled <= 1'b1;
