@@ -291,7 +291,7 @@ if r1 > cx
   echo "dly_rise10_ns = $&dly_rise10_ns"
 end
 
-* ======== (3) code 15, V_fb = 400 mV (fail), 1 ms disabled, then enable (DR-1) ========
+* ======== (3) code 15, V_fb = 400 mV (fail), 1 ms disabled, then enable ========
 alterparam vt=0.45
 alterparam vfbdis=0.4
 alterparam vfben=0.4
