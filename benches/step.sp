@@ -27,8 +27,10 @@ Xd    vrail vdd vdd_por vfb atest en_s tst_s c0_s c1_s c2_s c3_s flag porn daub_
 Rat   atest 0 10Meg
 * trtol 1: with the drawn comparator a mismatch sample at fast, 3.3 V stopped at 15 us ("timestep too
 * small" on vref).
-* reltol 1e-3 and 20 ns steps: delay 260.34 against 260.37 ns at fast, 3.3 V, in half the time.
-.options trtol=1 reltol=1e-3
+* 20 ns steps: delay 260.47 against 260.37 ns with 5 ns steps at fast, 3.3 V, in 85 % of the time.
+* reltol stays 1e-4: at 1e-3 a mismatch sample at fast, 1.8 V stopped at 6.8 us ("timestep too small"
+* on vref).
+.options trtol=1
 * No KLU: with it ngspice stopped at fast, 3.3 V, as the flag rose ("timestep too small").
 .control
 save v(vfb) v(flag) v(vdd)

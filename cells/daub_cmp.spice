@@ -58,12 +58,10 @@ XTWS  xtw  vcg  vthi vss   sg13_hv_nmos w=0.5u l=0.5u
 
 * d1 fail-side clamp: XFC holds d1 about 0.15 V below Vg, set by the W/L ratio of XGH to XFC, so a
 * 10 mV OK decision lifts d1 by 0.15 V rather than 0.6 V. One load unit caps the clamp's current, so a
-* deep fail draws at most one unit more from V_fb. vgh's feed flows into Vg; its twin feeds d1 through
-* a twin of XGH, so both feeds see the same drain voltage.
+* deep fail draws at most one unit more from V_fb. vgh's feed flows into Vg, and its twin feeds d1.
 XGHP  vgh  vp2  vrail vrail sg13_hv_pmos w=0.3u l=1.5u   ; vgh feed, 17 nA
-XGHT  vgt  vp2  vrail vrail sg13_hv_pmos w=0.3u l=1.5u   ; twin of XGHP
+XGHT  d1   vp2  vrail vrail sg13_hv_pmos w=0.3u l=1.5u   ; twin of XGHP
 XGH   vgh  vgh  vg   vss   sg13_hv_nmos w=2u   l=0.5u    ; vgh = Vg + Vgs, wide
-XGD   vgt  vgt  d1   vss   sg13_hv_nmos w=2u   l=0.5u    ; twin of XGH: XGHT sees XGHP's Vds
 XFCP  fcs  vp   vrail vrail sg13_hv_pmos w=0.3u l=5u     ; clamp limit, one load unit
 XFC   fcs  vgh  d1   vss   sg13_hv_nmos w=0.3u l=3u      ; 1/40 of XGH's W/L
 XGBV  vgh  gbd  vrail vrail sg13_hv_pmos w=0.3u l=0.5u   ; lifts vgh in the window

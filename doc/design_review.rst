@@ -250,10 +250,13 @@ kind of reading was applied to the drawn cell. The following table lists what it
      - Slow, 1.8 V, codes 12 to 15: the clamp's gate node would sit above the rail, so its feed into
        Vg falls while the twin still feeds d1, and the trip moves about 3 mV low (6.0 mV worst).
      - minor
-     - Not made yet: the twin feeds d1 through a diode matched to XGH, so both feeds lose their
-       headroom together.
-     - trip bench at both rails; row trip_error.
-     - Met with margin: trip_error 6.0 mV against 25 mV; codes 5, 6, 13 and 14 within 3.7 mV at typ. The diode added by hand to the extracted netlist gives 2.04 mV at slow, 1.8 V (trip bench, not in CI).
+     - None kept. A twin fed through a diode matched to XGH was drawn (commit 0c2e65a) and took the
+       trip error to 3.43 mV, but it slowed the flag after enable in one mismatch sample at fast, 1.8 V
+       (1349 ns) and was taken out again.
+     - trip bench at both rails, row trip_error; enable_short samples, row enable_valid_mc (CI run of
+       0c2e65a).
+     - Met with margin: trip_error 6.0 mV against 25 mV (CI run of b90d04a); codes 5, 6, 13 and 14
+       within 3.7 mV at typ.
    * - Bias line in the layout
      - Adding the clamp moved vbn's spine beside enb_r's (6.5 fF), and the enable edge slowed every
        timer: ready 619 ns at typ.

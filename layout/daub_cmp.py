@@ -25,7 +25,7 @@ ROWS = [
     ("n", ["D_N", "XM1A", "XM2C", "XM2A", "D_N"]),
     ("n", ["D_N", "XM2B", "D_N:1.2u:2u:1", "XM1B", "D_N"]),
     ("n", ["XCLS", "XCLA", "XMS1", "XMQ", "XMS2", "XTW", "XTWS", "XVGL"]),
-    ("n", ["XGBE", "XGBN", "XNTE", "XNT", "XMA", "XMB", "XGH", "XGD", "XFC", "XNM", "XNMO", "XI4N", "XI4L",
+    ("n", ["XGBE", "XGBN", "XNTE", "XNT", "XMA", "XMB", "XGH", "XFC", "XNM", "XNMO", "XI4N", "XI4L",
            "XO4L", "XOKN1", "XOKN2"]),
     ("p", ["XGBV", "XFCP", "XGBO", "XD1H", "T", "XPA", "XPAX", "XPBX", "XPB", "XPBO", "XPAO", "XO3H",
            "XI4P", "XOKL", "XOKB", "XOKP1", "XOKP2"]),
@@ -45,12 +45,12 @@ ROWS = [
 # ---- tracks: the nets of the channel above each row, bottom to top ----
 TRACKS = [
     ["nb1", "vbn", "vss", "vp", "en_r", "nb2", "bst", "v2x", "vp2", "vcg", "ncg", "enb_r"],
-    ["d1", "vp", "vrail", "vg", "vp2", "vgh", "vgt"],
+    ["d1", "vp", "vrail", "vg", "vp2", "vgh"],
     ["d1", "vss", "vg", "vthi", "s1"],
     ["d1", "vss", "vg", "vthi", "s1"],
     ["d1", "vss", "vg", "vthi", "s1", "xcl", "xtw", "s0", "vfb", "vth", "vcg", "q2", "enb_r"],
     ["d1", "vss", "vg", "na", "vbn", "nb", "cs", "en_r", "nm", "vcg", "o3", "enb_r", "o4", "bad", "i4",
-     "nt1", "ok_r", "gbd", "gb1", "bst", "vgh", "fcs", "vgt"],
+     "nt1", "ok_r", "gbd", "gb1", "bst", "vgh", "fcs"],
     ["d1", "vrail", "vg", "en_r", "na", "gbd", "nb", "vp", "o3", "okl", "nm", "bad", "o4", "ok1", "ok_r",
      "vgh", "fcs"],
     ["st", "enb_r", "vss", "ena", "tb", "vbn", "tb1", "q", "bst", "t2x", "t2", "q2", "tr1", "tr", "r1",
@@ -70,7 +70,7 @@ TRACKS = [
 SPINES = [
     "d1", "vg", "vthi", "s1", "na", "nb", "o3", "nm", "o4", "vbn", "vss", "vp", "en_r", "bst", "vp2",
     "vcg", "enb_r", "vrail", "q2", "gbd", "st", "ena", "tb", "q", "t2", "tr", "r1", "r2", "rdy_r", "rb",
-    "rt", "rm", "rbb", "bad", "ok_r", "vgh", "fcs", "vgt",
+    "rt", "rm", "rbb", "bad", "ok_r", "vgh", "fcs",
 ]
 
 # ---- quiet spines: the bias line, which a switching neighbour would kick, and the slow d1 ----

@@ -21,8 +21,7 @@ Vbrk  brk   0 pwl(0 0 1.2u 0 1.4u 0 1.6u 0 1.8u 0 2.0u 0 2.2u 0 2.4u 0 2.6u 0 2.
 Rbrk  brk   0 1k
 * trtol 1: the kit pnp in the POR stopped the 1 ms run at fast, 3.3 V at 0.89 us, as in the POR's own
 * bench.
-* reltol 1e-3: valid 606.9 against 600.6 ns (fast, 1.8 V, one mismatch sample) in half the time.
-.options trtol=1 reltol=1e-3
+.options trtol=1
 Ven   en_s  0 pwl(0 0 {ten} 0 {ten+5n} {vdd})
 Vten  tenn  0 {ten}
 Vlo   lo_s  0 0

@@ -224,6 +224,15 @@ named corner, on the schematic unless the entry says the comparator was drawn.
   points and 8.8 minutes at slow, with the same errors, expected and late_ns (0, 2 and 102 ns against 0,
   2 and 103 ns); the rail ends the pulse 11 mV lower, which moves the 30 kOhm channel's first flag
   0.9 us earlier, inside the band around vth where either level is right.
+- **CI took about 53 minutes on 8 cores** (the landed run of 612c8f4; 3159 s in the CI run of 0c2e65a
+  with other work on the machine), above the 45 minutes aimed at. The ten enable mismatch samples, the
+  26 step runs and the six 1 ms enable runs take 60, 50 and 40 minutes of processor time. Attempts, each
+  on a clean clone or on the runs' own decks: reltol 1e-3 in the step and enable benches halved their
+  time and moved the figures by 0.1 ns (step) and 6 ns (enable), but in the CI run of 0c2e65a one step
+  sample at fast, 1.8 V stopped at 6.8 us ("timestep too small" on vref), and by hand one enable sample
+  stopped in the enable glue gate at 22.6 us; trtol 7 in the short enable bench stopped one of ten
+  samples at 0.89 us (the POR's pnp, as in the 1 ms run). Kept: 20 ns steps in the step bench at
+  reltol 1e-4 (260.47 against 260.37 ns, 15 % less time). Not met; the benches keep their tolerances.
 
 ## Power-on reset
 
@@ -357,9 +366,17 @@ named corner, on the schematic unless the entry says the comparator was drawn.
   to 10.6 uW); o3's pull-up, the o4 limit and the NOR's pull-up made stronger for the search (drawn,
   11.5 uW). The row leaves 0.2 pJ for a decision at fast, less than the deglitcher's capacitor takes
   alone; at typ the stronger output stages and the larger rail-good feed cost the last 0.5 uW.
-- **Open: trip error of 6.0 mV at slow, 1.8 V on the high codes** (trip, CI run of b90d04a, drawn;
-  3.3 mV before the clamp; row 25 mV). Cause: at code 15 on a 1.8 V rail vgh would sit above the rail,
+- **Open: trip error of 6.0 mV at slow, 1.8 V on the high codes; the drawn fix broke enable under
+  mismatch** (trip, CI run of b90d04a, drawn; 3.3 mV before the clamp; row 25 mV). Cause: at code 15 on a 1.8 V rail vgh would sit above the rail,
   so XGHP's feed into Vg falls while its twin still feeds d1, and the comparator reads OK about 3 mV
-  lower. Fix, not yet drawn: the twin feeds d1 through a diode matched to XGH, so both feeds lose their
-  headroom together. With that diode added to the extracted netlist by hand (no wiring on its new node),
-  the trip bench at slow, 1.8 V gives 2.04 mV worst and a DNL of 0.012 LSB.
+  lower. With a diode matched to XGH added to the extracted netlist by hand (no wiring on its new node),
+  the trip bench at slow, 1.8 V gave 2.04 mV worst and a DNL of 0.012 LSB. Drawn in commit 0c2e65a (XGD
+  beside XGH, a vgt spine): the CI run of 0c2e65a gave trip_error 3.43 mV worst (2.06 mV at slow, 1.8 V),
+  DRC 0 and LVS match, but enable_valid_mc missed in one of ten samples (sample 7, fast, 1.8 V: code 15,
+  V_fb 50 mV under vth, flag valid 1349 ns; 1329 ns at reltol 1e-4). By hand on that sample's extracted
+  netlist: the old twin straight into d1 gives 553 ns, the twin and its diode both removed 587 ns, the
+  diode at 0.3 um wide 1346 ns, and the diode's 5.3 fF to enb_r removed 1346 ns. With the diode in, Vg
+  and vgh rise more slowly in the first 200 ns after enable (vgh 0.90 against 1.19 V), and d1 stays
+  near the rail for a microsecond, while vp2 is still above the rail and both feeds are off; the
+  mechanism is not found. Reverted to the twin straight into d1 (the design of b90d04a), which meets
+  every row; the 6.0 mV at slow, 1.8 V stands against the 25 mV limit.
