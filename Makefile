@@ -1,5 +1,5 @@
 # ==========================================================================================
-# Makefile  benches, layouts, the whole channel, CI and the crossings
+# Makefile  benches, layouts, plots, the whole channel, CI and the crossings
 # ==========================================================================================
 CONFIG  ?= signoff/daub.toml
 CORNER  ?= typ
@@ -8,6 +8,11 @@ JOBS    ?= 2
 BENCHES := channel trip trip250 step enable enable_short idle power cross por search supplies \
            blk_cmp blk_rg blk_ladder blk_ls blk_lsup blk_tsw blk_dg blk_dg_times blk_sink blk_rect
 DRAWN   := daub_tsw daub_cmp
+
+# datasheet plots: a signoff run folder, its corners, and the step delay table when there is one
+RUNS    ?= build/signoff/daub
+CORNERS ?= typ slow fast
+STEP    ?=
 
 CROSSINGS        := crossings/daub_crossings.toml
 CROSSING_BENCHES := blk_cmp blk_ladder blk_ls blk_lsup blk_tsw blk_dg blk_sink step por
@@ -35,6 +40,8 @@ build/gds/%.gds: layout/%.py layout/sg13.py cells/%.spice
 	$(KLAYOUT) -rd out=$@ -r $<
 
 plots: $(DRAWN:%=doc/plots/%.png)
+	tclsh doc/plots.tcl -runs $(RUNS) -corners "$(CORNERS)" -out doc/plots -work build/plots \
+	  $(if $(STEP),-step $(STEP))
 
 doc/plots/%.png: build/gds/%.gds layout/png.py
 	@mkdir -p build/tmp

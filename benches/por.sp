@@ -34,6 +34,8 @@ set ti2 = "$&ti2"
 set tr1 = "$&tr1"
 set tr2 = "$&tr2"
 
+set wr_singlescale
+set wr_vecnames
 save v(vdd_por) v(por_n) i(Vs)
 tran $ts $te 0 $ts
 
@@ -44,6 +46,9 @@ if t_last < t_want
   echo "error: the transient stopped at $&t_last s, before $te s"
   quit 1
 end
+
+* ---- waveforms for the datasheet ----
+wrdata por.dat v(vdd_por) v(por_n)
 
 * ---- release on the rising ramp ----
 * Searched from 0.05 V, since no logic level exists below. A por_n already above vdd_por/2 there
