@@ -69,6 +69,10 @@ if abs($db) > 1e-4
 end
 let vfbmv = v(vfb)*1000
 set vfbmv = "$&vfbmv"
+if v(xc.rdy_r) < 0.5*v(vrail)
+  echo "noise: the comparator is not ready at the operating point"
+  quit 1
+end
 
 * ---- gain and bandwidth: V_fb to d1 - Vg ----
 * The second stage compares d1 against Vg, so their difference is the output throughout.
