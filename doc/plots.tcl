@@ -2,8 +2,6 @@
 # ==========================================================================================
 # plots.tcl  datasheet plots from a signoff run folder
 # ==========================================================================================
-# Every input is read and checked before the first plot is drawn, so that missing or garbled data
-# stops the script with a message and leaves no empty or partial plot behind.
 
 namespace eval ds {
     variable ideal_base_mv  150.0
@@ -29,6 +27,10 @@ proc ds::number {text where} {
         fail "$where: '$text' is not a number"
     }
     return [expr {double($text)}]
+}
+
+proc ds::words {line} {
+    return [regexp -all -inline {\S+} $line]
 }
 
 proc ds::slurp {path what} {
@@ -132,12 +134,12 @@ proc ds::read_values {run_dir} {
 # Columns of a wrdata file (wr_singlescale, wr_vecnames), in the order asked.
 proc ds::read_table {path columns} {
     set lines [split [string trim [slurp $path "waveform file"]] \n]
-    set header [lindex $lines 0]
+    set header [words [lindex $lines 0]]
     set index {}
     foreach column $columns {
         set i [lsearch -exact $header $column]
         if {$i < 0} {
-            fail "$path: no column $column in header '[string trim $header]'"
+            fail "$path: no column $column in header '$header'"
         }
         lappend index $i
     }
@@ -146,6 +148,7 @@ proc ds::read_table {path columns} {
     set width [llength $header]
     foreach line [lrange $lines 1 end] {
         incr lineno
+        set line [words $line]
         if {[llength $line] != $width} {
             fail "$path:$lineno: [llength $line] fields, not $width"
         }
@@ -322,12 +325,12 @@ proc ds::read_step_delay {path} {
     set lineno 0
     foreach line [split [slurp $path "step delay table"] \n] {
         incr lineno
-        set line [string trim [regsub {#.*} $line ""]]
-        if {$line ne ""} {
+        set line [words [regsub {#.*} $line ""]]
+        if {[llength $line]} {
             lappend lines $lineno $line
         }
     }
-    if {[lindex $lines 1] ne "overdrive_mv delay_ns series"} {
+    if {[lindex $lines 1] ne {overdrive_mv delay_ns series}} {
         fail "$path: header is not 'overdrive_mv delay_ns series'"
     }
     set points [dict create]
@@ -639,6 +642,8 @@ proc ds::main {argv} {
         fail "no run folder $runs"
     }
     # ---- read everything first ----
+    # Missing or garbled data must stop the script before it draws, so that no plot is left empty
+    # and no set is left partly old.
     set codes   [trip_codes $runs $corners]
     set trip250 [trip250_samples $runs]
     set por_mc  [por_samples [read_values $runs]]

@@ -156,6 +156,7 @@ def test_bad_table_fails(tmp_path, source, words):
 @pytest.mark.parametrize("source, words", [
     (CASES / "channel_short.dat", "2 fields, not 3"),
     (CASES / "channel_text.dat", "'high' is not a number"),
+    (CASES / "channel_brace.dat", "'{1.2' is not a number"),
 ])
 def test_garbled_rows_fail(tmp_path, source, words):
     err = fails(tmp_path, f"ds::read_table {{{source}}} {{time v(vfb_a) v(flag_a)}}")
