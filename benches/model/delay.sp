@@ -1,0 +1,135 @@
+* ==========================================================================================
+* delay.sp  comparator chain's delays, ready time and V_fb current
+* ==========================================================================================
+* The run deck written by benches/model.tcl puts the title, the corner, the cells and the parameters
+* b0..b3 (code bits) and trip (that code's trip from chain_trip.sp) ahead of this.
+*   time (us)   event
+*   1           V_fb at trip + 50 mV, disabled
+*   2           en rises
+*   5, 10, 15   V_fb at trip + od, od = 50, 20, 10 mV
+*   +1          fall: to trip - od
+*   +3          rise: back to trip + od
+*   20, 21      V_fb at the rail, then a fall to trip - 50 mV
+.include benches/parts/vbn.spice
+.include benches/parts/vref.spice
+.include benches/parts/chain.spice
+
+* ---- supplies, enable and code ----
+Vdd   vdd   0 pwl(0 0 1u {vdd})
+Vrail vrail 0 pwl(0 0 1u {vrail})
+Ven   en_s  0 pwl(0 0 2u 0 2.005u {vdd})
+Ren   en_s  en 2k
+Cen   en    0  2f
+Vc0   c0    0 pwl(0 0 1u {b0*vdd})
+Vc1   c1    0 pwl(0 0 1u {b1*vdd})
+Vc2   c2    0 pwl(0 0 1u {b2*vdd})
+Vc3   c3    0 pwl(0 0 1u {b3*vdd})
+Vtr   ptrip 0 {trip}
+
+* ---- V_fb behind the sink node's 10 kOhm, 5 ns edges ----
+Vf    f     0 pwl(0 0 1u {vrail} 1.005u {trip+0.05}
++ 6u {trip+0.05} 6.005u {trip-0.05} 8u {trip-0.05} 8.005u {trip+0.05}
++ 10u {trip+0.05} 10.005u {trip+0.02}
++ 11u {trip+0.02} 11.005u {trip-0.02} 13u {trip-0.02} 13.005u {trip+0.02}
++ 15u {trip+0.02} 15.005u {trip+0.01}
++ 16u {trip+0.01} 16.005u {trip-0.01} 18u {trip-0.01} 18.005u {trip+0.01}
++ 20u {trip+0.01} 20.005u {vrail} 21u {vrail} 21.005u {trip-0.05})
+Rf    f     vfb 10k
+Cf    vfb   0   100f
+Xc    vrail vdd en vfb c0 c1 c2 c3 ok rdy daub_chain
+
+.options trtol=1
+.control
+save v(vdd) v(en) v(vfb) v(ok) v(rdy) v(ptrip) i(Vf)
+tran 1n 22u 0 10n
+let t_last = time[length(time)-1]
+if t_last < 22e-6*0.999
+  echo "delay: the transient stopped at $&t_last s, before 22e-6 s"
+  quit 1
+end
+let half = maximum(v(vdd))/2
+let trip = v(ptrip)[0]
+
+* ---- ready after enable ----
+let t_en = -1
+let t_rdy = -1
+meas tran t_en when v(en)=$&half rise=1 > /dev/null
+meas tran t_rdy when v(rdy)=$&half rise=1 > /dev/null
+if t_en < 0 or t_rdy < t_en
+  echo "delay: rdy did not rise after enable"
+  quit 1
+end
+let t_ready = (t_rdy - t_en)*1e9
+echo "t_ready_ns = $&t_ready"
+
+* ---- V_fb current: disabled, ok and fail ----
+meas tran i_off avg i(Vf) from=1.5u to=1.9u > /dev/null
+meas tran i_ok avg i(Vf) from=5.5u to=5.9u > /dev/null
+meas tran i_fail avg i(Vf) from=7.5u to=7.9u > /dev/null
+* The sense branch feeds V_fb from the rail, so the current flows out of the pin into Vf.
+let ifb_off = i_off*1e12
+let ifb_ok = i_ok*1e9
+let ifb_fail = i_fail*1e9
+echo "ifb_off_pa = $&ifb_off"
+echo "ifb_ok_na = $&ifb_ok"
+echo "ifb_fail_na = $&ifb_fail"
+
+* ---- delays in ns, from V_fb through the trip to ok through half ----
+* ok must be high before each fall and low before each rise
+compose starts values 6u 11u 16u
+foreach od 50 20 10
+  let t_fall = starts[0]
+  if $od = 20
+    let t_fall = starts[1]
+  end
+  if $od = 10
+    let t_fall = starts[2]
+  end
+  let t_rise = t_fall + 2e-6
+  let tb = t_fall - 10e-9
+  let ok_before = -1
+  meas tran ok_before find v(ok) at=$&tb > /dev/null
+  if ok_before < half
+    echo "delay: ok low before the $od mV fall"
+    quit 1
+  end
+  let d = -1
+  meas tran d trig v(vfb) val=$&trip fall=1 td=$&tb targ v(ok) val=$&half fall=1 td=$&tb > /dev/null
+  if d <= 0
+    echo "delay: no fall for $od mV"
+    quit 1
+  end
+  let dns = d*1e9
+  echo "fall_od$od = $&dns"
+  let tb = t_rise - 10e-9
+  meas tran ok_before find v(ok) at=$&tb > /dev/null
+  if ok_before > half
+    echo "delay: ok high before the $od mV rise"
+    quit 1
+  end
+  let d = -1
+  meas tran d trig v(vfb) val=$&trip rise=1 td=$&tb targ v(ok) val=$&half rise=1 td=$&tb > /dev/null
+  if d <= 0
+    echo "delay: no rise for $od mV"
+    quit 1
+  end
+  let dns = d*1e9
+  echo "rise_od$od = $&dns"
+end
+
+* ---- fall from the rail ----
+let ok_before = -1
+meas tran ok_before find v(ok) at=20.99u > /dev/null
+if ok_before < half
+  echo "delay: ok low before the fall from the rail"
+  quit 1
+end
+let d = -1
+meas tran d trig v(vfb) val=$&trip fall=1 td=20.99u targ v(ok) val=$&half fall=1 td=20.99u > /dev/null
+if d <= 0
+  echo "delay: no fall from the rail"
+  quit 1
+end
+let dns = d*1e9
+echo "fall_rail = $&dns"
+.endc
