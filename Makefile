@@ -1,5 +1,5 @@
 # ==========================================================================================
-# Makefile  benches, layouts, the whole channel, CI and the crossings
+# Makefile  benches, layouts, the model, the whole channel, CI and the crossings
 # ==========================================================================================
 CONFIG  ?= signoff/daub.toml
 CORNER  ?= typ
@@ -9,6 +9,9 @@ BENCHES := channel trip trip250 step enable enable_short idle power cross por se
            blk_cmp blk_rg blk_ladder blk_ls blk_lsup blk_tsw blk_dg blk_dg_times blk_sink blk_rect
 DRAWN   := daub_tsw daub_cmp
 
+MODEL_OSDI := build/model/daub.osdi
+MODEL_RUNS := build/signoff/daub.sim.model/spec/model
+
 CROSSINGS        := crossings/daub_crossings.toml
 CROSSING_BENCHES := blk_cmp blk_ladder blk_ls blk_lsup blk_tsw blk_dg blk_sink step por
 CROSSING_CORNERS := ss_cold,ff_hot_low,ss_bcs,ff_wcs,tt_cold,tt_hot
@@ -16,7 +19,7 @@ CROSSING_CORNERS := ss_cold,ff_hot_low,ss_bcs,ff_wcs,tt_cold,tt_hot
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/tmp \
            PYTHONPYCACHEPREFIX=$(CURDIR)/build/tmp klayout -zz
 
-.PHONY: all sim test unit signoff layout plots crossings $(BENCHES)
+.PHONY: all sim test unit signoff layout plots crossings model model-sweeps $(BENCHES)
 all: sim
 
 # ---- the whole channel at typical ----
@@ -39,6 +42,19 @@ plots: $(DRAWN:%=doc/plots/%.png)
 doc/plots/%.png: build/gds/%.gds layout/png.py
 	@mkdir -p build/tmp
 	$(KLAYOUT) -rd gds=$< -rd png=$@ -rd width=600 -r layout/png.py
+
+# ---- Verilog-A model ----
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/daub.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# The model is fitted afresh at each corner by its bench, then swept: a 1 ms train of 20 us pulses on
+# the whole channel and the trip of all 16 codes. Outside CI.
+model-sweeps: model layout
+	signoff sim $(CONFIG) model --corner typ,slow,fast -j 1
+	tclsh benches/model_sweeps.tcl $(MODEL_RUNS) $(MODEL_OSDI) build/model/sweeps.txt
 
 # ---- crossings of the ranges, outside CI ----
 crossings: layout
