@@ -120,7 +120,7 @@ proc main {} {
     foreach od {50 20 10} {
         lappend names fall_od$od rise_od$od
     }
-    lappend names fall_rail
+    lappend names fall_rail rise_rail
     set params [bits 5]
     dict set params trip [dict get $trips 5]
     set delay [fit::run $dir delay [deck "chain delays, code 5, $corner" delay $params] $names]
@@ -132,7 +132,9 @@ proc main {} {
                 [expr {$od * 1e-3}]]
         }
     }
-    lappend steps [list fall 0.05 [expr {[dict get $delay fall_rail] * 1e-9}] [expr {$vrail - [dict get $trips 5]}]]
+    set rail_od [expr {$vrail - [dict get $trips 5]}]
+    lappend steps [list fall 0.05 [expr {[dict get $delay fall_rail] * 1e-9}] $rail_od]
+    lappend steps [list rise $rail_od [expr {[dict get $delay rise_rail] * 1e-9}] 0.05]
     set comparator [fit::comparator $taps $trips $steps $fit::ramp_rate $fit::v_sat]
 
     # V_fb current: ok and fail levels of the model's logistic in the overdrive, from the
@@ -192,7 +194,7 @@ proc main {} {
         v_reassert   [dict get $por v_reassert_v]]
 
     # ---- the whole monitor: transistors, then the model ----
-    set params [dict create trip [dict get $trips 5]]
+    set params [dict create trip [dict get $trips 5] tmax 20n]
     set figures {step_rail_ns step_near_ns trip_mv}
     set transistors [fit::run $dir top_transistors \
         [deck "whole monitor, transistors, $corner" top $params ".include [file join $root top daub.spice]\n"] $figures]
@@ -201,6 +203,7 @@ proc main {} {
     puts $channel "* daub_model.spice  the fitted model as subcircuit daub, $corner"
     puts -nonewline $channel [fit::model_subcircuit $osdi $model]
     close $channel
+    dict set params tmax 1n
     set behaviour [fit::run $dir top_model \
         [deck "whole monitor, model, $corner" top $params ".include $wrapper\n"] $figures]
 
@@ -234,6 +237,7 @@ proc main {} {
     show fit_residual_fall [dict get $comparator residual_fall]
     show fit_residual_rise [dict get $comparator residual_rise]
     show fall_rail_ns     [dict get $delay fall_rail]
+    show rise_rail_ns     [dict get $delay rise_rail]
     foreach od {50 20 10} {
         show fall${od}_ns [dict get $delay fall_od$od]
         show rise${od}_ns [dict get $delay rise_od$od]

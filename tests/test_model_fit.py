@@ -98,6 +98,7 @@ foreach od {0.05 0.02 0.01} {
     lappend steps [list rise $od [expr {520e-9 + 0.2e-9 / ($od - $lag)}] $od]
 }
 lappend steps [fall 0.05 3.05]
+lappend steps [list rise 3.05 [expr {520e-9 + 0.2e-9 / (3.05 - $lag)}] 0.05]
 set taps  {0 0.1500 5 0.2502 15 0.4497}
 set trips {0 0.1490 5 0.2490 15 0.4485}
 """
@@ -130,7 +131,8 @@ if {[catch {fit::comparator $taps $trips $steps $rate 0.5} r]} {puts "failed"; e
 
 
 def test_comparator_fit_without_a_rail_step_fails():
-    script = EDGES + "set steps [lrange $steps 0 end-1]\nfit::comparator $taps $trips $steps $rate 0.5"
+    script = EDGES + "set steps [lsearch -all -inline -not $steps {fall 0.05 * 3.05}]\n"
+    script += "fit::comparator $taps $trips $steps $rate 0.5"
     assert fails(script, "from far above the trip")
 
 

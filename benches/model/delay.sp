@@ -10,6 +10,7 @@
 *   +1          fall: to trip - od
 *   +3          rise: back to trip + od
 *   20, 21      V_fb at the rail, then a fall to trip - 50 mV
+*   22.5        rise: back to the rail
 .include benches/parts/vbn.spice
 .include benches/parts/vref.spice
 .include benches/parts/chain.spice
@@ -33,7 +34,7 @@ Vf    f     0 pwl(0 0 1u {vrail} 1.005u {trip+0.05}
 + 11u {trip+0.02} 11.005u {trip-0.02} 13u {trip-0.02} 13.005u {trip+0.02}
 + 15u {trip+0.02} 15.005u {trip+0.01}
 + 16u {trip+0.01} 16.005u {trip-0.01} 18u {trip-0.01} 18.005u {trip+0.01}
-+ 20u {trip+0.01} 20.005u {vrail} 21u {vrail} 21.005u {trip-0.05})
++ 20u {trip+0.01} 20.005u {vrail} 21u {vrail} 21.005u {trip-0.05} 22.5u {trip-0.05} 22.505u {vrail})
 Rf    f     vfb 10k
 Cf    vfb   0   100f
 Xc    vrail vdd en vfb c0 c1 c2 c3 ok rdy daub_chain
@@ -41,10 +42,10 @@ Xc    vrail vdd en vfb c0 c1 c2 c3 ok rdy daub_chain
 .options trtol=1
 .control
 save v(vdd) v(en) v(vfb) v(ok) v(rdy) v(ptrip) i(Vf)
-tran 1n 22u 0 10n
+tran 1n 24u 0 10n
 let t_last = time[length(time)-1]
-if t_last < 22e-6*0.999
-  echo "delay: the transient stopped at $&t_last s, before 22e-6 s"
+if t_last < 24e-6*0.999
+  echo "delay: the transient stopped at $&t_last s, before 24e-6 s"
   quit 1
 end
 let half = maximum(v(vdd))/2
@@ -117,7 +118,7 @@ foreach od 50 20 10
   echo "rise_od$od = $&dns"
 end
 
-* ---- fall from the rail ----
+* ---- fall from the rail and rise back to it ----
 let ok_before = -1
 meas tran ok_before find v(ok) at=20.99u > /dev/null
 if ok_before < half
@@ -132,4 +133,17 @@ if d <= 0
 end
 let dns = d*1e9
 echo "fall_rail = $&dns"
+meas tran ok_before find v(ok) at=22.49u > /dev/null
+if ok_before > half
+  echo "delay: ok high before the rise to the rail"
+  quit 1
+end
+let d = -1
+meas tran d trig v(vfb) val=$&trip rise=1 td=22.49u targ v(ok) val=$&half rise=1 td=22.49u > /dev/null
+if d <= 0
+  echo "delay: no rise to the rail"
+  quit 1
+end
+let dns = d*1e9
+echo "rise_rail = $&dns"
 .endc

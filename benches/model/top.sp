@@ -1,9 +1,11 @@
 * ==========================================================================================
 * top.sp  whole monitor at code 5: two steps and the trip ramp
 * ==========================================================================================
-* The run deck written by benches/model.tcl puts the title, the corner, the cells, the parameter
-* trip (the expected trip point) and a daub, the transistors' or the model's, ahead of this, so the
-* two runs see the same stimulus and the same measures.
+* The run deck written by benches/model.tcl puts the title, the corner, the cells, the parameters
+* trip (the expected trip point) and tmax (the longest time step), and a daub, the transistors' or
+* the model's, ahead of this, so the two runs see the same stimulus and the same measures.
+* ngspice keeps no truncation error on the model's states, so the model runs with 1 ns steps at
+* most; the transistors' own nodes hold their steps down.
 *   time (us)   event
 *   1.5         en rises, code 5
 *   4.0         V_fb from the rail to trip - 50 mV (step from the rail)
@@ -42,9 +44,10 @@ Cporn por_n 0 20f
 
 * trtol 1 and reltol 1e-3, as in the step bench: the drawn comparator stopped some runs
 .options trtol=1 reltol=1e-3
+.csparam tmax={tmax}
 .control
 save v(vdd) v(vfb) v(flag) v(ptrip)
-tran 1n 32u 0 20n
+tran 1n 32u 0 $&tmax
 let t_last = time[length(time)-1]
 if t_last < 32e-6*0.999
   echo "top: the transient stopped at $&t_last s, before 32e-6 s"
