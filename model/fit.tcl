@@ -235,9 +235,10 @@ proc fit::comparator {taps trips steps {rate 2e3} {v_sat 0.5} {k_floor 1e-11}} {
         dict set result windup $windup
         dict set result residual_fall $worst
 
-        # rise edge: t0, k
+        # rise edge: t0 from the rise to the rail, where k / od vanishes; k from the others
         set ods {}
         set ds {}
+        set far_od 0.0
         foreach point $steps {
             lassign $point edge od d
             if {$edge ne "rise"} continue
@@ -245,13 +246,42 @@ proc fit::comparator {taps trips steps {rate 2e3} {v_sat 0.5} {k_floor 1e-11}} {
             if {$static <= 0.2 * $od} {
                 error "comparator fit failed: a $od V rise step lies within the ramp lag ($lag V)"
             }
+            if {$static > $far_od} {
+                set far_od $static
+                set far_d $d
+            }
             lappend ods $static
             lappend ds $d
         }
-        if {[llength $ods] == 0} {
-            error "comparator fit: no rise steps"
+        if {$far_od < $v_sat} {
+            error "comparator fit: a rise to far above the trip (the rail) is needed"
         }
-        lassign [fit::delay $ods $ds $k_floor] t0 k
+        set near_ods {}
+        set near_ds {}
+        foreach od $ods d $ds {
+            if {$od < $far_od} {
+                lappend near_ods $od
+                lappend near_ds $d
+            }
+        }
+        if {[llength [lsort -unique -real $near_ods]] < 2} {
+            error "comparator fit: two or more distinct small rise overdrives are needed"
+        }
+        set k 0.0
+        for {set turn 0} {$turn < 3} {incr turn} {
+            set t0 [expr {$far_d - $k / $far_od}]
+            set sxd 0.0
+            set sxx 0.0
+            foreach od $near_ods d $near_ds {
+                set sxd [expr {$sxd + ($d - $t0) / $od}]
+                set sxx [expr {$sxx + 1.0 / ($od * $od)}]
+            }
+            set k [expr {max($k_floor, $sxd / $sxx)}]
+        }
+        set t0 [expr {$far_d - $k / $far_od}]
+        if {$t0 < 0} {
+            error "comparator fit failed: rise t0 = $t0 is below 0"
+        }
         dict set result t0_rise $t0
         dict set result k_rise $k
         dict set result residual_rise [fit::delay_residual $ods $ds $t0 $k]

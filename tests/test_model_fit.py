@@ -136,6 +136,25 @@ def test_comparator_fit_without_a_rail_step_fails():
     assert fails(script, "from far above the trip")
 
 
+def test_comparator_fit_without_a_rise_to_the_rail_fails():
+    script = EDGES + "set steps [lrange $steps 0 end-1]\nfit::comparator $taps $trips $steps $rate 0.5"
+    assert fails(script, "a rise to far above the trip")
+
+
+def test_comparator_rise_takes_t0_from_the_rail():
+    # a recovery that hardly depends on the overdrive, slower for small steps than from the rail
+    script = EDGES + """
+set steps [lsearch -all -inline -not $steps {rise *}]
+foreach od {0.05 0.02 0.01} d {515e-9 693e-9 515e-9} {lappend steps [list rise $od $d $od]}
+lappend steps [list rise 3.05 455e-9 0.05]
+set r [fit::comparator $taps $trips $steps $rate 0.5]
+puts "[dict get $r t0_rise] [dict get $r k_rise]"
+"""
+    t0, k = values(script)
+    assert t0 == pytest.approx(455e-9, rel=0.01)
+    assert 0.3e-9 < k < 3e-9
+
+
 def test_comparator_fit_offset_sign():
     # trips above their taps give a positive offset, before the lag is added
     script = EDGES + """
