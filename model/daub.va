@@ -74,8 +74,8 @@ module daub(vrail, vdd, vdd_por, vss, vref, vbn, vfb, atest, en, test,
     localparam real w_schmitt    = 0.001;
     localparam real clamp_width  = 0.002;
     localparam real clamp_margin = 200;
-    localparam real tau_fast    = 1e-9;
-    localparam real state_cap   = 1e-12;
+    localparam real tau_fast     = 1e-9;
+    localparam real state_cap    = 1e-12;
 
     real supply, half, b0, b1, b2, b3, code, en_i, rail_good, en_cmp;
     real vtap, vtrip, overdrive, toward_ok, rate, decision, clamp, pull_ok, tau_ok;
@@ -133,9 +133,8 @@ module daub(vrail, vdd, vdd_por, vss, vref, vbn, vfb, atest, en, test,
         // ---- comparator integrator ----
         // It rests at -1 (fail) or at bound (ok) and decides at 0, so a step from rest takes
         // bound k / |od|. Far above the trip the ok side winds up: bound grows to 1 + windup, and
-        // follows V_fb back down within tau_windup, as the comparator's inner nodes do.
-        // The edges' k are blended, not their rates, so the fast edge does not leak into the slow one
-        // within w_trip of the trip.
+        // follows V_fb back down within tau_windup, as the comparator's inner nodes do. The edges'
+        // k are blended, not their rates, so that the fast edge does not leak into the slow one.
         toward_ok = step(overdrive, w_trip);
         rate      = v_sat * tanh(overdrive / v_sat) / (toward_ok * k_rise + (1.0 - toward_ok) * k_fall);
         decision  = V(integ);
