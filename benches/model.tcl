@@ -194,10 +194,22 @@ proc main {} {
         v_reassert   [dict get $por v_reassert_v]]
 
     # ---- the whole monitor: transistors, then the model ----
-    set params [dict create trip [dict get $trips 5] tmax 20n]
+    # With 20 ns steps the transistors stopped at slow just after enable ("timestep too small" on en,
+    # ladder fault planted), so they run with 10 ns steps, and once more with 4 ns if the transient
+    # still stops early.
     set figures {step_rail_ns step_near_ns trip_mv}
-    set transistors [fit::run $dir top_transistors \
-        [deck "whole monitor, transistors, $corner" top $params ".include [file join $root top daub.spice]\n"] $figures]
+    set transistors_daub ".include [file join $root top daub.spice]\n"
+    set params [dict create trip [dict get $trips 5] tmax 10n]
+    if {[catch {fit::run $dir top_transistors \
+            [deck "whole monitor, transistors, $corner" top $params $transistors_daub] $figures} transistors]} {
+        if {![string match "*transient stopped*" $transistors]} {
+            error $transistors
+        }
+        puts stderr "model: $transistors: again with 4 ns steps"
+        dict set params tmax 4n
+        set transistors [fit::run $dir top_transistors_4ns \
+            [deck "whole monitor, transistors, 4 ns steps, $corner" top $params $transistors_daub] $figures]
+    }
     set wrapper [file join $dir daub_model.spice]
     set channel [open $wrapper w]
     puts $channel "* daub_model.spice  the fitted model as subcircuit daub, $corner"
