@@ -62,20 +62,9 @@ proc main {} {
         }
     }
 
-    # ---- kit paths from the corner's header ----
-    set channel [open $header r]
-    set text [read $channel]
-    close $channel
-    if {![regexp {\.lib\s+(\S+)/libs\.tech/ngspice/models/} $text -> kit]} {
-        error "no kit model library in $header"
-    }
-    set spiceinit [open [file join $dir .spiceinit] w]
-    puts $spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue"
-    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
-        puts $spiceinit "osdi $kit/libs.tech/ngspice/osdi/$model.osdi"
-    }
-    puts $spiceinit "setcs sourcepath = ( \$sourcepath '$root' )"
-    close $spiceinit
+    # ---- kit, start-up file and glue gate ----
+    set kit [fit::kit $header]
+    fit::spiceinit $dir $kit $root
     set glue [file join $dir glue.spice]
     glue_cell $kit/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice sg13g2_and2_1 $glue
 

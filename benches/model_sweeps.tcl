@@ -39,21 +39,12 @@ proc sweep_corner {runs osdi corner} {
     global root trip_limit dnl_limit
     set source [file join $runs $corner]
     set header [file join $source header.spice]
-    set text [read_text $header]
-    if {![regexp {\.lib\s+(\S+)/libs\.tech/ngspice/models/} $text -> kit]} {
-        error "no kit model library in $header"
-    }
+    set kit [fit::kit $header]
     set parameters [fitted_parameters [file join $source daub_model.spice]]
 
     set dir [file join $root build model sweeps $corner]
     file mkdir $dir
-    set spiceinit [open [file join $dir .spiceinit] w]
-    puts $spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue"
-    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
-        puts $spiceinit "osdi $kit/libs.tech/ngspice/osdi/$model.osdi"
-    }
-    puts $spiceinit "setcs sourcepath = ( \$sourcepath '$root' )"
-    close $spiceinit
+    fit::spiceinit $dir $kit $root
     set wrapper [file join $dir daub_model.spice]
     set channel [open $wrapper w]
     puts $channel "* daub_model.spice  the fitted model as subcircuit daub, $corner"

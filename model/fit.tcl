@@ -326,6 +326,31 @@ proc fit::tau_clear {t1 x1 t2 x2} {
     return [expr {($t2 - $t1) / log($x1 / $x2)}]
 }
 
+# ---- the kit's root, from a corner header's model library ----
+proc fit::kit {header} {
+    if {![file readable $header]} {
+        error "cannot read $header"
+    }
+    set channel [open $header r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\.lib\s+(\S+)/libs\.tech/ngspice/models/} $text -> kit]} {
+        error "no kit model library in $header"
+    }
+    return $kit
+}
+
+# ---- ngspice's start-up file for a run folder: one thread, the kit's compiled devices ----
+proc fit::spiceinit {dir kit root} {
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue"
+    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
+        puts $channel "osdi $kit/libs.tech/ngspice/osdi/$model.osdi"
+    }
+    puts $channel "setcs sourcepath = ( \$sourcepath '$root' )"
+    close $channel
+}
+
 # ---- the model as a drop-in subcircuit daub, parameters on the instance ----
 proc fit::model_subcircuit {osdi parameters} {
     set ports "vrail vdd vdd_por vss vref vbn vfb atest en test code0 code1 code2 code3 flag por_n"

@@ -271,3 +271,14 @@ def test_bench_outside_signoff_exits_non_zero():
     assert done.returncode != 0
     assert "SIGNOFF_DIR" in done.stderr
     assert " = " not in done.stdout
+
+
+# ---- kit path from a corner header ----
+def test_kit_is_read_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* typ\n.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n")
+    code, out, err = tcl(f"puts [fit::kit {{{header}}}]")
+    assert code == 0, err
+    assert out.strip() == "/opt/pdk/ihp-sg13g2"
+    header.write_text("* typ\n.temp 27\n")
+    assert fails(f"fit::kit {{{header}}}", "no kit model library")
