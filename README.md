@@ -162,10 +162,10 @@ step 50 mV past the trip from the rail and from near, and the 2 mV/us ramp. The 
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| dtrip250_mv: model against transistors | 0.59 | 0.60 | 0.59 |
+| dtrip250_mv: model against transistors | 0.60 | 0.60 | 0.59 |
 | trip250_mv: the model's own trip | 247.7 | 248.0 | 247.0 |
 | trip, transistors (mV) | 248.3 | 248.6 | 247.6 |
-| step delay, model / transistors (ns) | 254.9 / 256.6 | 285.4 / 276.0 | 252.6 / 255.0 |
+| step delay, model / transistors (ns) | 254.9 / 256.3 | 285.4 / 274.1 | 252.6 / 254.9 |
 | lad_offset (mV), lad_gain | 0.01, 1.0000 | 0.00, 0.9994 | 0.14, 1.0000 |
 | cmp_offset (mV) | 1.24 | 1.51 | 0.60 |
 | t0_fall (ns), k_fall (ns V), windup | 119.7, 2.33, 0.30 | 125.3, 1.97, 0.32 | 128.5, 2.75, 0.26 |
@@ -178,8 +178,8 @@ step 50 mV past the trip from the rail and from near, and the 2 mV/us ramp. The 
 | r_ladder, r_switch (kOhm) | 133.7, 0.38 | 146.2, 0.74 | 121.5, 0.42 |
 | v_release, v_reassert (V) | 0.947, 0.843 | 0.974, 0.854 | 0.904, 0.822 |
 
-A bench run takes about 2.5 minutes of processor time a corner, most of it in the chain's delay deck
-and the whole monitor on transistors. The rise edge is a recovery from the fail state that depends
+A bench run takes 2.5 to 4 minutes of processor time a corner (less on an idle machine), most of it
+in the chain's delay deck and the whole monitor on transistors. The rise edge is a recovery from the fail state that depends
 little on the overdrive (515, 693 and 515 ns at 50, 20 and 10 mV at typical, 455 ns to the rail), so its
 t0 is taken from the rise to the rail and the form fits the small steps within 30 %. The fall edge
 fits within 1 %.
