@@ -109,11 +109,15 @@ proc main {} {
     foreach od {50 20 10} {
         lappend names fall_od$od rise_od$od
     }
-    lappend names fall_rail rise_rail
+    lappend names fall_rail rise_rail fall_rail2 rise_rail2
+    # The rise to the rail is a recovery whose length follows the rail, so it is also taken at a
+    # second rail: 1.1 V lower, or 0.7 V higher from the 1.8 V rail.
+    set vrail [fit::number [need SIGNOFF_VRAIL] SIGNOFF_VRAIL]
+    set rail2 [expr {$vrail > 2.5 ? $vrail - 1.1 : $vrail + 0.7}]
     set params [bits 5]
     dict set params trip [dict get $trips 5]
+    dict set params rail2 $rail2
     set delay [fit::run $dir delay [deck "chain delays, code 5, $corner" delay $params] $names]
-    set vrail [fit::number [need SIGNOFF_VRAIL] SIGNOFF_VRAIL]
     set steps {}
     foreach od {50 20 10} {
         foreach edge {fall rise} {
@@ -125,6 +129,7 @@ proc main {} {
     lappend steps [list fall 0.05 [expr {[dict get $delay fall_rail] * 1e-9}] $rail_od]
     lappend steps [list rise $rail_od [expr {[dict get $delay rise_rail] * 1e-9}] 0.05]
     set comparator [fit::comparator $taps $trips $steps $fit::ramp_rate $fit::v_sat]
+    set t0_rise_rail [fit::rail_slope [dict get $delay rise_rail] $vrail [dict get $delay rise_rail2] $rail2]
 
     # V_fb current: ok and fail levels of the model's logistic in the overdrive, from the
     # currents 50 mV either side of the trip
@@ -160,6 +165,8 @@ proc main {} {
         t0_fall      [dict get $comparator t0_fall] \
         k_fall       [dict get $comparator k_fall] \
         t0_rise      [dict get $comparator t0_rise] \
+        t0_rise_rail [expr {$t0_rise_rail * 1e-9}] \
+        vrail_fit    $vrail \
         k_rise       [dict get $comparator k_rise] \
         v_sat        $fit::v_sat \
         windup       [dict get $comparator windup] \
@@ -239,6 +246,10 @@ proc main {} {
     show fit_residual_rise [dict get $comparator residual_rise]
     show fall_rail_ns     [dict get $delay fall_rail]
     show rise_rail_ns     [dict get $delay rise_rail]
+    show fall_rail2_ns    [dict get $delay fall_rail2]
+    show rise_rail2_ns    [dict get $delay rise_rail2]
+    show rail2_v          $rail2
+    show t0_rise_rail_ns_per_v $t0_rise_rail
     foreach od {50 20 10} {
         show fall${od}_ns [dict get $delay fall_od$od]
         show rise${od}_ns [dict get $delay rise_od$od]

@@ -2,7 +2,7 @@
 # model_sweeps.tcl  the fitted model's pulse train and 16-code trips
 # ==========================================================================================
 # Arguments: the model bench's run folder (one subfolder a corner, from signoff sim), the compiled
-# model, and the results file. Each corner's parameters are read from the daub_model.spice that
+# model, the results file and, if given, a comma-separated list of corners (default: all three). Each corner's parameters are read from the daub_model.spice that
 # the bench fitted there. Any failed run, or a figure past its limit, exits with 1.
 set root [pwd]
 source [file join $root model fit.tcl]
@@ -111,10 +111,13 @@ proc sweep_corner {runs osdi corner} {
 
 proc main {arguments} {
     global corners
-    if {[llength $arguments] != 3} {
-        error "usage: tclsh benches/model_sweeps.tcl RUNS OSDI RESULTS"
+    if {[llength $arguments] < 3 || [llength $arguments] > 4} {
+        error "usage: tclsh benches/model_sweeps.tcl RUNS OSDI RESULTS \[CORNERS\]"
     }
-    lassign $arguments runs osdi results
+    lassign $arguments runs osdi results chosen
+    if {$chosen ne ""} {
+        set corners [split $chosen ,]
+    }
     if {![file exists $osdi]} {
         error "no compiled model at $osdi (make model)"
     }

@@ -29,6 +29,8 @@ module daub(vrail, vdd, vdd_por, vss, vref, vbn, vfb, atest, en, test,
     (* type="instance" *) parameter real k_fall       = 2e-9    from (0:inf);      // s V
     (* type="instance" *) parameter real t0_rise      = 500e-9  from (0:inf);      // s, ok rises
     (* type="instance" *) parameter real k_rise       = 0.2e-9  from (0:inf);      // s V
+    (* type="instance" *) parameter real t0_rise_rail = 0.0     from (-inf:inf);   // s/V, t0_rise's slope
+    (* type="instance" *) parameter real vrail_fit    = 3.3     from (0:inf);      // V, t0_rise's rail
     (* type="instance" *) parameter real v_sat        = 0.5     from (0:inf);      // V
     (* type="instance" *) parameter real windup       = 0.0     from [0:10];
     (* type="instance" *) parameter real tau_windup   = 100e-9  from (0:inf);      // s
@@ -78,7 +80,7 @@ module daub(vrail, vdd, vdd_por, vss, vref, vbn, vfb, atest, en, test,
     localparam real state_cap    = 1e-12;
 
     real supply, half, b0, b1, b2, b3, code, en_i, rail_good, en_cmp;
-    real vtap, vtrip, overdrive, toward_ok, rate, decision, clamp, pull_ok, tau_ok;
+    real vtap, vtrip, overdrive, toward_ok, rate, decision, clamp, recovery, pull_ok, tau_ok;
     real ready_now, rdy, blank_now, ok_now, fail, tau_rc, set_rate, reset_rate, flag_on;
     real ifb, test_on, por_on, clamp_rate, bound;
 
@@ -148,8 +150,10 @@ module daub(vrail, vdd, vdd_por, vss, vref, vbn, vfb, atest, en, test,
         I(integ) <+ ddt(state_cap * V(integ));
 
         // ---- comparator output: first-order lag read at half, t0 = tau ln 2 ----
-        pull_ok = en_cmp * step(decision, w_state) + (1.0 - en_cmp);
-        tau_ok  = (step(pull_ok - V(ok), 0.05) * t0_rise + step(V(ok) - pull_ok, 0.05) * t0_fall) / ln(2.0);
+        // The rise is a recovery from the fail state that lasts longer on a higher rail.
+        recovery = max(t0_rise + t0_rise_rail * (V(vrail, vss) - vrail_fit), 0.2 * t0_rise);
+        pull_ok  = en_cmp * step(decision, w_state) + (1.0 - en_cmp);
+        tau_ok   = (step(pull_ok - V(ok), 0.05) * recovery + step(V(ok) - pull_ok, 0.05) * t0_fall) / ln(2.0);
         `STATE(ok, tau_ok, pull_ok)
         ok_now = step(V(ok) - 0.5, w_state);
 

@@ -309,6 +309,14 @@ proc fit::comparator {taps trips steps {rate 2e3} {v_sat 0.5} {k_floor 1e-11}} {
     return $result
 }
 
+# ---- a delay's slope against the rail, from the same step at two rail levels ----
+proc fit::rail_slope {delay1 rail1 delay2 rail2} {
+    if {abs($rail1 - $rail2) < 0.1} {
+        error "rail slope: the two rails, $rail1 and $rail2 V, are too close"
+    }
+    return [expr {($delay1 - $delay2) / ($rail1 - $rail2)}]
+}
+
 # ---- first-order time constants from two crossings ----
 # Charging toward 1 passes x1 at t1 and x2 at t2 (0 < x1 < x2 < 1); clearing toward 0 passes x1
 # at t1 and x2 at t2 (1 > x1 > x2 > 0). Levels are fractions of the final swing.

@@ -282,3 +282,12 @@ def test_kit_is_read_from_the_header(tmp_path):
     assert out.strip() == "/opt/pdk/ihp-sg13g2"
     header.write_text("* typ\n.temp 27\n")
     assert fails(f"fit::kit {{{header}}}", "no kit model library")
+
+
+# ---- rise delay against the rail ----
+def test_rail_slope_known_answer_and_sign():
+    (slope,) = values("puts [fit::rail_slope 455e-9 3.3 397e-9 2.2]")
+    assert slope == pytest.approx(58e-9 / 1.1, rel=1e-9)
+    (slope,) = values("puts [fit::rail_slope 397e-9 2.2 455e-9 3.3]")
+    assert slope == pytest.approx(58e-9 / 1.1, rel=1e-9)
+    assert fails("fit::rail_slope 455e-9 3.3 450e-9 3.25", "too close")

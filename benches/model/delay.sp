@@ -2,7 +2,8 @@
 * delay.sp  comparator chain's delays, ready time and V_fb current
 * ==========================================================================================
 * The run deck written by benches/model.tcl puts the title, the corner, the cells and the parameters
-* b0..b3 (code bits) and trip (that code's trip from chain_trip.sp) ahead of this.
+* b0..b3 (code bits), trip (that code's trip from chain_trip.sp) and rail2 (a second rail level)
+* ahead of this.
 *   time (us)   event
 *   1           V_fb at trip + 50 mV, disabled
 *   2           en rises
@@ -11,13 +12,15 @@
 *   +3          rise: back to trip + od
 *   20, 21      V_fb at the rail, then a fall to trip - 50 mV
 *   22.5        rise: back to the rail
+*   24-25       the rail, and V_fb with it, move to rail2
+*   26, 27.5    fall to trip - 50 mV and rise back to the rail, at rail2
 .include benches/parts/vbn.spice
 .include benches/parts/vref.spice
 .include benches/parts/chain.spice
 
 * ---- supplies, enable and code ----
 Vdd   vdd   0 pwl(0 0 1u {vdd})
-Vrail vrail 0 pwl(0 0 1u {vrail})
+Vrail vrail 0 pwl(0 0 1u {vrail} 24u {vrail} 25u {rail2})
 Ven   en_s  0 pwl(0 0 2u 0 2.005u {vdd})
 Ren   en_s  en 2k
 Cen   en    0  2f
@@ -34,7 +37,8 @@ Vf    f     0 pwl(0 0 1u {vrail} 1.005u {trip+0.05}
 + 11u {trip+0.02} 11.005u {trip-0.02} 13u {trip-0.02} 13.005u {trip+0.02}
 + 15u {trip+0.02} 15.005u {trip+0.01}
 + 16u {trip+0.01} 16.005u {trip-0.01} 18u {trip-0.01} 18.005u {trip+0.01}
-+ 20u {trip+0.01} 20.005u {vrail} 21u {vrail} 21.005u {trip-0.05} 22.5u {trip-0.05} 22.505u {vrail})
++ 20u {trip+0.01} 20.005u {vrail} 21u {vrail} 21.005u {trip-0.05} 22.5u {trip-0.05} 22.505u {vrail}
++ 24u {vrail} 25u {rail2} 26u {rail2} 26.005u {trip-0.05} 27.5u {trip-0.05} 27.505u {rail2})
 Rf    f     vfb 10k
 Cf    vfb   0   100f
 Xc    vrail vdd en vfb c0 c1 c2 c3 ok rdy daub_chain
@@ -42,10 +46,10 @@ Xc    vrail vdd en vfb c0 c1 c2 c3 ok rdy daub_chain
 .options trtol=1
 .control
 save v(vdd) v(en) v(vfb) v(ok) v(rdy) v(ptrip) i(Vf)
-tran 1n 24u 0 10n
+tran 1n 29u 0 10n
 let t_last = time[length(time)-1]
-if t_last < 24e-6*0.999
-  echo "delay: the transient stopped at $&t_last s, before 24e-6 s"
+if t_last < 29e-6*0.999
+  echo "delay: the transient stopped at $&t_last s, before 29e-6 s"
   quit 1
 end
 let half = maximum(v(vdd))/2
@@ -146,4 +150,32 @@ if d <= 0
 end
 let dns = d*1e9
 echo "rise_rail = $&dns"
+
+* ---- the same at rail2 ----
+meas tran ok_before find v(ok) at=25.99u > /dev/null
+if ok_before < half
+  echo "delay: ok low before the fall at rail2"
+  quit 1
+end
+let d = -1
+meas tran d trig v(vfb) val=$&trip fall=1 td=25.99u targ v(ok) val=$&half fall=1 td=25.99u > /dev/null
+if d <= 0
+  echo "delay: no fall at rail2"
+  quit 1
+end
+let dns = d*1e9
+echo "fall_rail2 = $&dns"
+meas tran ok_before find v(ok) at=27.49u > /dev/null
+if ok_before > half
+  echo "delay: ok high before the rise at rail2"
+  quit 1
+end
+let d = -1
+meas tran d trig v(vfb) val=$&trip rise=1 td=27.49u targ v(ok) val=$&half rise=1 td=27.49u > /dev/null
+if d <= 0
+  echo "delay: no rise at rail2"
+  quit 1
+end
+let dns = d*1e9
+echo "rise_rail2 = $&dns"
 .endc
