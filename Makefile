@@ -1,5 +1,5 @@
 # ==========================================================================================
-# Makefile  benches, layouts, plots, the whole channel, CI and the crossings
+# Makefile  benches, layouts, model, plots, CI and crossings
 # ==========================================================================================
 CONFIG  ?= signoff/daub.toml
 CORNER  ?= typ
@@ -14,6 +14,9 @@ RUNS    ?= build/signoff/daub
 CORNERS ?= typ slow fast
 STEP    ?=
 
+MODEL_OSDI := build/model/daub.osdi
+MODEL_RUNS := build/signoff/daub.sim.model/spec/model
+
 CROSSINGS        := crossings/daub_crossings.toml
 CROSSING_BENCHES := blk_cmp blk_ladder blk_ls blk_lsup blk_tsw blk_dg blk_sink step por
 CROSSING_CORNERS := ss_cold,ff_hot_low,ss_bcs,ff_wcs,tt_cold,tt_hot
@@ -21,7 +24,7 @@ CROSSING_CORNERS := ss_cold,ff_hot_low,ss_bcs,ff_wcs,tt_cold,tt_hot
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/tmp \
            PYTHONPYCACHEPREFIX=$(CURDIR)/build/tmp klayout -zz
 
-.PHONY: all sim test unit signoff layout plots crossings rtl flow $(BENCHES)
+.PHONY: all sim test unit signoff layout plots crossings rtl flow model model-sweeps $(BENCHES)
 all: sim
 
 # ---- the whole channel at typical ----
@@ -46,6 +49,19 @@ plots: $(DRAWN:%=doc/plots/%.png)
 doc/plots/%.png: build/gds/%.gds layout/png.py
 	@mkdir -p build/tmp
 	$(KLAYOUT) -rd gds=$< -rd png=$@ -rd width=600 -r layout/png.py
+
+# ---- Verilog-A model ----
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/daub.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# The model is fitted afresh at each corner by its bench, then swept: a 1 ms train of 20 us pulses on
+# the whole channel and the trip of all 16 codes. Outside CI.
+model-sweeps: model layout
+	signoff sim $(CONFIG) model --corner typ,slow,fast -j 1
+	tclsh benches/model_sweeps.tcl $(MODEL_RUNS) $(MODEL_OSDI) build/model/sweeps.txt
 
 # ---- crossings of the ranges, outside CI ----
 crossings: layout
