@@ -50,7 +50,8 @@ proc glue_cell {kit_spice name path} {
     close $channel
 }
 
-proc main {} {
+# ---- block runs and fit: leaves every figure in ::fitted and the model in daub_model.spice ----
+proc fit_model {} {
     global root header netlist glue
     set dir     [need SIGNOFF_DIR]
     set header  [need SIGNOFF_HEADER]
@@ -189,6 +190,23 @@ proc main {} {
         v_release    [dict get $por v_release_v] \
         v_reassert   [dict get $por v_reassert_v]]
 
+    set wrapper [file join $dir daub_model.spice]
+    set channel [open $wrapper w]
+    puts $channel "* daub_model.spice  the fitted model as subcircuit daub, $corner"
+    puts -nonewline $channel [fit::model_subcircuit $osdi $model]
+    close $channel
+    foreach name [info locals] {
+        set ::fitted($name) [set $name]
+    }
+}
+
+# ---- the whole monitor, transistors then model, and the figures ----
+proc compare {} {
+    global root header netlist glue
+    foreach {name value} [array get ::fitted] {
+        set $name $value
+    }
+
     # ---- the whole monitor: transistors, then the model ----
     # With 20 ns steps the transistors stopped at slow just after enable ("timestep too small" on en,
     # ladder fault planted), so they run with 10 ns steps, and once more with 4 ns if the transient
@@ -206,11 +224,6 @@ proc main {} {
         set transistors [fit::run $dir top_transistors_4ns \
             [deck "whole monitor, transistors, 4 ns steps, $corner" top $params $transistors_daub] $figures]
     }
-    set wrapper [file join $dir daub_model.spice]
-    set channel [open $wrapper w]
-    puts $channel "* daub_model.spice  the fitted model as subcircuit daub, $corner"
-    puts -nonewline $channel [fit::model_subcircuit $osdi $model]
-    close $channel
     dict set params tmax 1n
     set behaviour [fit::run $dir top_model \
         [deck "whole monitor, model, $corner" top $params ".include $wrapper\n"] $figures]
@@ -274,7 +287,15 @@ proc main {} {
     show v_reassert_v     [dict get $por v_reassert_v]
 }
 
-if {[catch main message]} {
-    puts stderr "model: $message"
-    exit 1
+proc main {} {
+    fit_model
+    compare
+}
+
+# Run only when started as the bench; benches/seq.tcl sources this file for fit_model.
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch main message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
 }

@@ -42,7 +42,8 @@ Rat   atest 0 10Meg
 Cflag flag  0 20f
 Cporn por_n 0 20f
 
-* trtol 1 and reltol 1e-3, as in the step bench: the drawn comparator stopped some runs
+* trtol 1 and reltol 1e-3 keep the run short; benches/model.tcl repeats a transistors run that stops
+* early with 4 ns steps.
 .options trtol=1 reltol=1e-3
 .csparam tmax={tmax}
 .control
