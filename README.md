@@ -133,6 +133,7 @@ table below.
 |---|---|---|
 | trip point | vtrip = lad_offset + lad_gain (150 + 20k) mV x vref / 0.6 V + cmp_offset | `lad_offset`, `lad_gain`, `cmp_offset` |
 | comparator | an integrator leaves its bound at od / k (tanh-limited at 0.5 V) and decides at 0; an output lag read at half adds t0, so delay = t0 + bound x k / \|od\| | `t0_fall`, `k_fall`, `t0_rise`, `k_rise` |
+| recovery | the rise's t0 moves with the rail about vrail_fit, the rail it was fitted on | `t0_rise_rail`, `vrail_fit` |
 | windup | the ok-side bound grows to 1 + windup while V_fb sits far above the trip, and follows it back down within 100 ns | `windup`, `tau_windup` |
 | enable and ready | en is gated by por_n and by rail-good (1.70 V rising, 1.53 V falling); rdy comes t_ready after enable; the start-up blank ends at rdy or after t_blank | `t_ready`, `t_blank`, `vrail_good`, `vrail_bad` |
 | deglitcher | input delay, asymmetric RC, Schmitt as a set-reset state between its two thresholds | `dg_delay`, `tau_charge`, `tau_clear`, `th_high`, `th_low` |
@@ -150,8 +151,9 @@ header and cells (comparator and test switch extracted):
 2. The comparator chain (`benches/parts/chain.spice`) at codes 0, 5 and 15, on the trip bench's
    2 mV/us ramp, gives cmp_offset: the mean of trip less tap, plus the model's own lag on that ramp.
 3. The chain at code 5 steps 50, 20 and 10 mV either side of its trip, falls from the rail and rises
-   back to it. This gives both edges' t0 and k and the windup, and the same run gives the ready time
-   and the V_fb currents.
+   back to it, and rises to the rail once more at a second rail level (2.2 V, or 2.5 V at slow). This
+   gives both edges' t0 and k, the windup and the recovery's slope against the rail, and the same run
+   gives the ready time and the V_fb currents.
 4. The deglitcher's run gives X's charging and clearing, the Schmitt thresholds (with X forced slowly),
    the output stage under 2 uA and the blank with rdy absent. The test switch is measured at 0.25 V and
    off, and the POR on a 10 us ramp.
@@ -170,6 +172,7 @@ step 50 mV past the trip from the rail and from near, and the 2 mV/us ramp. The 
 | cmp_offset (mV) | 1.24 | 1.51 | 0.60 |
 | t0_fall (ns), k_fall (ns V), windup | 119.7, 2.33, 0.30 | 125.3, 1.97, 0.32 | 128.5, 2.75, 0.26 |
 | t0_rise (ns), k_rise (ns V) | 454.6, 0.94 | 423.4, 0.60 | 433.6, 1.40 |
+| t0_rise_rail (ns/V) | 52.3 | 25.4 | 61.2 |
 | t_ready, t_blank (ns) | 436, 3570 | 477, 5679 | 388, 2084 |
 | dg_delay, tau_charge, tau_clear (ns) | 12.2, 46.3, 2.0 | 22.0, 55.5, 4.1 | 7.2, 38.3, 1.3 |
 | th_high, th_low (of vdd) | 0.737, 0.433 | 0.785, 0.389 | 0.711, 0.457 |
@@ -182,7 +185,8 @@ A bench run takes 2.5 to 4 minutes of processor time a corner (less on an idle m
 in the chain's delay deck and the whole monitor on transistors. The rise edge is a recovery from the fail state that depends
 little on the overdrive (515, 693 and 515 ns at 50, 20 and 10 mV at typical, 455 ns to the rail), so its
 t0 is taken from the rise to the rail and the form fits the small steps within 30 %. The fall edge
-fits within 1 %.
+fits within 1 %. The recovery is shorter on a lower rail (397 ns at 2.2 V against 455 ns at 3.3 V at
+typical), which matters at the end of a stimulation pulse, where the rail has drooped.
 
 The model leaves out:
 
@@ -191,6 +195,8 @@ The model leaves out:
 - the rail-good detector's lag, and the down-shifters' behaviour with the rail absent;
 - the comparator's start-up (Vg settling) beyond the ready time, and the V_fb current's dependence on
   the level far from the trip (0.5 nA with V_fb at the rail, against ok's 21 nA at 50 mV);
+- the fall from the rail's dependence on the rail (224 ns at 2.2 V against 177 ns at 3.3 V at
+  typical, where the model keeps 177 ns);
 - the POR's lockout and its delay, and the delays of the enable and code paths.
 
 ## Commands
