@@ -90,8 +90,11 @@ The following table lists the findings of the first review of the plan.
      - major
      - Codes 5, 6, 13 and 14 within 5 mV at typical; a transistor search bench at every corner; the
        model fits delay against overdrive.
-     - trip figures trip5 to trip14; search rows; model rows (pending).
-     - Partly: codes 5, 6, 13 and 14 within 2.0 mV at typ, 3.3 V, and 3.7 mV at typ, 1.8 V; the search returns the exact codes; the model is not built.
+     - trip figures trip5 to trip14; search rows; model rows model_trip250 and model_step; seq rows
+       (CI run of ca33589).
+     - Handled: codes 5, 6, 13 and 14 within 2.0 mV at typ, 3.3 V, and 3.7 mV at typ, 1.8 V; the
+       transistor search and the sequencer around the model both return 5 and 13 at every corner; the
+       model fits the delay at 50, 20 and 10 mV on both edges (dtrip250 0.60-1.92 mV, step within 3.1 ns).
    * - DR-8
      - Typical, enabled, vrail 3.3 V to 0 V or to 1.2 V: the down-shifter's latch holds ok high with no
        drive, and the comparator is out of range between 0.9 and 1.8 V.

@@ -233,6 +233,11 @@ named corner, on the schematic unless the entry says the comparator was drawn.
   stopped in the enable glue gate at 22.6 us; trtol 7 in the short enable bench stopped one of ten
   samples at 0.89 us (the POR's pnp, as in the 1 ms run). Kept: 20 ns steps in the step bench at
   reltol 1e-4 (260.47 against 260.37 ns, 15 % less time). Not met; the benches keep their tolerances.
+- **The sequencer ran its search at twice the clock's rate around the model** (bench seq by hand,
+  typ: code 3 on trial one clock after start, done at 9.5 us rather than 16.5 us, serial_valid low
+  when read). Cause: the adc_bridge in front of d_cosim had two thresholds (0.4 and 0.6 of vdd), and
+  between them it gives an unknown level, which Verilog takes as a second rising edge (0 to x, then x
+  to 1). Fix: one threshold at vdd/2; the search then returns 5 at 260 mV with its edges 1 us apart.
 
 ## Power-on reset
 

@@ -1,0 +1,357 @@
+# DAUB datasheet: per-channel compliance monitor with power-on reset, IHP SG13G2
+
+## 1 Description
+
+DAUB watches the current sink of one stimulator channel. A common-gate comparator senses the sink's
+drain, V_fb, at its sources against a tap of a 16-tap rppd ladder, and `flag` rises within 400 ns when
+the sink's headroom falls below the programmed level of 150 + 20k mV (code k = 0 to 15). The comparator
+runs from the channel rail (1.8 to 3.3 V); the ladder, the deglitcher and the logic run from the 1.2 V
+domain, which a hysteretic power-on reset on its own pin holds in reset while it comes up. A
+transmission-gate test switch lets a tester force V_fb with the sink off, and a SystemVerilog sequencer
+finds the trip code by binary search. Every trip point is untrimmed.
+
+Each figure in this datasheet is tagged with its source: **extracted** (the comparator and the test
+switch from their drawn, extracted layouts with wiring capacitance, every other block from its
+schematic), **schematic**, or **model** (the Verilog-A model fitted at that corner), and names the run
+that made it. "CI run of X" is `.ci/run` on a clean clone of commit X (signoff 1.6c, ngspice 45, the
+kit's tt, ss and ff corners).
+
+## 2 Block diagram
+
+```
+ vrail ─┬──────────────────────┬──────────────────────────┬────────────────┐
+        │                      │                          │                │
+ vfb ─┬─┼──► daub_cmp ── ok_r ─┼─► daub_ls ── ok ──┐                       │
+      │ │    CG pair (hv),     │                   ├─► daub_dg ──► flag    │
+      │ │    rail-good,  rdy_r ┼─► daub_ls ── rdy ─┤   RC + Schmitt,       │
+      │ │    start-up boost    │                   │   start-up blank      │
+      │ │         ▲ vth        │         en_i ─────┘                       │
+      │ │    daub_ladder ◄── vref, code[3:0], en_i                         │
+      │ └─── daub_tsw ◄── tst_r      daub_lsup x2: en_i → en_r, tst_i → tst_r
+ atest┘                              glue: en_i = en · por_n, tst_i = test · por_n
+                                     daub_por (vdd_por) ──► por_n
+```
+
+A loss of the rail while enabled also raises `flag`. The down-shifters force ok and rdy low when vrail
+is absent, the comparator's rail-good detector forces ok_r low below its working range, and the
+deglitcher counts a low rdy as a failure once the enable's start-up blank is over. The comparator's
+bias gates are switched by enable, and its bias comes from outside (vbn); the ladder is fed from an
+outside reference (vref). DAUB holds no feedback amplifier and no self-biased loop. Its latches (the
+deglitcher's Schmitt trigger, the POR and the comparator's second stage) are forced into their wrong
+state at start-up by the supplies bench, which shows each of them recover.
+
+## 3 Pins
+
+The pins of the top level `daub` (`top/daub.spice`) are listed below.
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| vrail | supply | 1.8-3.3 V | channel rail; powers the comparator, the up-shifters and the test switch |
+| vdd | supply | 1.08-1.32 V | logic supply: ladder switches, deglitcher, glue |
+| vdd_por | supply | 1.08-1.32 V | the POR's own supply pin |
+| vss | ground | | |
+| vref | input | 0.6 V | ladder reference (bench source: `benches/parts/vref.spice`) |
+| vbn | input | bias | comparator bias gate (bench master: `benches/parts/vbn.spice`) |
+| vfb | input | 0 to vrail | the sink's drain; sensed, and forced through the test switch |
+| atest | analog | 0 to vrail | tester's node, joined to vfb while test is high |
+| en | input | vdd | enable; gated by por_n |
+| test | input | vdd | test switch on; gated by por_n |
+| code0..code3 | input | vdd | threshold code k, vth = 150 + 20k mV |
+| flag | output | vdd | 1 when the headroom is lost (V_fb below vth) or the rail is lost while enabled |
+| por_n | output | vdd_por | power-on reset, active low |
+
+## 4 Operating conditions
+
+The specification's ranges and the corners at which every row is judged are given in the table
+below. The crossings of these ranges (slow and cold, fast and hot at low supply, passives against
+transistors, typical at 0 and 70 C) were run once outside CI (`make crossings`, section 11).
+
+| corner | process | vdd | temperature | vrail | resistors, capacitors, HBT |
+|---|---|---|---|---|---|
+| typ | tt | 1.20 V | 27 C | 3.3 V | typical |
+| slow | ss | 1.08 V | 0 C | 1.8 V | wcs |
+| fast | ff | 1.32 V | 70 C | 3.3 V | bcs |
+
+## 5 Electrical characteristics
+
+The rows of the specification are given below with the worst value over the corners (and over the
+rails or ramps where a row sweeps them), from the CI run of ca33589 (extracted).
+
+| row | limit | worst | where | least - greatest |
+|---|---|---|---|---|
+| trip_error: trip point against 150 + 20k mV, worst of 16 codes | <= 25 mV | 6.04 mV | slow, vrail 1.8 V | 1.69 - 6.04 mV |
+| monotonic: smallest step between adjacent codes | >= 0 | 18.79 mV | typ, vrail 1.8 V | 18.79 - 19.91 mV |
+| dnl | <= 0.3 LSB | 0.061 LSB | typ, vrail 1.8 V | |
+| trip_sigma: 250 mV trip, 30 mismatch samples | <= 6 mV | 2.23 mV | typ | |
+| trip_3sigma (stretch) | within 15 mV | -7.80 mV | typ | -7.80 - 5.59 mV |
+| idle_rail / idle_vdd / idle_vref: enable low, POR excluded | <= 100 nA each | 2.09 / 58.6 / 0.80 nA | fast, 70 C | |
+| power_enabled: ladder and POR included, worst V_fb state | <= 9 uW | 7.20 uW | typ, vrail 3.3 V | |
+| ifb: current from V_fb, any state | <= 200 nA | 161.5 nA | fast | 155.0 - 161.5 nA |
+| por_release: 10 us and 1 ms ramps | 0.80 - 1.05 V | | | 0.884 - 0.974 V |
+| por_reassert | >= 0.75 V | 0.823 V | fast, 10 us | 0.823 - 0.897 V |
+| por_release_mc: 30 samples a ramp | 0.80 - 1.05 V | | typ | 0.901 - 0.958 V |
+| por_reassert_mc: 30 samples a ramp | >= 0.75 V | 0.827 V | typ | 0.827 - 0.887 V |
+| function_typ, channel: wrong or late flags on the whole channel | 0 | 0 | every corner | |
+
+Rows of the project's own on the same blocks follow, from the same run.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| ladder_error: taps with daub_cmp on them | <= 5 mV | 3.75 mV | slow |
+| ladder_vdd_absent / ladder_brownout: vth above vdd + 0.1 V | <= 100 / 800 mV | 0.0008 / 0.14 mV | fast |
+| tsw_leak: test switch off, at vrail | <= 5 nA | 0.088 nA | fast |
+| cmp_rg_stack / cmp_rg_power: rail-good stack | >= 60 pA / <= 500 nW | 83.9 pA / 406.5 nW | slow / fast |
+| cmp_rg_mc: rail-good, 20 samples | 0 errors | 0 | typ |
+| por_current: POR supply once released | <= 1 uA | 0.98 uA | typ |
+| supplies_errors, rail_collapse_flag: supplies in any order | 0 | 0 | every corner |
+| cross_power: any 1 us window at a slow decision | <= 9 uW | **11.50 uW** (9.07 at typ), open | fast |
+
+The trip error against code at the three corners and both rails, and the mismatch samples of the
+250 mV trip and of the POR thresholds, are plotted below (`make plots` on the CI run of ca33589,
+extracted).
+
+![trip error against code](plots/trip_code.png)
+
+![mismatch samples](plots/mismatch.png)
+
+Input-referred noise of the comparator at the code 5 trip, from `.noise` with KLU off, integrated from
+1 Hz to the first stage's -3 dB point (bench `noise`, stretch row cmp_noise, CI run of ca33589,
+extracted): 56.2 uV rms at typ, 52.8 uV at slow and 59.6 uV at fast, over bandwidths of 319, 323 and
+307 kHz. The density at 10 kHz is 107.5, 101.8 and 118.6 nV/sqrt(Hz). The kit's rppd and rhigh
+resistors make thermal noise in `.noise` (a lone resistor of each matched 4kTR in a run by hand).
+ngspice's devices are silent in transient, so what this means for a decision near the trip is an
+estimate: about 60 uV rms of threshold jitter is 1/300 of the 20 mV step and adds well under 0.1 % in
+quadrature to the 2.2 mV mismatch sigma, so only a V_fb within a few tenths of a millivolt of the trip
+can be decided by noise.
+
+## 6 Timing
+
+The timing rows are given below, from the same run (extracted).
+
+| row | limit | worst | where | least - greatest |
+|---|---|---|---|---|
+| step_delay: flag after a step 50 mV past vth, from vth + 50 mV and from vrail | <= 400 ns | 298.8 ns | slow, vrail 1.8 V | 258.3 - 298.8 ns |
+| enable_valid: flag valid after enable, after 1 ms disabled | <= 1 us | 694.5 ns | slow, vrail 3.3 V | 494.1 - 694.5 ns |
+| step_delay_mc: 10 samples at fast, each rail (own row) | <= 400 ns | 354.0 ns | vrail 1.8 V | 232.5 - 354.0 ns |
+| enable_valid_mc: 10 samples at fast, 20 us disabled (own row) | <= 1 us | 685.8 ns | vrail 1.8 V | 580.7 - 685.8 ns |
+| cmp_delay: comparator alone, fall from vrail to vth - 50 mV (own row) | <= 200 ns | 172.5 ns | fast | 158.5 - 172.5 ns |
+| cmp_ready: comparator alone, rdy_r after en_r (own row) | <= 450 ns | 426.5 ns | slow | 364.4 - 426.5 ns |
+| dg_ignore / dg_assert: deglitcher (own rows) | >= 40 / <= 120 ns | 50 / 106.4 ns | fast / slow | |
+| dg_ignore_mc / dg_assert_mc: 30 samples (own rows) | >= 40 / <= 120 ns | 49.97 / 116.3 ns | fast / slow | |
+| dg_blank: start-up blank with rdy absent (own row) | 1.5 - 10 us | | | 2.08 - 5.67 us |
+| trip_ramp_lag: trip bench's ramp static (own row) | <= 1 mV | 0.69 mV | fast, vrail 1.8 V | |
+
+The whole channel at the three corners (a 50 uA, 20 us pulse from a drooping, half-wave-rectified
+13.56 MHz rail into 50 and 30 kOhm electrodes; bench `channel`) is plotted below, and the POR on its two
+ramps at typ (bench `por`, schematic) after it, both by `make plots` on the CI run of ca33589.
+
+![whole channel](plots/channel.png)
+
+![POR ramps](plots/por_ramps.png)
+
+## 7 Production test
+
+In production test the sink is off and the tester forces V_fb through the test switch from atest. The
+sequencer `rtl/daub_seq.sv` (clocked at 1 MHz, asynchronous active-low reset, every output 0 in reset)
+drives en, test and the code, reads `flag` through a two-flop synchroniser and finds the trip code by
+binary search, most significant bit first: a flag of 1 means V_fb is below the trial threshold, so the
+bit is cleared. Each trial code is held for one clock, so the flag (a decision 10 mV from the threshold
+takes up to 700 ns) has settled when the first flop takes it, and the second flop takes the decision a
+clock later. Each of the four decisions therefore spans two clocks, and the search takes eight clocks
+rather than four: this trades the specification's four clocks for a synchronised flag. The result is
+then shifted out, most significant bit first. Its ports are listed below.
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | in | 1 | 1 MHz clock, rising edge |
+| rst_n | in | 1 | asynchronous reset, active low |
+| start | in | 1 | taken at a rising edge while idle |
+| flag | in | 1 | DAUB's flag, asynchronous |
+| en, test | out | 1 | to DAUB |
+| code | out | 4 | to DAUB's code3..code0 |
+| busy, done | out | 1 | search and shift-out running; result ready |
+| serial_out, serial_valid | out | 1 | result, most significant bit first, one bit a clock |
+| result | out | 4 | the found code, held |
+
+The timing, counted in rising edges from the edge S that takes `start`, is given below.
+
+| edge | action |
+|---|---|
+| S | en, test and busy rise |
+| S+2 | code 1000 (bit 3 on trial) |
+| S+3, S+5, S+7, S+9 | the first flop takes the settled flag |
+| S+4, S+6, S+8 | bits 3, 2 and 1 decided; the next bit on trial |
+| S+10 | bit 0 decided; en, test and code fall; result loaded; serial_valid rises with bit 3 |
+| S+11 to S+13 | bits 2, 1 and 0 on serial_out |
+| S+14 | busy and serial_valid fall, done rises |
+
+The results of the sequencer and of its flow are given below.
+
+The figures are from the CI run of ca33589. The sequencer runs in Icarus through ngspice's d_cosim
+around the model fitted at that corner (bench `seq`), with bridges of 2 ns delay in and 5 ns edges out,
+each logic pin through 2 kOhm, and V_fb forced at 260 and 420 mV through 1 kOhm and the test switch.
+
+| row | limit | typ | slow | fast | source |
+|---|---|---|---|---|---|
+| seq_260: code for V_fb = 260 mV | 5 at typ, 4-6 | 5 | 5 | 5 | model |
+| seq_420: code for V_fb = 420 mV | 13 at typ, 12-14 | 13 | 13 | 13 | model |
+| search_260 / search_420: the same search on transistors, 1 bit a clock | 5 / 13 at typ | 5 / 13 | 5 / 13 | 5 / 13 | extracted |
+
+The sequencer's own benches (Icarus, no corner) and its flow give the figures below. The flow
+(`flow/flow.tcl`) takes the sequencer through the kit's stock OpenROAD flow with CORNERS = slow fast, a
+1 MHz clock and a 5 % derate, then times the final database with one corner loaded at a time. The
+flow's own `make lvs` fails as installed and is left out. Violations count the detailed router's DRC,
+antenna nets and KLayout's design rules; the global density and coverage rules (15 items), which a
+chip's fill meets, are counted apart and left out.
+
+| row | limit | value |
+|---|---|---|
+| logic_bench: failed checks against a behavioural comparator, every code and both ends | 0 | 0 |
+| logic_reset: unknown outputs after reset | 0 | 0 |
+| flow_violations | 0 | 0 |
+| slack_slow: worst of setup and hold, 5 % derate | >= 0 ns | 0.369 ns (hold) |
+| slack_fast: worst of setup and hold, 5 % derate | >= 0 ns | 0.096 ns (hold) |
+
+## 8 Layout
+
+The comparator and the test switch are drawn from the kit's KLayout PCells by `layout/daub_cmp.py` and
+`layout/daub_tsw.py`, with wires from a hand-written table of nets and tracks. The sensing pair is
+common-centroid over two rows (M1 and M2 units interleaved, dummies at the row ends, the +12 % unit at
+the centre), and the rail-good capacitor array is common-centroid with its trim unit at the centre.
+Both cells have zero DRC errors and an LVS match in the analog configurations `signoff/daub_cmp.toml`
+and `signoff/daub_tsw.toml` (ca33589). The areas are 11285 um2 (daub_cmp) and 62.9 um2 (daub_tsw).
+Extraction gives capacitance only (no wire resistance). The other blocks are not drawn.
+
+| daub_cmp | daub_tsw |
+|---|---|
+| ![daub_cmp](plots/daub_cmp.png) | ![daub_tsw](plots/daub_tsw.png) |
+
+## 9 Model
+
+`model/daub.va` models the whole top level with the same ports, so a deck can swap one for the other.
+OpenVAF compiles it and ngspice loads it with `pre_osdi`. It is continuous in time: each state is an
+internal node driven through `ddt`, and every switch is a tanh step. Its parts are listed below.
+
+| part | behaviour | parameters |
+|---|---|---|
+| trip point | vtrip = lad_offset + lad_gain (150 + 20k) mV x vref / 0.6 V + cmp_offset | `lad_offset`, `lad_gain`, `cmp_offset` |
+| comparator | an integrator leaves its bound at od / k (tanh-limited at 0.5 V) and decides at 0; an output lag adds t0, so delay = t0 + bound x k / \|od\| | `t0_fall`, `k_fall`, `t0_rise`, `k_rise` |
+| recovery | the rise's t0 moves with the rail about the rail it was fitted on | `t0_rise_rail`, `vrail_fit` |
+| windup | the ok-side bound grows while V_fb sits far above the trip | `windup`, `tau_windup` |
+| enable and ready | en gated by por_n and by rail-good; rdy t_ready after enable; the blank ends at rdy or after t_blank | `t_ready`, `t_blank`, `vrail_good`, `vrail_bad` |
+| deglitcher | input delay, asymmetric RC, Schmitt as a set-reset state between two thresholds | `dg_delay`, `tau_charge`, `tau_clear`, `th_high`, `th_low` |
+| flag | driven to vdd and vss through the output stage's resistances | `r_up`, `r_down` |
+| V_fb current | ok and fail levels over about 20 mV of overdrive; small while disabled | `ifb_ok`, `ifb_fail`, `ifb_width`, `ifb_off` |
+| test switch | r_switch between atest and V_fb while test and por_n are high | `r_switch`, `g_switch_off` |
+| power-on reset | por_n released above v_release, asserted below v_reassert | `v_release`, `v_reassert` |
+
+Its bench (`benches/model.tcl`) fits every parameter afresh at the corner signoff gives it, from block
+decks that include that corner's models and cells (comparator and test switch extracted): the ladder's
+taps, the comparator chain's trip at codes 0, 5 and 15 on a 2 mV/us ramp, its delays 50, 20 and 10 mV
+past the trip on both edges and from the rail, the deglitcher, the test switch and the POR. It then
+runs the whole monitor at code 5, transistors and model on one deck. The agreement and the main fitted
+parameters are given below.
+
+The figures are from the model bench in the CI run of ca33589 (comparator and test switch extracted,
+the model fitted at each corner).
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| dtrip250_mv: model against transistors (row model_trip250, at most 5 mV) | 0.60 | 1.92 | 0.60 |
+| 250 mV trip, model / transistors (mV) | 247.8 / 248.4 | 246.7 / 248.6 | 247.1 / 247.7 |
+| step delay, model / transistors (ns; row model_step, within 50 ns) | 242.9 / 243.8 | 281.0 / 277.9 | 238.6 / 239.9 |
+| lad_offset (mV), lad_gain | 0.01, 1.0000 | 0.00, 0.9994 | 0.14, 1.0000 |
+| cmp_offset (mV), ramp lag on 2 mV/us (mV) | 0.90, 2.84 | -0.09, 2.75 | 0.28, 3.09 |
+| fall: t0 (ns), k (ns V) | 122.6, 1.68 | 129.5, 1.55 | 130.3, 2.00 |
+| rise: t0 (ns), k (ns V), t0 against the rail (ns/V) | 421.3, 0.54, 52.2 | 385.8, 0.24, 24.9 | 405.1, 0.94, 60.7 |
+| t_ready, t_blank (ns) | 436, 3570 | 477, 5679 | 389, 2084 |
+| dg_delay, tau_charge, tau_clear (ns) | 12.2, 46.3, 2.0 | 22.0, 55.5, 4.1 | 7.2, 38.3, 1.3 |
+| th_high, th_low (fraction of vdd) | 0.737, 0.433 | 0.785, 0.389 | 0.711, 0.457 |
+| r_up, r_down (kOhm) | 7.1, 4.6 | 8.0, 6.5 | 6.7, 4.0 |
+| V_fb current 50 mV above / below the trip (nA) | 21.0 / 160.0 | 17.5 / 154.9 | 25.8 / 161.4 |
+| r_ladder, r_switch (kOhm) | 133.7, 0.38 | 146.2, 0.74 | 121.5, 0.42 |
+| v_release, v_reassert (V) | 0.947, 0.843 | 0.974, 0.854 | 0.904, 0.822 |
+
+The comparator chain's delays on the transistors, against which both edges are fitted, are given below
+(same run, extracted, code 5, steps from the opposite settled state). The fall fits t0 + k/|od| within
+1 %. The rise is a recovery from the fail state that depends little on the overdrive, so its t0 is taken
+from the rise to the rail and the form misses the small steps by up to 30 %.
+
+| overdrive | fall typ / slow / fast (ns) | rise typ / slow / fast (ns) |
+|---|---|---|
+| 50 mV | 155.8 / 160.2 / 168.8 | 468.2 / 427.3 / 460.4 |
+| 20 mV | 196.3 / 197.9 / 218.5 | 588.0 / 549.0 / 578.9 |
+| 10 mV | 254.2 / 252.0 / 283.8 | 435.4 / 350.0 / 488.5 |
+| from or to the rail | 165.4 / 169.2 / 179.4 | 421.5 / 386.0 / 405.4 |
+
+The model carries what is too long for CI: `make model-sweeps` runs it on a 1 ms train of 20 us pulses
+on the whole channel and over the trips of all 16 codes at each corner. The results below are from
+`benches/model_sweeps.tcl` on the models that the model bench of commit 8df39a4 fitted at each corner
+(`signoff sim`, not CI), written to `build/model/sweeps.txt`.
+
+| corner | worst trip error, 16 codes | largest DNL | 1 ms pulse train: wrong or late flags / expected |
+|---|---|---|---|
+| typ | 2.45 mV | 0.001 LSB | 0 / 20 |
+| slow | 2.26 mV | 0.001 LSB | 0 / 40 |
+| fast | 3.14 mV | 0.001 LSB | 0 / 20 |
+
+The model leaves out mismatch and noise, the supply currents other than those on V_fb and vref, the
+rail-good detector's lag, the comparator's start-up beyond the ready time, the fall from the rail's
+dependence on the rail, and the POR's lockout and delays. The step delay against overdrive is not
+plotted: the plotting script takes such a table (`make plots STEP=...`), but no run writes it yet.
+
+## 10 Known limitations
+
+The items below are open, each with its best figure; they stand in `signoff/pending`, which CI
+prints.
+
+- **Power of a slow decision** (row cross_power of the project's own, at most 9 uW over any 1 us window
+  with V_fb held 1-2 mV past the trip): 11.5 uW at fast and 9.07 uW at typ (CI run of ca33589,
+  extracted). The steady power at fast is already 8.84 uW, and a fail decision adds about 1.15 pJ in
+  the deglitcher's 0.66 pF. Three attempts are recorded; it is out of reach at fast without a lower
+  steady power. The specification's own power row (9 uW at typ, 3.3 V, steady states) is met.
+- **Vg settling after enable** misses the plan's 250 ns budget (1.5 to 1.9 us to settle within 2 mV),
+  which does not move the trip; the enable rows are met nominally and under mismatch.
+- **Rail-good at the crossings**: signoff refuses the rail-good mismatch bench at the crossing corners,
+  so rail-good under mismatch is run at typ in CI only.
+- **Search timing**: the sequencer takes eight clocks for its four decisions (section 7), against the
+  specification's four, because its flag is read through a two-flop synchroniser.
+- **CI time**: about 53 minutes on 8 cores (section 12), above the 45 minutes aimed at.
+- **Trip error at slow, 1.8 V on the high codes**: 6.0 mV against 25 mV. A twin feed through a diode,
+  which took it to 3.4 mV, slowed the flag after enable in one mismatch sample and was taken out.
+
+Not run: the POR's mismatch samples at slow and fast, wire resistance in the extraction, and noise in
+transient (section 5 gives the small-signal estimate). Only the comparator and the test switch are
+drawn.
+
+## 11 Crossings of the ranges
+
+Each block's own bench and the step and por benches were run once at six corners beyond CI's by `make
+crossings` on commit b90d04a (the same comparator as the final one; the step bench then ran with 5 ns
+steps, against 20 ns now, which moves its figure by about 0.1 ns). Every row was met at every crossing
+except por_current, a typical-corner row, at the hot crossings (1.09 to 1.24 uA against 1 uA). The
+figures are recorded in `crossings/results.md`.
+
+## 12 Verification
+
+Every row above is judged by `signoff run` on the configurations in `signoff/`, which `.ci/run` calls
+on a clean clone. In the CI run of ca33589, `signoff/daub.toml` (every row of the specification and the
+project's own) ended SIGNOFF OPEN with 58 of 59 items met, the one failure (cross_power) being on the
+pending list, and its three planted faults caught: the deglitcher's resistor at twice its length (row
+dg_assert), a sequencer decision kept on the wrong flag level (row logic_bench) and a ladder unit at ten
+times its length (row model_trip_abs). `signoff/daub_cmp.toml` and `signoff/daub_tsw.toml` (DRC, LVS,
+extraction and one row on each drawn cell alone) ended SIGNOFF PASS, and the fourth planted fault, the
+comparator's layout without the vias of its substrate ties, was caught by LVS. The CI times are given
+below.
+
+| configuration | time (s) |
+|---|---|
+| `signoff/daub.toml` | 3630 |
+| `signoff/daub_cmp.toml` | 139 |
+| `signoff/daub_tsw.toml` | 17 |
+| the whole of `.ci/run` | 3813 |
+
+The machine has 8 cores, and for the first 25 minutes of that run three other simulations shared it.
+This is above the 45 minutes aimed at (the landed run of 612c8f4, with the same benches but the step
+bench's 5 ns steps, took 3207 s). The ten enable mismatch samples, the 26 step runs and the six 1 ms
+enable runs take the most processor time, and looser tolerances in them stopped some runs.
