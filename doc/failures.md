@@ -229,8 +229,8 @@ named corner, on the schematic unless the entry says the comparator was drawn.
   26 step runs and the six 1 ms enable runs take 60, 50 and 40 minutes of processor time. Attempts, each
   on a clean clone or on the runs' own decks: reltol 1e-3 in the step and enable benches halved their
   time and moved the figures by 0.1 ns (step) and 6 ns (enable), but in the CI run of 0c2e65a one step
-  sample at fast, 1.8 V stopped at 6.8 us ("timestep too small" on vref), and by hand one enable sample
-  stopped in the enable glue gate at 22.6 us; trtol 7 in the short enable bench stopped one of ten
+  sample at fast, 1.8 V stopped at 6.8 us ("timestep too small" on vref), and in a signoff sim run one
+  enable sample stopped in the enable glue gate at 22.6 us; trtol 7 in the short enable bench stopped one of ten
   samples at 0.89 us (the POR's pnp, as in the 1 ms run). Kept: 20 ns steps in the step bench at
   reltol 1e-4 (260.47 against 260.37 ns, 15 % less time). Not met; the benches keep their tolerances.
 - **The sequencer ran its search at twice the clock's rate around the model** (bench seq by hand,
