@@ -114,11 +114,11 @@ extracted).
 
 ![mismatch samples](plots/mismatch.png)
 
-Input-referred noise of the comparator at the code 5 trip, from `.noise` with KLU off, integrated from
-1 Hz to the first stage's -3 dB point (bench `noise`, stretch row cmp_noise, CI run of ca33589,
-extracted): 56.2 uV rms at typ, 52.8 uV at slow and 59.6 uV at fast, over bandwidths of 319, 323 and
-307 kHz. The density at 10 kHz is 107.5, 101.8 and 118.6 nV/sqrt(Hz). The kit's rppd and rhigh
-resistors make thermal noise in `.noise` (a lone resistor of each matched 4kTR in a scratch deck outside CI).
+Input-referred noise of the comparator at the code 5 trip, from `.noise` with KLU off, integrated from 1
+Hz to the first stage's -3 dB point (bench `noise`, stretch row cmp_noise, CI run of ca33589,
+extracted): 56.2 uV rms at typ, 52.8 uV at slow and 59.6 uV at fast, over bandwidths of 319, 323 and 307
+kHz. The density at 10 kHz is 107.5, 101.8 and 118.6 nV/sqrt(Hz). The kit's rppd and rhigh resistors
+make thermal noise in `.noise` (a lone resistor of each matched 4kTR in a scratch deck outside CI).
 ngspice's devices are silent in transient, so what this means for a decision near the trip is an
 estimate: about 60 uV rms of threshold jitter is 1/300 of the 20 mV step and adds well under 0.1 % in
 quadrature to the 2.2 mV mismatch sigma, so only a V_fb within a few tenths of a millivolt of the trip
