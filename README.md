@@ -131,7 +131,7 @@ packages of `requirements.txt` with pip, and stops with a message when any other
 
 ## Status
 
-The whole specification is built: the circuit over corners and mismatch with the comparator and the
+Every part of the specification is built: the circuit over corners and mismatch with the comparator and the
 test switch drawn and extracted, the Verilog-A model fitted at each corner, the sequencer with its
 benches and flow, and four planted faults (a deglitcher resistor of twice its length, a comparator
 layout without the vias of its substrate ties, a ladder unit at ten times its length, and a sequencer
@@ -140,7 +140,7 @@ cross_power, Vg's settling budget after enable, and the rail-good crossing bench
 The verdict is therefore not `SIGNOFF PASS`: nothing here is signed off. Known limitations, including
 the sequencer's eight clocks for four decisions and the CI time, are in section 10 of the datasheet.
 
-Interfaces that differ from the plan: daub_dg has the ports `vdd vss ok rdy en flag` (it counts a low rdy
+Interfaces worth knowing: daub_dg has the ports `vdd vss ok rdy en flag` (it counts a low rdy
 after the enable's start-up blank as a failure, so a lost rail flags); daub_cmp has a tenth port, `vref`,
 on which its rail-good detector rests; the ladder is cut at its vref end, not at ground, so vth falls to
 0 V when it is disabled or vdd is gone.

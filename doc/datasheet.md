@@ -155,8 +155,9 @@ In production test the sink is off and the tester forces V_fb through the test s
 sequencer `rtl/daub_seq.sv` (clocked at 1 MHz, asynchronous active-low reset, every output 0 in reset)
 drives en, test and the code, reads `flag` through a two-flop synchroniser and finds the trip code by
 binary search, most significant bit first: a flag of 1 means V_fb is below the trial threshold, so the
-bit is cleared. Each trial code is held for one clock, so the flag (a decision 10 mV from the threshold
-takes up to 700 ns) has settled when the first flop takes it, and the second flop takes the decision a
+bit is cleared. Each trial code is held for one clock, so the flag has settled when the first flop takes
+it (a decision 10 mV from the threshold took at most 489 ns in the comparator chain, model bench, CI run
+of ca33589, extracted, and the deglitcher adds at most 107 ns), and the second flop takes the decision a
 clock later. Each of the four decisions therefore spans two clocks, and the search takes eight clocks
 rather than four: this trades the specification's four clocks for a synchronised flag. The result is
 then shifted out, most significant bit first. Its ports are listed below.
@@ -310,15 +311,18 @@ prints.
   extracted). The steady power at fast is already 8.84 uW, and a fail decision adds about 1.15 pJ in
   the deglitcher's 0.66 pF. Three attempts are recorded; it is out of reach at fast without a lower
   steady power. The specification's own power row (9 uW at typ, 3.3 V, steady states) is met.
-- **Vg settling after enable** misses the plan's 250 ns budget (1.5 to 1.9 us to settle within 2 mV),
-  which does not move the trip; the enable rows are met nominally and under mismatch.
+- **Vg settling after enable** misses a 250 ns budget of the project's own (1.52, 1.90 and 1.76 us at
+  fast, slow and typ to settle within 2 mV; blk_cmp, CI run of ca33589, extracted), which does not move
+  the trip; the enable rows are met nominally and under mismatch.
 - **Rail-good at the crossings**: signoff refuses the rail-good mismatch bench at the crossing corners,
   so rail-good under mismatch is run at typ in CI only.
 - **Search timing**: the sequencer takes eight clocks for its four decisions (section 7), against the
   specification's four, because its flag is read through a two-flop synchroniser.
-- **CI time**: about 53 minutes on 8 cores (section 12), above the 45 minutes aimed at.
-- **Trip error at slow, 1.8 V on the high codes**: 6.0 mV against 25 mV. A twin feed through a diode,
-  which took it to 3.4 mV, slowed the flag after enable in one mismatch sample and was taken out.
+- **CI time**: 3813 s for the whole of `.ci/run` on 8 cores in the CI run of ca33589, partly shared,
+  and 3207 s in the landed run of 612c8f4 (section 12), above the 45 minutes aimed at.
+- **Trip error at slow, 1.8 V on the high codes**: 6.04 mV against 25 mV (CI run of ca33589, extracted).
+  A twin feed through a diode, which took it to 3.43 mV, slowed the flag after enable to 1349 ns in one
+  mismatch sample (CI run of 0c2e65a, extracted) and was taken out.
 
 Not run: the POR's mismatch samples at slow and fast, wire resistance in the extraction, and noise in
 transient (section 5 gives the small-signal estimate). Only the comparator and the test switch are

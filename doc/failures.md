@@ -239,6 +239,20 @@ named corner, on the schematic unless the entry says the comparator was drawn.
   between them it gives an unknown level, which Verilog takes as a second rising edge (0 to x, then x
   to 1). Fix: one threshold at vdd/2; the search then returns 5 at 260 mV with its edges 1 us apart.
 
+## Model and sequencer
+
+- **The model's Schmitt trigger switched up to 9 ns early** (model's own deglitcher deck, during the
+  fit's development, `signoff sim`). Cause: thresholds that moved with the state (positive feedback)
+  let ngspice's Newton iteration jump to the other branch on long time steps. Fix: a set-reset state held
+  between the two thresholds, which switches at the threshold itself.
+- **The model bench's transistor run stopped at slow** with the ladder fault planted ("timestep too
+  small" on en just after enable, 20 ns steps). Fix: 10 ns steps, and one retry at 4 ns when the run
+  still stops early; the fault then fails row model_trip_abs at every corner (CI run of ca33589).
+- **The model's flag released too late at the end of each pulse** on the model's whole-channel train
+  (model sweeps, by `signoff sim` and the sweep script). Cause: the transistors' recovery from a fail
+  is shorter on a drooped rail (397 ns at 2.2 V against 455 ns at 3.3 V, typ). Fix: the rise's t0
+  follows the rail, fitted from a second rail level.
+
 ## Power-on reset
 
 - **POR released at 0.45 V.** Cause: the 1.2 V pair and mirror had no headroom below about 0.85 V and then
