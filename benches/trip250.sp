@@ -13,9 +13,10 @@ Vhi   hi    0 pwl(0 0 1u {vdd})
 Vlo   lo    0 0
 X5    vrail vdd hi lo hi lo ok5 vfb5 daub_triplane vhi=0.280 vlo=0.220
 
-* trtol 1: with the drawn comparator, some samples stopped at the decision ("timestep too small" on
-* V_fb); the static trip is the same to 0.1 mV.
+* trtol 1 and KLU, as in the trip bench: without KLU some samples stopped at the decision ("timestep
+* too small" on V_fb); the static trip is the same to 0.1 mV either way.
 .options trtol=1
+.option klu
 
 .control
 save v(vrail) v(ok5) v(vfb5)

@@ -34,36 +34,50 @@ XNCGL vcg  enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u
 XGBC  vcg  gbd  vrail vrail sg13_hv_pmos w=1u l=0.5u     ; charges vcg's wiring in the window
 
 * ---- common-gate pair ----
-* At the trip d1 equals Vg, so channel-length modulation cancels at every rail and code.
-XPL2A vg   vp   vrail vrail sg13_hv_pmos w=0.3u l=5u
-XPL2B vg   vp   vrail vrail sg13_hv_pmos w=0.3u l=5u
-XPL1A d1   vp   vrail vrail sg13_hv_pmos w=0.3u l=5u
-XPL1B d1   vp   vrail vrail sg13_hv_pmos w=0.3u l=5u
-XM2A  vg   vg   vthi vss   sg13_hv_nmos w=5u l=2u ng=2   ; reference, diode
-XM2B  vg   vg   vthi vss   sg13_hv_nmos w=5u l=2u ng=2
-XM2C  vg   vg   vthi vss   sg13_hv_nmos w=1.2u l=2u      ; +12 % offsets the tap's I*Rth rise
-XM1A  d1   vg   s1   vss   sg13_hv_nmos w=5u l=2u ng=2   ; sense
-XM1B  d1   vg   s1   vss   sg13_hv_nmos w=5u l=2u ng=2
-XMS1  vfb  vcg  s0   vss   sg13_hv_nmos w=2u l=0.5u      ; clips M1's source below vcg
-XMQ   s0   q2   s1   vss   sg13_hv_nmos w=2u l=0.5u      ; M1 idle until q2
-XMS2  vth  vcg  vthi vss   sg13_hv_nmos w=2u l=0.5u      ; isolation, as MS1
+* The reference side runs at a third of the sense side's current at equal density, so the tap carries
+* about 32 nA and the ladder's string can be 450 kOhm. Every device on the reference side is one unit
+* of its sense-side twin, which has three, so the ratio holds at every corner, rail and code. At the
+* trip d1 equals Vg, so channel-length modulation cancels as well.
+XPL2  vg   vp   vrail vrail sg13_hv_pmos w=0.3u l=7.5u   ; one load unit, about 37 nA
+XPL1A d1   vp   vrail vrail sg13_hv_pmos w=0.3u l=7.5u   ; three units
+XPL1B d1   vp   vrail vrail sg13_hv_pmos w=0.3u l=7.5u
+XPL1C d1   vp   vrail vrail sg13_hv_pmos w=0.3u l=7.5u
+XM2A  vg   vg   vthi vss   sg13_hv_nmos w=1.65u l=2u     ; reference, diode, two units
+XM2B  vg   vg   vthi vss   sg13_hv_nmos w=1.65u l=2u
+XM2C  vg   vg   vthi vss   sg13_hv_nmos w=0.3u l=1.5u    ; +12 % centres the hysteresis band on the code
+XM1A  d1   vg   s1   vss   sg13_hv_nmos w=1.65u l=2u     ; sense, six units, common-centroid with M2
+XM1B  d1   vg   s1   vss   sg13_hv_nmos w=1.65u l=2u
+XM1C  d1   vg   s1   vss   sg13_hv_nmos w=1.65u l=2u
+XM1D  d1   vg   s1   vss   sg13_hv_nmos w=1.65u l=2u
+XM1E  d1   vg   s1   vss   sg13_hv_nmos w=1.65u l=2u
+XM1F  d1   vg   s1   vss   sg13_hv_nmos w=1.65u l=2u
+XMS1  vfb  vcg  s0   vss   sg13_hv_nmos w=1.5u l=0.5u ng=3 ; clips M1's source below vcg
+XMQ   s0   q2   s1   vss   sg13_hv_nmos w=1.5u l=0.5u ng=3 ; M1 idle until q2
+XMS2  vth  vcg  vtq  vss   sg13_hv_nmos w=0.5u l=0.5u    ; isolation, one finger of MS1's three
+XMQR  vtq  en_r vthi vss   sg13_hv_nmos w=0.5u l=0.5u    ; one finger of MQ, so both paths drop alike
 XVGL  vg   enb_r vss vss   sg13_hv_nmos w=0.5u l=0.5u
 XD1H  d1   en_r vrail vrail sg13_hv_pmos w=0.5u l=0.5u
 
-* d1 soft clamp and its twin on M2: the twin takes from M2's load what the clamp takes from M1's
-XCLA  d1   d1   xcl  vss   sg13_hv_nmos w=0.3u l=3.6u
-XCLS  xcl  vcg  vthi vss   sg13_hv_nmos w=0.5u l=0.5u
-XTW   vg   vg   xtw  vss   sg13_hv_nmos w=0.3u l=3.6u
-XTWS  xtw  vcg  vthi vss   sg13_hv_nmos w=0.5u l=0.5u
+* d1 soft clamp and its twin: a PMOS from d1 to vss whose gate sits on vthi, in its own n-well at
+* d1, so that d1 stops about 0.1 V above Vg for a 15 mV OK decision at every corner and none of its
+* current enters the tap. An NMOS clamp into vthi put the whole of M1's load into the tap whenever
+* V_fb was high. At the trip the clamp carries a few nA and its twin a third of that.
+XCLA  xcl  vthi d1   d1    sg13_hv_pmos w=0.3u l=1.5u
+XCLS  xcl  en_r vss  vss   sg13_hv_nmos w=0.5u l=0.5u
+XTW   xtw  vthi vg   vg    sg13_hv_pmos w=0.3u l=4.5u    ; a third of XCLA's W/L
+XTWS  xtw  en_r vss  vss   sg13_hv_nmos w=0.5u l=0.5u
 
-* d1 fail-side clamp: XFC holds d1 about 0.15 V below Vg, set by the W/L ratio of XGH to XFC, so a
-* 10 mV OK decision lifts d1 by 0.15 V rather than 0.6 V. One load unit caps the clamp's current, so a
-* deep fail draws at most one unit more from V_fb. vgh's feed flows into Vg, and its twin feeds d1.
-XGHP  vgh  vp2  vrail vrail sg13_hv_pmos w=0.3u l=1.5u   ; vgh feed, 17 nA
-XGHT  d1   vp2  vrail vrail sg13_hv_pmos w=0.3u l=1.5u   ; twin of XGHP
-XGH   vgh  vgh  vg   vss   sg13_hv_nmos w=2u   l=0.5u    ; vgh = Vg + Vgs, wide
-XFCP  fcs  vp   vrail vrail sg13_hv_pmos w=0.3u l=5u     ; clamp limit, one load unit
-XFC   fcs  vgh  d1   vss   sg13_hv_nmos w=0.3u l=3u      ; 1/40 of XGH's W/L
+* d1 fail-side clamp: XFC holds d1 about 0.1 V below Vg up to about 12 mV of fail overdrive, set by
+* the W/L ratio of XGH to XFC, so a 5 mV OK decision after a search step lifts d1 by 0.1 V rather than
+* 0.6 V. XFCP caps the clamp's current, so a deep fail draws at most about 60 nA more from V_fb.
+* vgh's feed flows into Vg; its twin feeds d1 through XGHN, whose drain gt sits where vgh does, so
+* both feeds lose their headroom alike at slow, 1.8 V and code 15.
+XGHP  vgh  vp2  vrail vrail sg13_hv_pmos w=0.3u l=6u     ; vgh feed, a third of XGHT
+XGHT  gt   vp2  vrail vrail sg13_hv_pmos w=0.9u l=6u ng=3 ; three times XGHP
+XGHN  gt   gt   d1   vss   sg13_hv_nmos w=1.5u l=0.5u ng=3 ; three times XGH
+XGH   vgh  vgh  vg   vss   sg13_hv_nmos w=0.5u l=0.5u    ; vgh = Vg + Vgs
+XFCP  fcs  vp   vrail vrail sg13_hv_pmos w=0.3u l=4u     ; clamp limit, about 60 nA
+XFC   fcs  vgh  d1   vss   sg13_hv_nmos w=0.3u l=0.6u    ; half of XGH's W/L
 XGBV  vgh  gbd  vrail vrail sg13_hv_pmos w=0.3u l=0.5u   ; lifts vgh in the window
 
 * Vg boost in the window; M2 takes the excess
@@ -74,24 +88,24 @@ XGBH  gbd  bst  vrail vrail sg13_hv_pmos w=0.3u l=0.5u
 XGBO  vg   gbd  vrail vrail sg13_hv_pmos w=1.5u l=0.5u
 
 * ---- second stage: d1 against Vg, latching load ----
-* The cross-coupled loads are 1.5 times the diodes, so the tail current snaps to one side and o3
-* always slews at full current, however slowly d1 crosses. Hysteresis is about +-15 mV at d1 and a
-* few mV at V_fb, because the d1 clamp keeps the first stage's gain near 16 on the OK side.
-XMA   na   d1   cs   vss   sg13_hv_nmos w=2u l=1u
-XMB   nb   vg   cs   vss   sg13_hv_nmos w=2u l=1u
-XNT   nt1  vbn  vss  vss   sg13_hv_nmos w=1.5u l=4u      ; tail 283 nA, for the drawn nodes
+* The cross-coupled loads are 1.1 times the diodes: the tail current still snaps to one side and o3
+* slews at full current, however slowly d1 crosses, while the latch's threshold stays within the
+* few tens of mV that d1 moves for a 5 mV decision. The inputs are small to keep d1 light.
+XMA   na   d1   cs   vss   sg13_hv_nmos w=0.6u l=1u
+XMB   nb   vg   cs   vss   sg13_hv_nmos w=0.6u l=1u
+XNT   nt1  vbn  vss  vss   sg13_hv_nmos w=2.25u l=4u     ; tail 0.42 uA: the fall from the rail
 XNTE  cs   en_r nt1  vss   sg13_hv_nmos w=1u l=0.5u
 XPA   na   na   vrail vrail sg13_hv_pmos w=0.5u l=0.5u
-XPAX  na   nb   vrail vrail sg13_hv_pmos w=0.75u l=0.5u
+XPAX  na   nb   vrail vrail sg13_hv_pmos w=0.55u l=0.5u
 XPB   nb   nb   vrail vrail sg13_hv_pmos w=0.5u l=0.5u
-XPBX  nb   na   vrail vrail sg13_hv_pmos w=0.75u l=0.5u
+XPBX  nb   na   vrail vrail sg13_hv_pmos w=0.55u l=0.5u
 
-* output: o3 pulled up by four times the na side, down by twice the nb side; high = OK. The nb side
-* mirrors at half, so the fail state costs 95 nA rather than 190.
+* output: o3 pulled up by four times the na side and down by four times the nb side; high = OK. The
+* nb side mirrors at two thirds into nm, so the fail state costs 0.13 uA rather than 0.2 uA.
 XPAO  o3   na   vrail vrail sg13_hv_pmos w=2u l=0.5u      ; 4x: outruns XNMO, held on by o3's rise
-XPBO  nm   nb   vrail vrail sg13_hv_pmos w=0.5u l=1u
+XPBO  nm   nb   vrail vrail sg13_hv_pmos w=0.5u l=0.75u
 XNM   nm   nm   vss  vss   sg13_hv_nmos w=0.5u l=0.5u
-XNMO  o3   nm   vss  vss   sg13_hv_nmos w=2u l=0.5u
+XNMO  o3   nm   vss  vss   sg13_hv_nmos w=3u l=0.5u
 XO3H  o3   en_r vrail vrail sg13_hv_pmos w=0.3u l=0.5u
 
 * o4 high = fail; the NMOS limit caps the crossing current while o3 slews. The limit hangs on vcg,
@@ -157,34 +171,40 @@ XOKN1 ok_r o4   vss  vss   sg13_hv_nmos w=0.3u l=0.5u
 XOKN2 ok_r bad  vss  vss   sg13_hv_nmos w=0.3u l=0.5u
 
 * ---- boost window ----
+* Each timer node (tb, q, t2, q2, tr, r1) carries a cmim of three times or more its drawn wiring, so
+* the window, settle and ready times rest on capacitors that the kit's corners move, not on wiring.
 * The window starts from enb_r, which falls up to 35 ns after en_r rises (fast, 1.8 V); a window
 * started from en_r was over before the boost began.
 XENP  ena  enb_r vrail vrail sg13_hv_pmos w=0.6u l=0.5u
 XENN  ena  enb_r vss  vss   sg13_hv_nmos w=0.3u l=0.5u
 XTBP  tb   ena  vrail vrail sg13_hv_pmos w=0.3u l=0.5u
-XTBN  tb   vbn  tb1  vss   sg13_hv_nmos w=0.9u l=4u      ; 170 nA
+XTBN  tb   vbn  tb1  vss   sg13_hv_nmos w=1.5u l=2u      ; 0.55 uA
 XTBE  tb1  ena  vss  vss   sg13_hv_nmos w=1u l=0.5u
-XCTB  tb   vss  cap_cmim w=2.6u l=2.6u                  ; with about 12 fF of wiring
-XQP   q    tb   vrail vrail sg13_hv_pmos w=1u l=0.5u      ; q's wiring is 20 fF
+XCTB  tb   vss  cap_cmim w=6.4u l=6.4u                  ; 62 fF, three times tb's wiring
+XQP   q    tb   vrail vrail sg13_hv_pmos w=1u l=0.5u
+XCQ   q    vss  cap_cmim w=6.4u l=6.4u                  ; 62 fF, three times q's wiring
 XQN   q    enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u
 XBP1  bs1  q    vrail vrail sg13_hv_pmos w=1u l=0.5u      ; bst = NOR(q, enb_r)
 XBP2  bst  enb_r bs1 vrail sg13_hv_pmos w=1u l=0.5u
 XBN1  bst  q    vss  vss   sg13_hv_nmos w=0.3u l=0.5u
 XBN2  bst  enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u
 
-* ---- settle timer: q2 connects M1 about 45 ns after the window ----
+* ---- settle timer: q2 connects M1 about 70 ns after the window ----
 XT2P  t2   q    vrail vrail sg13_hv_pmos w=0.3u l=0.5u
-XT2N  t2x  vbn  vss  vss   sg13_hv_nmos w=0.8u l=8u      ; 73 nA
+XT2N  t2x  vbn  vss  vss   sg13_hv_nmos w=1.5u l=2u      ; 0.55 uA
 XT2E  t2   q    t2x  vss   sg13_hv_nmos w=0.5u l=0.5u
-XQ2P  q2   t2   vrail vrail sg13_hv_pmos w=1u l=0.5u      ; q2's wiring is 19 fF
+XCT2  t2   vss  cap_cmim w=4.2u l=4.2u                  ; 27 fF
+XQ2P  q2   t2   vrail vrail sg13_hv_pmos w=1u l=0.5u
+XCQ2  q2   vss  cap_cmim w=6.4u l=6.4u                  ; 62 fF, three times q2's wiring
 XQ2N  q2   enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u
 
 * ---- ready timer ----
-* tr has no capacitor of its own: its drawn wiring, about 17 fF, sets the time.
 XTRP  tr   q2   vrail vrail sg13_hv_pmos w=0.3u l=0.5u
-XTRN  tr1  vbn  vss  vss   sg13_hv_nmos w=1.2u l=8u      ; 113 nA
+XTRN  tr1  vbn  vss  vss   sg13_hv_nmos w=2.5u l=2u      ; 0.9 uA
 XTRE  tr   q2   tr1  vss   sg13_hv_nmos w=1u l=0.5u
-XRP1  r1   tr   vrail vrail sg13_hv_pmos w=1u l=0.5u      ; r1's wiring is 12 fF
+XCTR  tr   vss  cap_cmim w=5.2u l=5.2u                  ; 41 fF, three times tr's wiring
+XRP1  r1   tr   vrail vrail sg13_hv_pmos w=1u l=0.5u
+XCR1  r1   vss  cap_cmim w=5.2u l=5.2u                  ; 41 fF, three times r1's wiring
 XRN1  r1   enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u
 XRI3P r2   r1   vrail vrail sg13_hv_pmos w=0.6u l=0.5u
 XRI3N r2   r1   vss  vss   sg13_hv_nmos w=0.3u l=0.5u

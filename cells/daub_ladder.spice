@@ -8,71 +8,72 @@
 
 * ---- string ----
 * Unit n runs from s(n-1) to s(n), with s0 = vss and s60 = st; tap k is s(15+2k).
-* rppd 1 x 8.4 um, 2.25 kOhm at typ: the comparator's reference branch puts about 95 nA into vth, and
-* the string's Thevenin resistance (at most 34 kOhm at typ, 37 kOhm at slow) turns that into most of
-* a tap's error. 4.4 uA from vref at typ, 4.9 uA at fast. 8.4 um^2 a unit for about 0.6 % mismatch.
-XR01 vss s01 vss rppd w=1u l=8.4u
-XR02 s01 s02 vss rppd w=1u l=8.4u
-XR03 s02 s03 vss rppd w=1u l=8.4u
-XR04 s03 s04 vss rppd w=1u l=8.4u
-XR05 s04 s05 vss rppd w=1u l=8.4u
-XR06 s05 s06 vss rppd w=1u l=8.4u
-XR07 s06 s07 vss rppd w=1u l=8.4u
-XR08 s07 s08 vss rppd w=1u l=8.4u
-XR09 s08 s09 vss rppd w=1u l=8.4u
-XR10 s09 s10 vss rppd w=1u l=8.4u
-XR11 s10 s11 vss rppd w=1u l=8.4u
-XR12 s11 s12 vss rppd w=1u l=8.4u
-XR13 s12 s13 vss rppd w=1u l=8.4u
-XR14 s13 s14 vss rppd w=1u l=8.4u
-XR15 s14 s15 vss rppd w=1u l=8.4u
-XR16 s15 s16 vss rppd w=1u l=8.4u
-XR17 s16 s17 vss rppd w=1u l=8.4u
-XR18 s17 s18 vss rppd w=1u l=8.4u
-XR19 s18 s19 vss rppd w=1u l=8.4u
-XR20 s19 s20 vss rppd w=1u l=8.4u
-XR21 s20 s21 vss rppd w=1u l=8.4u
-XR22 s21 s22 vss rppd w=1u l=8.4u
-XR23 s22 s23 vss rppd w=1u l=8.4u
-XR24 s23 s24 vss rppd w=1u l=8.4u
-XR25 s24 s25 vss rppd w=1u l=8.4u
-XR26 s25 s26 vss rppd w=1u l=8.4u
-XR27 s26 s27 vss rppd w=1u l=8.4u
-XR28 s27 s28 vss rppd w=1u l=8.4u
-XR29 s28 s29 vss rppd w=1u l=8.4u
-XR30 s29 s30 vss rppd w=1u l=8.4u
-XR31 s30 s31 vss rppd w=1u l=8.4u
-XR32 s31 s32 vss rppd w=1u l=8.4u
-XR33 s32 s33 vss rppd w=1u l=8.4u
-XR34 s33 s34 vss rppd w=1u l=8.4u
-XR35 s34 s35 vss rppd w=1u l=8.4u
-XR36 s35 s36 vss rppd w=1u l=8.4u
-XR37 s36 s37 vss rppd w=1u l=8.4u
-XR38 s37 s38 vss rppd w=1u l=8.4u
-XR39 s38 s39 vss rppd w=1u l=8.4u
-XR40 s39 s40 vss rppd w=1u l=8.4u
-XR41 s40 s41 vss rppd w=1u l=8.4u
-XR42 s41 s42 vss rppd w=1u l=8.4u
-XR43 s42 s43 vss rppd w=1u l=8.4u
-XR44 s43 s44 vss rppd w=1u l=8.4u
-XR45 s44 s45 vss rppd w=1u l=8.4u
-XR46 s45 s46 vss rppd w=1u l=8.4u
-XR47 s46 s47 vss rppd w=1u l=8.4u
-XR48 s47 s48 vss rppd w=1u l=8.4u
-XR49 s48 s49 vss rppd w=1u l=8.4u
-XR50 s49 s50 vss rppd w=1u l=8.4u
-XR51 s50 s51 vss rppd w=1u l=8.4u
-XR52 s51 s52 vss rppd w=1u l=8.4u
-XR53 s52 s53 vss rppd w=1u l=8.4u
-XR54 s53 s54 vss rppd w=1u l=8.4u
-XR55 s54 s55 vss rppd w=1u l=8.4u
-XR56 s55 s56 vss rppd w=1u l=8.4u
-XR57 s56 s57 vss rppd w=1u l=8.4u
-XR58 s57 s58 vss rppd w=1u l=8.4u
-XR59 s58 s59 vss rppd w=1u l=8.4u
-* top unit 0.77 um short, so the vref switch's 198 Ohm at typ is folded in; what is left over corners
-* (+85 Ohm slow, -40 Ohm fast) moves tap 15 by -0.26 and +0.15 mV
-XR60 s59 st vss rppd w=1u l=7.63u
+* rppd 1 x 28.8 um, 7.5 kOhm at typ, 450 kOhm in all: 1.33 uA and 0.8 uW from vref at typ. The
+* comparator's reference branch puts about 32 nA into vth, and the string's Thevenin resistance (at
+* most 112 kOhm at typ, 123 kOhm at slow) lifts a tap by at most 3.7 mV; the comparator's pair offset
+* takes that out of the trip. 28.8 um^2 a unit for about 0.3 % mismatch.
+XR01 vss s01 vss rppd w=1u l=28.8u
+XR02 s01 s02 vss rppd w=1u l=28.8u
+XR03 s02 s03 vss rppd w=1u l=28.8u
+XR04 s03 s04 vss rppd w=1u l=28.8u
+XR05 s04 s05 vss rppd w=1u l=28.8u
+XR06 s05 s06 vss rppd w=1u l=28.8u
+XR07 s06 s07 vss rppd w=1u l=28.8u
+XR08 s07 s08 vss rppd w=1u l=28.8u
+XR09 s08 s09 vss rppd w=1u l=28.8u
+XR10 s09 s10 vss rppd w=1u l=28.8u
+XR11 s10 s11 vss rppd w=1u l=28.8u
+XR12 s11 s12 vss rppd w=1u l=28.8u
+XR13 s12 s13 vss rppd w=1u l=28.8u
+XR14 s13 s14 vss rppd w=1u l=28.8u
+XR15 s14 s15 vss rppd w=1u l=28.8u
+XR16 s15 s16 vss rppd w=1u l=28.8u
+XR17 s16 s17 vss rppd w=1u l=28.8u
+XR18 s17 s18 vss rppd w=1u l=28.8u
+XR19 s18 s19 vss rppd w=1u l=28.8u
+XR20 s19 s20 vss rppd w=1u l=28.8u
+XR21 s20 s21 vss rppd w=1u l=28.8u
+XR22 s21 s22 vss rppd w=1u l=28.8u
+XR23 s22 s23 vss rppd w=1u l=28.8u
+XR24 s23 s24 vss rppd w=1u l=28.8u
+XR25 s24 s25 vss rppd w=1u l=28.8u
+XR26 s25 s26 vss rppd w=1u l=28.8u
+XR27 s26 s27 vss rppd w=1u l=28.8u
+XR28 s27 s28 vss rppd w=1u l=28.8u
+XR29 s28 s29 vss rppd w=1u l=28.8u
+XR30 s29 s30 vss rppd w=1u l=28.8u
+XR31 s30 s31 vss rppd w=1u l=28.8u
+XR32 s31 s32 vss rppd w=1u l=28.8u
+XR33 s32 s33 vss rppd w=1u l=28.8u
+XR34 s33 s34 vss rppd w=1u l=28.8u
+XR35 s34 s35 vss rppd w=1u l=28.8u
+XR36 s35 s36 vss rppd w=1u l=28.8u
+XR37 s36 s37 vss rppd w=1u l=28.8u
+XR38 s37 s38 vss rppd w=1u l=28.8u
+XR39 s38 s39 vss rppd w=1u l=28.8u
+XR40 s39 s40 vss rppd w=1u l=28.8u
+XR41 s40 s41 vss rppd w=1u l=28.8u
+XR42 s41 s42 vss rppd w=1u l=28.8u
+XR43 s42 s43 vss rppd w=1u l=28.8u
+XR44 s43 s44 vss rppd w=1u l=28.8u
+XR45 s44 s45 vss rppd w=1u l=28.8u
+XR46 s45 s46 vss rppd w=1u l=28.8u
+XR47 s46 s47 vss rppd w=1u l=28.8u
+XR48 s47 s48 vss rppd w=1u l=28.8u
+XR49 s48 s49 vss rppd w=1u l=28.8u
+XR50 s49 s50 vss rppd w=1u l=28.8u
+XR51 s50 s51 vss rppd w=1u l=28.8u
+XR52 s51 s52 vss rppd w=1u l=28.8u
+XR53 s52 s53 vss rppd w=1u l=28.8u
+XR54 s53 s54 vss rppd w=1u l=28.8u
+XR55 s54 s55 vss rppd w=1u l=28.8u
+XR56 s55 s56 vss rppd w=1u l=28.8u
+XR57 s56 s57 vss rppd w=1u l=28.8u
+XR58 s57 s58 vss rppd w=1u l=28.8u
+XR59 s58 s59 vss rppd w=1u l=28.8u
+* top unit 0.8 um short, so the vref switch's 198 Ohm at typ is folded in; what is left over corners
+* (+85 Ohm slow, -40 Ohm fast) moves tap 15 by under 0.1 mV
+XR60 s59 st vss rppd w=1u l=28.0u
 
 * ---- vref switch, gate and n-well drive, vth pull-down ----
 * The switch is an lv PMOS whose gate pg is driven from vref itself, so it stays off with vdd absent.

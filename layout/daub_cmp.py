@@ -13,27 +13,30 @@ root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NETLIST = os.path.join(root, "cells", "daub_cmp.spice")
 PORTS = "vrail vss vfb vth vbn en_r enb_r ok_r rdy_r vref".split()
 
+DUMMY = "D_N:1.65u:2u:1"
+
 # ---- rows, bottom to top: (well, devices left to right) ----
 # Wells: n (hv NMOS), p (hv PMOS in one n-well at vrail), w (each PMOS in its own n-well, tied to its
 # bulk), c (cmim in slots of 5.2 um). T is a tie between runs of devices. D_N is a dummy unit of the
-# sensing pair, D_N:w:l:ng one of another size. The sensing pair is common-centroid over rows 2 and 3,
-# with the +12 % unit M2C at the centre and its dummy below it. The rail-good array is common-centroid
-# over the last three cap rows, with its trim unit at the centre.
+# sensing pair, D_N:w:l:ng one of another size. The sensing pair is common-centroid over rows 2 and 3:
+# six M1 units and two M2 units at the same centre, the +12 % trim M2C at the end of row 3. The
+# rail-good array is common-centroid over the last three cap rows, with its trim unit at the centre.
 ROWS = [
     ("n", ["XNB", "XNBE", "XNPB", "XNPBE", "XV2N", "XV2E", "XNCG1", "XNCG2", "XNCGL"]),
-    ("p", ["XPDA", "XPL1A", "XPL2A", "XGHT", "T", "XGHP", "XPL2B", "XPL1B", "XPDB"]),
-    ("n", ["D_N", "XM1A", "XM2C", "XM2A", "D_N"]),
-    ("n", ["D_N", "XM2B", "D_N:1.2u:2u:1", "XM1B", "D_N"]),
-    ("n", ["XCLS", "XCLA", "XMS1", "XMQ", "XMS2", "XTW", "XTWS", "XVGL"]),
-    ("n", ["XGBE", "XGBN", "XNTE", "XNT", "XMA", "XMB", "XGH", "XFC", "XNM", "XNMO", "XI4N", "XI4L",
-           "XO4L", "XOKN1", "XOKN2"]),
+    ("p", ["XPDA", "XPL1A", "T", "XPL2", "XPL1B", "T", "XPL1C", "XGHT", "T", "XGHP", "XPDB"]),
+    ("n", [DUMMY, "XM1A", "XM1B", "XM2A", "XM1C", DUMMY]),
+    ("n", [DUMMY, "XM1D", "XM2B", "XM1E", "XM1F", "XM2C", DUMMY]),
+    ("n", ["XCLS", "XMS1", "XMQ", "XMS2", "XMQR", "XTWS", "XVGL"]),
+    ("w", ["XCLA", "XTW"]),
+    ("n", ["XGBE", "XGBN", "XNTE", "XNT", "XMA", "XMB", "XGH", "XFC", "XGHN", "XNM", "XNMO", "XI4N",
+           "XI4L", "XO4L", "XOKN1", "XOKN2"]),
     ("p", ["XGBV", "XFCP", "XGBO", "XD1H", "T", "XPA", "XPAX", "XPBX", "XPB", "XPBO", "XPAO", "XO3H",
            "XI4P", "XOKL", "XOKB", "XOKP1", "XOKP2"]),
     ("n", ["XRSN", "XENN", "XTBN", "XTBE", "XQN", "XBN1", "XBN2", "T", "XT2N", "XT2E", "XQ2N",
            "XTRN", "XTRE", "XRN1", "XRI3N", "XRI4N"]),
     ("p", ["XPVH", "XV2D", "XV2H", "XPCG", "XGBC", "XGBD", "XGBH", "XENP", "T", "XTBP", "XQP", "XBP1",
            "XBP2", "XT2P", "XQ2P", "XTRP", "XRP1", "XRI3P", "XRI4P"]),
-    ("c", ["XCTB"]),
+    ("c", ["XCTB", "XCQ", "XCT2", "XCQ2", "XCTR", "XCR1"]),
     ("n", ["XRT", "XRTE", "XRB", "XRH", "XRA", "XRHE", "XRBL", "XRI1N", "XRI2N"]),
     ("p", ["XRML", "XRMO", "XRI1P", "XRI2P", "XRSI", "XRSP", "XRSQ"]),
     ("w", ["XRS1", "XRS2", "XRS3", "XRS4", "XRS5", "XRS6", "XRS7", "XRS8"]),
@@ -45,19 +48,20 @@ ROWS = [
 # ---- tracks: the nets of the channel above each row, bottom to top ----
 TRACKS = [
     ["nb1", "vbn", "vss", "vp", "en_r", "nb2", "bst", "v2x", "vp2", "vcg", "ncg", "enb_r"],
-    ["d1", "vp", "vrail", "vg", "vp2", "vgh"],
+    ["d1", "vp", "vrail", "vg", "vp2", "gt", "vgh"],
     ["d1", "vss", "vg", "vthi", "s1"],
     ["d1", "vss", "vg", "vthi", "s1"],
-    ["d1", "vss", "vg", "vthi", "s1", "xcl", "xtw", "s0", "vfb", "vth", "vcg", "q2", "enb_r"],
+    ["xcl", "en_r", "vss", "vfb", "vcg", "s0", "q2", "s1", "vth", "vtq", "vthi", "xtw", "vg", "enb_r"],
+    ["xcl", "vthi", "d1", "xtw", "vg"],
     ["d1", "vss", "vg", "na", "vbn", "nb", "cs", "en_r", "nm", "vcg", "o3", "enb_r", "o4", "bad", "i4",
-     "nt1", "ok_r", "gbd", "gb1", "bst", "vgh", "fcs"],
+     "nt1", "ok_r", "gbd", "gb1", "bst", "vgh", "fcs", "gt"],
     ["d1", "vrail", "vg", "en_r", "na", "gbd", "nb", "vp", "o3", "okl", "nm", "bad", "o4", "ok1", "ok_r",
      "vgh", "fcs"],
     ["st", "enb_r", "vss", "ena", "tb", "vbn", "tb1", "q", "bst", "t2x", "t2", "q2", "tr1", "tr", "r1",
      "r2", "rdy_r"],
     ["vp", "en_r", "vp2", "vcg", "gbd", "ena", "enb_r", "vrail", "tb", "q", "bs1", "bst", "t2", "q2", "tr",
      "r1", "r2", "rdy_r"],
-    ["tb", "vss"],
+    ["tb", "q", "t2", "q2", "tr", "r1", "vss"],
     ["rn1", "vbn", "vss", "rcs", "en_r", "rb", "rt", "rm", "vref", "rh1", "enb_r", "rbb", "bad"],
     ["rm", "vrail", "rb", "st", "vp", "sp", "enb_r", "q", "rbb", "bad"],
     ["rs1", "st", "rs2", "rs3", "rs4", "rt", "rs6", "rs7", "vss"],
@@ -70,7 +74,7 @@ TRACKS = [
 SPINES = [
     "d1", "vg", "vthi", "s1", "na", "nb", "o3", "nm", "o4", "vbn", "vss", "vp", "en_r", "bst", "vp2",
     "vcg", "enb_r", "vrail", "q2", "gbd", "st", "ena", "tb", "q", "t2", "tr", "r1", "r2", "rdy_r", "rb",
-    "rt", "rm", "rbb", "bad", "ok_r", "vgh", "fcs",
+    "rt", "rm", "rbb", "bad", "ok_r", "vgh", "fcs", "gt", "xcl", "xtw",
 ]
 
 # ---- quiet spines: the bias line, which a switching neighbour would kick, and the slow d1 ----
@@ -208,11 +212,13 @@ def build():
                 nodes, model, params = devices[name]
                 placed.add(name)
             if model == "cap_cmim":
-                inset = (CAP_SLOT - microns(params["w"])) / 2
+                inset = max(0.0, (CAP_SLOT - microns(params["w"])) / 2)
                 cols, right, top = place_cap(sheet, nodes, params, x + inset, y)
                 right += inset
             elif well == "w":
                 device, cols, right, top, bulk = place_mos(sheet, nodes, model, params, x, y)
+                if device.tgo is not None:  # hv: the tie sits outside ThickGateOx (TGO.a, NW.e1)
+                    right = max(right, device.tgo.right + 0.45 - 0.6)
                 tie, right = place_tie(sheet, "p", right + 0.6, y, bulk)
                 cols.append(tie)
                 sheet.box("NWell", device.bbox.left, device.bbox.bottom, right + 0.62, top + 0.3)

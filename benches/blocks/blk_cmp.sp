@@ -5,7 +5,7 @@
 .include benches/parts/vref.spice
 
 .param vt=0.25              ; programmed tap (V)
-.param rth=45e3             ; tap Thevenin resistance
+.param rth=109e3            ; tap Thevenin resistance at code 5
 .param ten=10u              ; enable time
 .param vfbdis=0.25          ; V_fb while disabled, second half (V)
 .param vfben=0.3            ; V_fb at enable (V)
