@@ -57,6 +57,7 @@ proc main {root arguments} {
     set log      [run_bench daub_seq_tb [list $rtl [file join $root tb daub_seq_tb.sv]] $work]
     set checks   [summary_count $log checks]
     set failures [summary_count $log failures]
+    set clocks   [summary_count $log search_clocks]
     if {$checks == 0} { error "daub_seq_tb made no check" }
 
     # ---- reset test ----
@@ -67,6 +68,7 @@ proc main {root arguments} {
 
     puts "checks = $checks"
     puts "failures = $failures"
+    puts "search_clocks = $clocks"
     puts "samples = $samples"
     puts "unknown_outputs = $unknown"
 }

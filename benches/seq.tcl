@@ -23,7 +23,9 @@ proc run_sequencer {} {
     set corner  $::fitted(corner)
     set vvp [cosim_build $dir]
     set extra ".include $::fitted(wrapper)\n"
-    append extra ".model sequencer d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]\n"
+    # ngspice lowercases the deck, quoted paths too, so the image is named relative to the run
+    # folder, where ngspice is started.
+    append extra ".model sequencer d_cosim simulation=\"ivlng\" sim_args=\[\"[file tail $vvp]\"\]\n"
     foreach millivolts {260 420} {
         set params [dict create vforce [expr {$millivolts * 1e-3}]]
         set title "sequencer, V_fb $millivolts mV, $corner"

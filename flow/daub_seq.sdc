@@ -5,6 +5,7 @@ current_design daub_seq
 
 set clk_period 1000.0
 set io_delay   200.0
+set flag_delay 800.0
 
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
@@ -14,8 +15,8 @@ set_input_delay  $io_delay -clock clk [get_ports {rst_n start}]
 set_output_delay $io_delay -clock clk [all_outputs]
 set_load 0.02 [all_outputs]
 
-# flag is asynchronous to clk and is taken through two flops
-set_false_path -from [get_ports flag]
+# flag answers the code set at the previous edge: ladder, comparator, down-shifter, deglitcher
+set_input_delay $flag_delay -clock clk [get_ports flag]
 
 # ---- derate ----
 set_timing_derate -early 0.95

@@ -23,26 +23,16 @@ module daub_seq (
   state_type  state;
   logic [1:0] count;
   logic [3:0] trial;
-  logic       settled;
-  logic       flag_sample;
-  logic [2:0] shifter;
   logic [3:0] decided;
 
   // A flag of 1 means V_fb is below the trial threshold, so the trial bit is cleared
-  assign decided = flag_sample ? code & ~trial : code;
-
-  // flag is asynchronous to clk: first stage of its synchroniser
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) flag_sample <= 1'b0;
-    else        flag_sample <= flag;
+  assign decided = flag ? code & ~trial : code;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= IDLE;
       count        <= '0;
       trial        <= '0;
-      settled      <= 1'b0;
-      shifter      <= '0;
       en           <= 1'b0;
       test         <= 1'b0;
       code         <= '0;
@@ -67,40 +57,33 @@ module daub_seq (
         WAKE: begin
           count <= count + 1'b1;
           if (count == 2'd1) begin
-            code    <= 4'b1000;
-            trial   <= 4'b1000;
-            settled <= 1'b0;
-            state   <= SEARCH;
+            code  <= 4'b1000;
+            trial <= 4'b1000;
+            state <= SEARCH;
           end
         end
 
-        // Each trial code is held for one full clock, so that a decision near the threshold
-        // (up to 700 ns) has settled when flag_sample takes it. The register that takes the
-        // decision from flag_sample one clock later is the synchroniser's second stage, so
-        // each of the four decisions spans two clocks.
+        // flag answers the code set at the previous edge and is timed as an input. Only the
+        // trial's own bit takes it (code, or result on the last decision); a flag caught while
+        // it changes, with V_fb within about 3 mV of the trip, gives a code within one.
         SEARCH:
-          if (!settled) begin
-            settled <= 1'b1;
-          end else if (trial[0]) begin
+          if (trial[0]) begin
             en           <= 1'b0;
             test         <= 1'b0;
             code         <= '0;
             result       <= decided;
-            serial_out   <= decided[3];
-            shifter      <= decided[2:0];
+            serial_out   <= code[3];
             serial_valid <= 1'b1;
             count        <= '0;
             state        <= SHIFT;
           end else begin
-            code    <= decided | trial >> 1;
-            trial   <= trial >> 1;
-            settled <= 1'b0;
+            code  <= decided | trial >> 1;
+            trial <= trial >> 1;
           end
 
         // Result out MSB first, one bit a clock while serial_valid is high
         SHIFT: begin
-          count   <= count + 1'b1;
-          shifter <= shifter << 1;
+          count <= count + 1'b1;
           if (count == 2'd3) begin
             serial_out   <= 1'b0;
             serial_valid <= 1'b0;
@@ -108,7 +91,7 @@ module daub_seq (
             done         <= 1'b1;
             state        <= IDLE;
           end else begin
-            serial_out <= shifter[2];
+            serial_out <= result[2'd2 - count];
           end
         end
       endcase

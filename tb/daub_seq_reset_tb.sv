@@ -74,7 +74,7 @@ module daub_seq_reset_tb;
     start = 1'b1;
     @(negedge clk);
     start = 1'b0;
-    repeat (11) @(negedge clk);
+    repeat (7) @(negedge clk);
     reset_and_watch("shift-out", 1'bz);
 
     $display("samples = %0d", samples);

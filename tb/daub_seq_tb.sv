@@ -6,9 +6,10 @@
 module daub_seq_tb;
 
   localparam int PERIOD_NS     = 1000;
-  localparam int SETTLE_NS     = 700;    // decision near the threshold
+  localparam int SETTLE_NS     = 800;    // code to flag near the threshold
   localparam int VALID_NS      = 1000;   // flag valid after enable
-  localparam int SEARCH_CLOCKS = 14;     // start to done
+  localparam int DECIDED       = 6;      // start to the last decision
+  localparam int SEARCH_CLOCKS = 10;     // start to done
   localparam int WATCHDOG      = 200000;
 
   logic       clk = 1'b0;
@@ -22,9 +23,14 @@ module daub_seq_tb;
   int checks   = 0;
   int failures = 0;
 
+  int unsigned edges         = 0;
+  int          search_clocks = -1;
+
   daub_seq dut (.*);
 
   always #(PERIOD_NS / 2) clk = ~clk;
+
+  always @(posedge clk) edges = edges + 1;
 
   // ==========================================================================================
   // Behavioural DAUB
@@ -78,8 +84,8 @@ module daub_seq_tb;
   function automatic logic [3:0] trial_code(input int n, input logic [3:0] expected);
     int step;
     logic [3:0] decided_mask;
-    if (n < 2 || n >= 10) return 4'b0000;
-    step         = (n - 2) / 2;
+    if (n < 2 || n >= DECIDED) return 4'b0000;
+    step         = n - 2;
     decided_mask = 4'b1111 << (4 - step);
     return (expected & decided_mask) | (4'b1000 >> step);
   endfunction
@@ -87,15 +93,34 @@ module daub_seq_tb;
   // Every output after clock n, counted from the clock that takes start
   task automatic check_clock(input int n, input logic [3:0] expected);
     logic shifting;
-    shifting = n >= 10 && n < SEARCH_CLOCKS;
-    expect_equal("en",           n, en,           n < 10);
-    expect_equal("test",         n, test,         n < 10);
+    shifting = n >= DECIDED && n < SEARCH_CLOCKS;
+    expect_equal("en",           n, en,           n < DECIDED);
+    expect_equal("test",         n, test,         n < DECIDED);
     expect_equal("code",         n, code,         trial_code(n, expected));
     expect_equal("busy",         n, busy,         n < SEARCH_CLOCKS);
     expect_equal("done",         n, done,         n >= SEARCH_CLOCKS);
     expect_equal("serial_valid", n, serial_valid, shifting);
-    expect_equal("serial_out",   n, serial_out,   shifting ? expected[13 - n] : 1'b0);
-    if (n >= 10) expect_equal("result", n, result, expected);
+    expect_equal("serial_out",   n, serial_out,   shifting ? expected[DECIDED + 3 - n] : 1'b0);
+    if (n >= DECIDED) expect_equal("result", n, result, expected);
+  endtask
+
+  // Rising edges from the one that set the first trial code to the one that loaded the result,
+  // read from the outputs alone. Every search must take as many as the first.
+  task automatic count_clocks(input int unsigned first_trial, input int unsigned last_decision);
+    int clocks;
+    checks = checks + 1;
+    if (first_trial == 0 || last_decision == 0) begin
+      failures = failures + 1;
+      $display("FAIL V_fb %0d mV: no trial code or no result seen", vfb_mv);
+      return;
+    end
+    clocks = last_decision - first_trial;
+    if (search_clocks < 0) search_clocks = clocks;
+    if (clocks != search_clocks) begin
+      failures = failures + 1;
+      $display("FAIL V_fb %0d mV: search took %0d clocks, the first took %0d", vfb_mv, clocks,
+               search_clocks);
+    end
   endtask
 
   task automatic check_idle(input logic [3:0] expected_result);
@@ -113,16 +138,21 @@ module daub_seq_tb;
   // set in extra_starts, which a busy sequencer must ignore.
   task automatic run_search(input int vfb, input logic [3:0] expected,
                             input logic [15:0] extra_starts = 16'h0000);
+    int unsigned first_trial   = 0;
+    int unsigned last_decision = 0;
     vfb_mv = vfb;
     start  = 1'b1;
     @(negedge clk);
     start = 1'b0;
     for (int n = 0; n <= SEARCH_CLOCKS + 1; n++) begin
       check_clock(n, expected);
+      if (first_trial == 0 && code !== 4'b0000) first_trial = edges;
+      if (last_decision == 0 && serial_valid === 1'b1) last_decision = edges;
       start = extra_starts[n] && n < SEARCH_CLOCKS;
       @(negedge clk);
     end
     start = 1'b0;
+    count_clocks(first_trial, last_decision);
   endtask
 
   // ==========================================================================================
@@ -154,8 +184,8 @@ module daub_seq_tb;
     run_search(3300, 4'd15);
 
     // start while busy
-    run_search(260, 4'd5,  16'b0001_0000_1000_1010);
-    run_search(420, 4'd13, 16'b0010_0010_0000_0100);
+    run_search(260, 4'd5,  16'b0000_0010_1000_1010);
+    run_search(420, 4'd13, 16'b0000_0001_0010_0100);
 
     // reset in the middle of a search, then a clean search
     vfb_mv = 260;
@@ -176,6 +206,7 @@ module daub_seq_tb;
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
+    if (search_clocks >= 0) $display("search_clocks = %0d", search_clocks);
     $finish;
   end
 

@@ -7,8 +7,9 @@
 *   1.0         supplies up, the tester forces vforce on atest
 *   1.2         rst_n released
 *   2.5         start taken: en and test rise
-*   4.5-12.5    four decisions, two clocks each
-*   12.5-16.5   result shifted out, MSB first
+*   4.5         first trial code
+*   5.5-8.5     four decisions, one a clock
+*   8.5-12.5    result shifted out, MSB first
 .include benches/parts/vbn.spice
 .include benches/parts/vref.spice
 
@@ -60,16 +61,16 @@ Cc3   code3  0 2f
 * ngspice keeps no truncation error on the model's states, so it runs with 1 ns steps at most.
 .control
 save v(vdd) v(flag) v(busy) v(done) v(serial) v(valid) v(r3) v(r2) v(r1) v(r0)
-tran 1n 18u 0 1n
+tran 1n 14u 0 1n
 let t_last = time[length(time)-1]
-if t_last < 18e-6*0.999
-  echo "seq: the transient stopped at $&t_last s, before 18e-6 s"
+if t_last < 14e-6*0.999
+  echo "seq: the transient stopped at $&t_last s, before 14e-6 s"
   quit 1
 end
 let half = maximum(v(vdd))/2
 
 * ---- the search must have ended ----
-meas tran done_end find v(done) at=17.5u > /dev/null
+meas tran done_end find v(done) at=13.5u > /dev/null
 if done_end < half
   echo "seq: the sequencer did not finish"
   quit 1
@@ -80,14 +81,14 @@ let code = 0
 let serial_code = 0
 let weight = 8
 foreach bit r3 r2 r1 r0
-  meas tran level find v($bit) at=17.5u > /dev/null
+  meas tran level find v($bit) at=13.5u > /dev/null
   if level > half
     let code = code + weight
   end
   let weight = weight/2
 end
 let weight = 8
-foreach at 13u 14u 15u 16u
+foreach at 9u 10u 11u 12u
   meas tran valid_level find v(valid) at=$at > /dev/null
   meas tran serial_level find v(serial) at=$at > /dev/null
   if valid_level < half

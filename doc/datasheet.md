@@ -153,65 +153,71 @@ ramps at typ (bench `por`, schematic) after it, both by `make plots` on the CI r
 
 In production test the sink is off and the tester forces V_fb through the test switch from atest. The
 sequencer `rtl/daub_seq.sv` (clocked at 1 MHz, asynchronous active-low reset, every output 0 in reset)
-drives en, test and the code, reads `flag` through a two-flop synchroniser and finds the trip code by
-binary search, most significant bit first: a flag of 1 means V_fb is below the trial threshold, so the
-bit is cleared. Each trial code is held for one clock, so the flag has settled when the first flop takes
-it (a decision 10 mV from the threshold took at most 489 ns in the comparator chain, model bench, CI run
-of ca33589, extracted, and the deglitcher adds at most 107 ns), and the second flop takes the decision a
-clock later. Each of the four decisions therefore spans two clocks, and the search takes eight clocks
-rather than four: this trades the specification's four clocks for a synchronised flag. The result is
-then shifted out, most significant bit first. Its ports are listed below.
+drives en, test and the code and finds the trip code by binary search, most significant bit first, one
+decision a clock. A flag of 1 means V_fb is below the trial threshold, so the bit is cleared. The rising
+edge that sets a trial code is followed by the edge that samples `flag` into one flop and, at the same
+edge, sets the next trial code (the decided bits and the next bit on trial). There is no synchroniser.
+The path from the code register through the ladder's selector, the comparator, the down-shifter and the
+deglitcher to `flag` is a timed path, constrained as an input delay of 800 ns on `flag` against the
+1000 ns clock. A decision 10 mV from the threshold took at most 489 ns in the comparator chain (model
+bench, CI run of ca33589, extracted), and the deglitcher adds at most 107 ns. With V_fb within about
+3 mV of a trip point the flop can take `flag` while it changes, and either answer gives a code within one
+of the true code. The result is then shifted out, most significant bit first. The ports are listed below.
 
 | port | direction | width | function |
 |---|---|---|---|
 | clk | in | 1 | 1 MHz clock, rising edge |
 | rst_n | in | 1 | asynchronous reset, active low |
 | start | in | 1 | taken at a rising edge while idle |
-| flag | in | 1 | DAUB's flag, asynchronous |
+| flag | in | 1 | DAUB's flag, valid 800 ns after the edge that set the code |
 | en, test | out | 1 | to DAUB |
 | code | out | 4 | to DAUB's code3..code0 |
 | busy, done | out | 1 | search and shift-out running; result ready |
 | serial_out, serial_valid | out | 1 | result, most significant bit first, one bit a clock |
 | result | out | 4 | the found code, held |
 
-The timing, counted in rising edges from the edge S that takes `start`, is given below.
+The timing, counted in rising edges from the edge S that takes `start`, is given below. The four
+decisions take the four edges S+3 to S+6.
 
 | edge | action |
 |---|---|
 | S | en, test and busy rise |
-| S+2 | code 1000 (bit 3 on trial) |
-| S+3, S+5, S+7, S+9 | the first flop takes the settled flag |
-| S+4, S+6, S+8 | bits 3, 2 and 1 decided; the next bit on trial |
-| S+10 | bit 0 decided; en, test and code fall; result loaded; serial_valid rises with bit 3 |
-| S+11 to S+13 | bits 2, 1 and 0 on serial_out |
-| S+14 | busy and serial_valid fall, done rises |
+| S+2 | code 1000 (bit 3 on trial), 2 us after enable |
+| S+3, S+4, S+5 | bits 3, 2 and 1 decided from `flag`; the next bit on trial |
+| S+6 | bit 0 decided; en, test and code fall; result loaded; serial_valid rises with bit 3 |
+| S+7 to S+9 | bits 2, 1 and 0 on serial_out |
+| S+10 | busy and serial_valid fall, done rises |
 
-The results of the sequencer and of its flow are given below.
-
-The figures are from the CI run of ca33589. The sequencer runs in Icarus through ngspice's d_cosim
+The results of the sequencer around the model and of the same search on transistors are given below,
+from the runs of `signoff sim signoff/daub.toml seq --corner C` and `signoff sim signoff/daub.toml search
+--corner C` on the working tree at each corner C. The sequencer runs in Icarus through ngspice's d_cosim
 around the model fitted at that corner (bench `seq`), with bridges of 2 ns delay in and 5 ns edges out,
 each logic pin through 2 kOhm, and V_fb forced at 260 and 420 mV through 1 kOhm and the test switch.
+The transistor search (bench `search`) sets each trial code at the same edges, with 5 ns ramps behind the
+same 2 kOhm, and reads the flag 20 ns before the next edge.
 
 | row | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
 | seq_260: code for V_fb = 260 mV | 5 at typ, 4-6 | 5 | 5 | 5 | model |
 | seq_420: code for V_fb = 420 mV | 13 at typ, 12-14 | 13 | 13 | 13 | model |
-| search_260 / search_420: the same search on transistors, 1 bit a clock | 5 / 13 at typ | 5 / 13 | 5 / 13 | 5 / 13 | extracted |
+| search_260 / search_420: the same search on transistors, one bit a clock | 5 / 13 at typ | 5 / 13 | 5 / 13 | 5 / 13 | extracted |
 
-The sequencer's own benches (Icarus, no corner) and its flow give the figures below. The flow
-(`flow/flow.tcl`) takes the sequencer through the kit's stock OpenROAD flow with CORNERS = slow fast, a
-1 MHz clock and a 5 % derate, then times the final database with one corner loaded at a time. The
-flow's own `make lvs` fails as installed and is left out. Violations count the detailed router's DRC,
-antenna nets and KLayout's design rules; the global density and coverage rules (15 items), which a
-chip's fill meets, are counted apart and left out.
+The sequencer's own benches (Icarus, no corner) and its flow give the figures below, from the runs of
+`tclsh benches/rtl.tcl` and `tclsh flow/flow.tcl` on the working tree. The flow takes the sequencer
+through the kit's stock OpenROAD flow with CORNERS = slow fast, a 1 MHz clock and a 5 % derate, then
+times the final database with one corner loaded at a time. The flow's own `make lvs` fails as installed
+and is left out. Violations count the detailed router's DRC, antenna nets and KLayout's design rules;
+the global density and coverage rules (15 items), which a chip's fill meets, are counted apart and left
+out. The worst setup path starts at `flag` (199.4 ns of slack at slow).
 
 | row | limit | value |
 |---|---|---|
 | logic_bench: failed checks against a behavioural comparator, every code and both ends | 0 | 0 |
 | logic_reset: unknown outputs after reset | 0 | 0 |
+| search_clocks: rising edges from the first trial code to the last decision (own row) | 4 | 4 |
 | flow_violations | 0 | 0 |
-| slack_slow: worst of setup and hold, 5 % derate | >= 0 ns | 0.369 ns (hold) |
-| slack_fast: worst of setup and hold, 5 % derate | >= 0 ns | 0.096 ns (hold) |
+| slack_slow: worst of setup and hold, 5 % derate | >= 0 ns | 0.376 ns (hold) |
+| slack_fast: worst of setup and hold, 5 % derate | >= 0 ns | 0.097 ns (hold) |
 
 ## 8 Layout
 
