@@ -19,12 +19,12 @@ MODEL_RUNS := build/signoff/daub.sim.model/spec/model
 
 CROSSINGS        := crossings/daub_crossings.toml
 CROSSING_BENCHES := blk_cmp blk_ladder blk_ls blk_lsup blk_tsw blk_dg blk_sink step por
-CROSSING_CORNERS := ss_cold,ff_hot_low,ss_bcs,ff_wcs,tt_cold,tt_hot
+CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs tt_cold tt_hot
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/tmp \
            PYTHONPYCACHEPREFIX=$(CURDIR)/build/tmp klayout -zz
 
-.PHONY: all sim test unit signoff layout plots crossings rtl flow model model-sweeps $(BENCHES)
+.PHONY: all sim test unit signoff layout plots crossings crossings-rg rtl flow model model-sweeps $(BENCHES)
 all: sim
 
 # ---- the whole channel at typical ----
@@ -64,9 +64,26 @@ model-sweeps: model layout
 	tclsh benches/model_sweeps.tcl $(MODEL_RUNS) $(MODEL_OSDI) build/model/sweeps.txt
 
 # ---- crossings of the ranges, outside CI ----
+# signoff refuses blk_rg given corners of different vdd in one list, since its deck never reads
+# {vdd}, so rail-good runs at one corner at a time. It runs last because the first run empties
+# build/crossings, and each part runs even when an earlier one missed a row.
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CROSSINGS_RG = for corner in $(CROSSING_CORNERS); do \
+                 signoff sim $(CROSSINGS) blk_rg --corner $$corner --samples 0 -j $(JOBS) \
+                   --out build/crossings/blk_rg/$$corner || status=1; \
+               done
+
 crossings: layout
-	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
-	  --out build/crossings
+	status=0; \
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) \
+	  --samples 0 -j $(JOBS) --out build/crossings || status=1; \
+	$(CROSSINGS_RG); \
+	exit $$status
+
+crossings-rg: layout
+	status=0; $(CROSSINGS_RG); exit $$status
 
 # ---- sequencer: RTL bench and reset test, stock OpenROAD flow ----
 rtl:
