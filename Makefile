@@ -6,6 +6,7 @@ CORNER  ?= typ
 AT      ?=
 JOBS    ?= 2
 BENCHES := channel trip trip250 step enable enable_short idle power cross por search supplies \
+           decision railshift \
            blk_cmp blk_rg blk_ladder blk_ls blk_lsup blk_tsw blk_dg blk_dg_times blk_sink blk_rect
 DRAWN   := daub_tsw daub_cmp
 

@@ -39,14 +39,16 @@ Vc3   c3 0 pwl(0 0 54u 0 54.005u {vdd} 104u {vdd} 104.005u 0 114u 0 114.005u {vd
 
 Xd    vrail vdd vdd_por vfb atest en_s en_s c0 c1 c2 c3 flag porn daub_fix
 
-.options trtol=1
+* trtol 2 and 20 ns steps: with trtol 1 and 50 ns steps the slow corner stopped at 52 to 59 us
+* ("timestep too small" on atest and vbn) on some comparator sizes.
+.options trtol=2
 .control
 save v(vfb) v(tfs) v(flag) v(xd.code0) v(vdd)
 stop when time = 104u
 stop when time = 109u
 stop when time = 114u
 stop when time = 119u
-tran 1n 124u 0 50n
+tran 1n 124u 0 20n
 let t_last = time[length(time)-1]
 if t_last < 104e-6*0.999
   echo "decision: the threshold ramps stopped at $&t_last s, before 104e-6 s"

@@ -9,10 +9,9 @@
 * ---- bias ----
 * Long vbn slaves keep their source at vss and are switched at the drain, so their channel stays
 * formed while disabled and enabling takes little charge from vbn.
-XNB   nb1  vbn  vss  vss   sg13_hv_nmos w=1u   l=8u      ; master copy, 94 nA
+XNB   nb1  vbn  vss  vss   sg13_hv_nmos w=0.4u l=8u      ; master copy, 37 nA
 XNBE  vp   en_r nb1  vss   sg13_hv_nmos w=1u   l=0.5u
-XPDA  vp   vp   vrail vrail sg13_hv_pmos w=0.3u l=5u     ; load unit as diode
-XPDB  vp   vp   vrail vrail sg13_hv_pmos w=0.3u l=5u
+XPD   vp   vp   vrail vrail sg13_hv_pmos w=0.3u l=6u     ; diode at the density of the old 0.3/5 pair
 XPVH  vp   en_r vrail vrail sg13_hv_pmos w=0.3u l=0.5u
 XNPB  vp   vbn  nb2  vss   sg13_hv_nmos w=1.4u l=4u      ; vp boost in the window, 266 nA
 XNPBE nb2  bst  vss  vss   sg13_hv_nmos w=1u   l=0.5u
@@ -70,14 +69,14 @@ XTWS  xtw  en_r vss  vss   sg13_hv_nmos w=0.5u l=0.5u
 * d1 fail-side clamp: XFC holds d1 about 0.1 V below Vg up to about 12 mV of fail overdrive, set by
 * the W/L ratio of XGH to XFC, so a 5 mV OK decision after a search step lifts d1 by 0.1 V rather than
 * 0.6 V. XFCP caps the clamp's current, so a deep fail draws at most about 60 nA more from V_fb.
-* vgh's feed flows into Vg; its twin feeds d1 through XGHN, whose drain gt sits where vgh does, so
-* both feeds lose their headroom alike at slow, 1.8 V and code 15.
+* vgh's feed flows into Vg and its twin feeds d1. At slow, 1.8 V and codes 13 to 15 vgh nears the
+* rail and its feed falls, which moves those trips about 4 mV low; a twin through a diode matched to
+* XGH would keep the ratio but hangs its node's capacitance on d1 and slows every decision.
 XGHP  vgh  vp2  vrail vrail sg13_hv_pmos w=0.3u l=6u     ; vgh feed, a third of XGHT
-XGHT  gt   vp2  vrail vrail sg13_hv_pmos w=0.9u l=6u ng=3 ; three times XGHP
-XGHN  gt   gt   d1   vss   sg13_hv_nmos w=1.5u l=0.5u ng=3 ; three times XGH
-XGH   vgh  vgh  vg   vss   sg13_hv_nmos w=0.5u l=0.5u    ; vgh = Vg + Vgs
+XGHT  d1   vp2  vrail vrail sg13_hv_pmos w=0.9u l=6u ng=3 ; three times XGHP
+XGH   vgh  vgh  vg   vss   sg13_hv_nmos w=2u l=0.5u      ; vgh = Vg + Vgs, wide: vgh clears a 1.8 V rail
 XFCP  fcs  vp   vrail vrail sg13_hv_pmos w=0.3u l=4u     ; clamp limit, about 60 nA
-XFC   fcs  vgh  d1   vss   sg13_hv_nmos w=0.3u l=0.6u    ; half of XGH's W/L
+XFC   fcs  vgh  d1   vss   sg13_hv_nmos w=1u l=0.5u      ; half of XGH's W/L
 XGBV  vgh  gbd  vrail vrail sg13_hv_pmos w=0.3u l=0.5u   ; lifts vgh in the window
 
 * Vg boost in the window; M2 takes the excess
