@@ -9,9 +9,10 @@
 * ---- bias ----
 * Long vbn slaves keep their source at vss and are switched at the drain, so their channel stays
 * formed while disabled and enabling takes little charge from vbn.
-XNB   nb1  vbn  vss  vss   sg13_hv_nmos w=0.4u l=8u      ; master copy, 37 nA
+XNB   nb1  vbn  vss  vss   sg13_hv_nmos w=1u   l=8u      ; master copy, 94 nA
 XNBE  vp   en_r nb1  vss   sg13_hv_nmos w=1u   l=0.5u
-XPD   vp   vp   vrail vrail sg13_hv_pmos w=0.3u l=6u     ; diode at the density of the old 0.3/5 pair
+XPDA  vp   vp   vrail vrail sg13_hv_pmos w=0.3u l=5u     ; diodes
+XPDB  vp   vp   vrail vrail sg13_hv_pmos w=0.3u l=5u
 XPVH  vp   en_r vrail vrail sg13_hv_pmos w=0.3u l=0.5u
 XNPB  vp   vbn  nb2  vss   sg13_hv_nmos w=1.4u l=4u      ; vp boost in the window, 266 nA
 XNPBE nb2  bst  vss  vss   sg13_hv_nmos w=1u   l=0.5u

@@ -23,7 +23,7 @@ DUMMY = "D_N:1.65u:2u:1"
 # rail-good array is common-centroid over the last three cap rows, with its trim unit at the centre.
 ROWS = [
     ("n", ["XNB", "XNBE", "XNPB", "XNPBE", "XV2N", "XV2E", "XNCG1", "XNCG2", "XNCGL"]),
-    ("p", ["XPD", "XPL1A", "T", "XPL2", "XPL1B", "T", "XPL1C", "XD1H", "XGHT", "T", "XGHP"]),
+    ("p", ["XPDA", "XPL1A", "T", "XPL2", "XPL1B", "T", "XPL1C", "XD1H", "XGHT", "T", "XGHP", "XPDB"]),
     ("n", [DUMMY, "XM1A", "XM1B", "XM2A", "XM1C", DUMMY]),
     ("n", [DUMMY, "XM1D", "XM2B", "XM1E", "XM1F", "XM2C", DUMMY]),
     ("w", ["XCLA", "XTW"]),
