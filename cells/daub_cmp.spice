@@ -51,10 +51,12 @@ XM1C  d1   vg   s1   vss   sg13_hv_nmos w=1.65u l=2u
 XM1D  d1   vg   s1   vss   sg13_hv_nmos w=1.65u l=2u
 XM1E  d1   vg   s1   vss   sg13_hv_nmos w=1.65u l=2u
 XM1F  d1   vg   s1   vss   sg13_hv_nmos w=1.65u l=2u
-XMS1  vfb  vcg  s0   vss   sg13_hv_nmos w=1.5u l=0.5u ng=3 ; clips M1's source below vcg
-XMQ   s0   q2   s1   vss   sg13_hv_nmos w=1.5u l=0.5u ng=3 ; M1 idle until q2
-XMS2  vth  vcg  vtq  vss   sg13_hv_nmos w=0.5u l=0.5u    ; isolation, one finger of MS1's three
-XMQR  vtq  en_r vthi vss   sg13_hv_nmos w=0.5u l=0.5u    ; one finger of MQ, so both paths drop alike
+XMS1  vfb  vcg  s0   vss   sg13_hv_nmos w=3u l=0.5u ng=3 ; clips M1's source below vcg
+XMQ   s0   q2   s1   vss   sg13_hv_nmos w=3u l=0.5u ng=3 ; M1 idle until q2
+* The series switches run at 37 nA/um: at fast, 1.8 V and code 15 a switch at twice that density
+* left vthi floating up with Vg in one mismatch sample, and the flag stuck at fail.
+XMS2  vth  vcg  vtq  vss   sg13_hv_nmos w=1u l=0.5u      ; isolation, one finger of MS1's three
+XMQR  vtq  en_r vthi vss   sg13_hv_nmos w=1u l=0.5u      ; one finger of MQ, so both paths drop alike
 XVGL  vg   enb_r vss vss   sg13_hv_nmos w=0.5u l=0.5u
 XD1H  d1   en_r vrail vrail sg13_hv_pmos w=0.5u l=0.5u
 

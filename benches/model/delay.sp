@@ -5,15 +5,17 @@
 * b0..b3 (code bits), trip (that code's trip from chain_trip.sp) and rail2 (a second rail level)
 * ahead of this.
 *   time (us)   event
-*   1           V_fb at trip + 50 mV, disabled
-*   2           en rises
-*   5, 10, 15   V_fb at trip + od, od = 50, 20, 10 mV
+*   0-4.5       V_fb at the rail, disabled; en rises at 2
+*   4.5, 6      fall to trip - 50 mV, rise back to the rail
+*   7.5         V_fb at trip + 50 mV
+*   8, 13, 18   V_fb at trip + od, od = 50, 20, 10 mV
 *   +1          fall: to trip - od
 *   +3          rise: back to trip + od
-*   20, 21      V_fb at the rail, then a fall to trip - 50 mV
-*   22.5        rise: back to the rail
+*   23          V_fb at the rail
 *   24-25       the rail, and V_fb with it, move to rail2
 *   26, 27.5    fall to trip - 50 mV and rise back to the rail, at rail2
+* The first fall from the rail follows an enable with V_fb at the rail, as on the chip between
+* pulses: a fall after 1 us at the rail, from a settled comparator, was 75 ns faster (fast).
 .include benches/parts/vbn.spice
 .include benches/parts/vref.spice
 .include benches/parts/chain.spice
@@ -31,13 +33,14 @@ Vc3   c3    0 pwl(0 0 1u {b3*vdd})
 Vtr   ptrip 0 {trip}
 
 * ---- V_fb behind the sink node's 10 kOhm, 5 ns edges ----
-Vf    f     0 pwl(0 0 1u {vrail} 1.005u {trip+0.05}
-+ 6u {trip+0.05} 6.005u {trip-0.05} 8u {trip-0.05} 8.005u {trip+0.05}
-+ 10u {trip+0.05} 10.005u {trip+0.02}
-+ 11u {trip+0.02} 11.005u {trip-0.02} 13u {trip-0.02} 13.005u {trip+0.02}
-+ 15u {trip+0.02} 15.005u {trip+0.01}
-+ 16u {trip+0.01} 16.005u {trip-0.01} 18u {trip-0.01} 18.005u {trip+0.01}
-+ 20u {trip+0.01} 20.005u {vrail} 21u {vrail} 21.005u {trip-0.05} 22.5u {trip-0.05} 22.505u {vrail}
+Vf    f     0 pwl(0 0 1u {vrail} 4.5u {vrail} 4.505u {trip-0.05} 6u {trip-0.05} 6.005u {vrail}
++ 7.5u {vrail} 7.505u {trip+0.05}
++ 9u {trip+0.05} 9.005u {trip-0.05} 11u {trip-0.05} 11.005u {trip+0.05}
++ 13u {trip+0.05} 13.005u {trip+0.02}
++ 14u {trip+0.02} 14.005u {trip-0.02} 16u {trip-0.02} 16.005u {trip+0.02}
++ 18u {trip+0.02} 18.005u {trip+0.01}
++ 19u {trip+0.01} 19.005u {trip-0.01} 21u {trip-0.01} 21.005u {trip+0.01}
++ 23u {trip+0.01} 23.005u {vrail}
 + 24u {vrail} 25u {rail2} 26u {rail2} 26.005u {trip-0.05} 27.5u {trip-0.05} 27.505u {rail2})
 Rf    f     vfb 10k
 Cf    vfb   0   100f
@@ -69,8 +72,8 @@ echo "t_ready_ns = $&t_ready"
 
 * ---- V_fb current: disabled, ok and fail ----
 meas tran i_off avg i(Vf) from=1.5u to=1.9u > /dev/null
-meas tran i_ok avg i(Vf) from=5.5u to=5.9u > /dev/null
-meas tran i_fail avg i(Vf) from=7.5u to=7.9u > /dev/null
+meas tran i_ok avg i(Vf) from=8.5u to=8.9u > /dev/null
+meas tran i_fail avg i(Vf) from=10.5u to=10.9u > /dev/null
 * The sense branch feeds V_fb from the rail, so the current flows out of the pin into Vf.
 let ifb_off = i_off*1e12
 let ifb_ok = i_ok*1e9
@@ -81,7 +84,7 @@ echo "ifb_fail_na = $&ifb_fail"
 
 * ---- delays in ns, from V_fb through the trip to ok through half ----
 * ok must be high before each fall and low before each rise
-compose starts values 6u 11u 16u
+compose starts values 9u 14u 19u
 foreach od 50 20 10
   let t_fall = starts[0]
   if $od = 20
@@ -124,26 +127,26 @@ end
 
 * ---- fall from the rail and rise back to it ----
 let ok_before = -1
-meas tran ok_before find v(ok) at=20.99u > /dev/null
+meas tran ok_before find v(ok) at=4.49u > /dev/null
 if ok_before < half
   echo "delay: ok low before the fall from the rail"
   quit 1
 end
 let d = -1
-meas tran d trig v(vfb) val=$&trip fall=1 td=20.99u targ v(ok) val=$&half fall=1 td=20.99u > /dev/null
+meas tran d trig v(vfb) val=$&trip fall=1 td=4.49u targ v(ok) val=$&half fall=1 td=4.49u > /dev/null
 if d <= 0
   echo "delay: no fall from the rail"
   quit 1
 end
 let dns = d*1e9
 echo "fall_rail = $&dns"
-meas tran ok_before find v(ok) at=22.49u > /dev/null
+meas tran ok_before find v(ok) at=5.99u > /dev/null
 if ok_before > half
   echo "delay: ok high before the rise to the rail"
   quit 1
 end
 let d = -1
-meas tran d trig v(vfb) val=$&trip rise=1 td=22.49u targ v(ok) val=$&half rise=1 td=22.49u > /dev/null
+meas tran d trig v(vfb) val=$&trip rise=1 td=5.99u targ v(ok) val=$&half rise=1 td=5.99u > /dev/null
 if d <= 0
   echo "delay: no rise to the rail"
   quit 1
