@@ -29,6 +29,9 @@ Xm    vrail vdd vdd_por vfb atest en_s tst_s hi_s lo_s hi_s lo_s flag porn daub_
 Rat   atest 0 10Meg
 * No KLU: with it ngspice stopped at slow ("timestep too small" in a glue gate as vdd returned from
 * the brown-out).
+* trtol 1, as in the trip, step and enable decks: without it the slow run stopped at 22 us
+* ("timestep too small" on V_fb) once the comparator's series switches were widened.
+.options trtol=1
 .control
 save v(vrail) v(vdd) v(flag) v(xm.xd.en_r) v(xm.xd.tst_r) v(xm.xd.vth) i(vrail)
 tran 2n 110u 0 20n

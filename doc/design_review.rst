@@ -269,7 +269,106 @@ kind of reading was applied to the drawn cell. The following table lists what it
      - blk_cmp at every corner; row cmp_ready.
      - Handled: ready 364-427 ns.
 
-5. Run
+5. Findings on the extracted monitor and on the plan's next steps
+----------------------------------------------------------------
+
+The monitor with the comparator and test switch drawn was read again, and cases it did not hold were
+run (DR-17 to DR-21). A fresh reader then worked cases through the plan's four-clock search, its power
+budget, every block drawn and the eight-channel bank (DR-22 to DR-26). The following table lists what
+was found. DR-24 to DR-26 concern the bank, which is not built; each names the bank bench that will
+show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 7 24 17 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-17
+     - Any V_fb: each trial code was held one clock and flag passed two flops, so the four decisions
+       took eight clocks.
+     - major
+     - One decision a clock: the edge after a trial code samples flag into one flop and sets the next
+       trial code; flag is an 800 ns input delay in the flow, not a false path.
+     - rtl bench (search_clocks), flow, seq and search benches at every corner; rows search_clocks,
+       logic_bench, slack_slow, slack_fast, seq_*, search_*.
+     - {DR17}
+   * - DR-18
+     - Typ, 3.3 V, V_fb swept through the trip at 0.3 mV/us: 9.07 uW over the worst 1 us (steady
+       7.2 uW, 2.7 uW of it in a 135 kOhm string set by the comparator's 100 nA tap current).
+     - major
+     - The reference side at a third of the sense side's current at equal density, the d1 clamp's
+       current kept off the tap, a 450 kOhm string at 1.33 uA.
+     - power and cross benches at every corner; rows power_enabled, cross_power.
+     - {DR18}
+   * - DR-19
+     - The ready timer's node had no capacitor and its 17 fF of wiring set the ready time (426 ns at
+       slow against 450 ns); q, q2 and r1 rested on 12-20 fF of wiring.
+     - minor
+     - A cmim of three times or more its drawn wiring on each timer node (tb, q, t2, q2, tr, r1), the
+       timer currents raised to keep the times.
+     - blk_cmp and the enable benches on the drawn cell; rows cmp_ready, enable_valid, enable_valid_mc.
+     - {DR19}
+   * - DR-20
+     - signoff refused blk_rg with the six crossing corners in one list, though each corner alone runs.
+     - minor
+     - `make crossings` runs blk_rg one corner at a time and records its figures.
+     - crossings record; the narrowed pending row crossings_rg.
+     - {DR20}
+   * - DR-21
+     - The CI-time row came from machines running other simulations.
+     - minor
+     - CI timed with nothing else running; each configuration's time and the processor time recorded.
+     - the README's CI times.
+     - {DR21}
+   * - DR-22
+     - Typ, V_fb 260 mV: the last decisions leave 10 mV less the trip error of codes 5, 6, 13 and 14 and
+       less the hysteresis; with 5 mV left a first stage slewing as 1/overdrive would miss the clock.
+     - major
+     - The code-to-flag path budgeted at 800 ns at a 5 mV floor on both edges; the error of those codes
+       plus the hysteresis held within 5 mV at typ. The comparator's clamps, latch and routing were
+       reworked for it (failures log).
+     - decision bench at every corner; rows decision_fail, decision_ok, decision_margin.
+     - {DR22}
+   * - DR-23
+     - Codes 7 and 8, rail 1.8 to 3.3 V: a plain vbn sink on the tap cannot follow the reference
+       current, which rises 15-30 nA with the rail, and on a 600 kOhm string the trip moves 2.6-6 mV.
+     - major
+     - No sink: the reference current cut at its source (one unit of the sense side's three), so the
+       rail's share of it is a third as large.
+     - railshift bench at slow and fast, all 16 codes on both rails; rows rail_shift, tap_current.
+     - {DR23}
+   * - DR-24
+     - Bank: eight slices on codes 7 and 8 each leave 10 nA of the same sign in a shared string; at
+       140-150 kOhm of mutual resistance every tap moves 12-13 mV.
+     - major
+     - The bank's string sized for the sum: 25 kOhm Thevenin or less, 100 kOhm or less in all.
+     - the bank's trip bench with the eight slices on any codes (bank budget: trip error within
+       10 mV).
+     - Open: the bank is not built. Each single channel now puts about 33 nA into its tap, so the sum
+       of eight is about 0.26 uA.
+   * - DR-25
+     - Bank, fast: one slice's enable boost puts 0.19-0.29 uA through M2 into tap 0 for about 95 ns and
+       lifts it 19-32 mV, so a neighbour parked 5 mV above its trip flags.
+     - major
+     - The boost's current kept off the string and the boost ended when Vg arrives.
+     - a 1 us bank transient at fast with one slice enabled and its neighbours parked near their
+       trips.
+     - Open: the bank is not built; the single channel still boosts Vg through M2 into its own tap.
+   * - DR-26
+     - Bank, regulation: the loop delay is 0.4-0.5 us, 200 pF of storage undershoots about 110 mV with
+       50 uA into 50 kOhm, and a light load would be regulated below the rail range.
+     - major
+     - The ripple bound written from the loop delay, about 1 nF of storage a channel, a rail floor at
+       1.8 V plus rail-good's hysteresis held by a second request.
+     - the bank's regulation bench (eight loops over 22 us of carrier), timed before it joins CI.
+     - Open: the bank is not built.
+
+6. Run
 ------
 
 The status figures come from the CI run of commit b90d04a (`bash .ci/run` on a clean clone, signoff

@@ -90,6 +90,52 @@ named corner, on the schematic unless the entry says the comparator was drawn.
 - **The step bench stopped at fast, 3.3 V** ("timestep too small" on vfb as the flag rose, with KLU).
   Fix: the step deck uses the default sparse solver: 170 ns, same run time.
 
+- **The ladder's current was set by the tap current, not by accuracy** (blk_ladder, typ: 111 nA into the
+  tap at a decision and 206 nA with V_fb at the rail, on a 135 kOhm string drawing 2.7 uW). Cause: the
+  reference branch ran at M1's current, and the d1 clamp emptied M1's whole load into the tap whenever
+  V_fb was high, so a string of higher resistance would also have moved the tap with the comparator's
+  state (2.4 mV between the OK and fail states at 34 kOhm; about 10 mV at 150 kOhm, against the
+  decision). Fix: the clamp became a PMOS from d1 to vss with its gate on vthi, in its own n-well, so
+  none of its current enters the tap (24.5 nA in every state, code 5, xtrip by hand).
+- **The reference side at a quarter of the current missed the trip by up to 7 mV** (trip bench by hand,
+  typ: -2.6 mV at code 0 to -6.9 mV at code 15). Cause: the current ratio came from devices of unequal
+  length (two load units in series, feeds at four times the length, isolation switches at a quarter of
+  the width): 4.7 to 5.4 where 3.8 was wanted. Fix: every device of the reference side is one unit of
+  its sense-side twin, which has several of the same unit: worst trip error 1.3 mV over the corners and
+  rails (trip bench, schematic).
+- **A feed that lost its headroom moved the high codes at slow** (codes 13 and 14 at -5.3 and -5.6 mV,
+  code 15 with no trip, slow, 1.8 V, by hand). Cause: vgh, one Vgs above Vg, reached the rail and its
+  feed fell while its twin on d1 did not. A twin through a diode matched to XGH kept the ratio but hung
+  the diode node's 23 fF of drawn wiring on d1 (decision at slow 1329 ns, fail edge, drawn), and slowed
+  the flag after enable in a mismatch sample at fast, 1.8 V (2810 ns), as it had once before. Fix: the
+  twin feeds d1 directly again and XGH is four times wider, so vgh clears a 1.8 V rail.
+- **The enable edge stopped the block bench** ("timestep too small" at the enable edge, blk_cmp, typ).
+  Cause: the new clamp's switch XCLS was gated by vcg, which rises slowly, while the clamp PMOS sat fully
+  on with d1 at the rail. Fix: XCLS and the twin's switch on en_r.
+- **The quarter-current reference side was too slow for the search** (decision bench with estimated
+  wiring: fail edge 740-772 ns; drawn, before the fix below: 880-1329 ns against 800 ns). Cause: at a code
+  step Vg follows the tap on M2's current alone (24 nA), and a V_fb fall from the rail kicks Vg through
+  M1's overlap capacitance, which the same current restores. A bootstrap capacitor from Vg to vthi made
+  the fall from the rail faster and the decisions slower. Fix: the reference side at a third (37 nA), a
+  string of 450 kOhm for the larger tap current, the d1 routing shortened and the diode twin removed
+  (above): 604-693 ns at the three corners (drawn).
+- **A 5 mV decision crept across the latch** (blk_cmp-style steps by hand: d1 crossed Vg after 519 ns
+  and the second stage flipped 515 ns later). Cause: at 5 mV the d1 clamp left d1 only 32 mV past Vg,
+  and the 1.5x latch needed 15-18 mV of it; d1 also started 0.24 V below Vg, because the fail-side clamp
+  was a fortieth of XGH and its one load unit of current ran out at 12 mV of overdrive. Fix: the latch
+  at 1.1x with 0.6/1 um inputs, the fail-side clamp at half of XGH's W/L with about 60 nA, the OK-side
+  clamp at 0.3/1.5 um.
+- **The fall from the rail missed the comparator's 200 ns on the drawn cell** (blk_cmp, fast, 213 ns;
+  the estimate with the old cell's wiring gave 147 ns). Cause: the second stage's 283 nA tail and o3's
+  fall through a half-current mirror. Fix: tail 0.42 uA, the nb side mirrored at two thirds into a
+  wider pull-down: 181-190 ns (drawn).
+- **A one-unit vp master, tried to save power, broke the enable.** A diode of 0.3/7.5 um at 37 nA first
+  ran denser than the old pair, so every vp slave conducted 18 % more (power 6.35 uW at typ, drawn); at
+  0.3/6 um it saved 0.3 uW, but the window's vp boost, sized for two diodes, then pulled vp much lower and
+  the loads drove Vg past its level at code 15: a false fail for 1.18 us after enable (enable, slow,
+  1.8 V), enable_valid_mc up to 2347 ns and two wrong flags on the whole channel at typ (drawn). Fix: the
+  master and its two diodes restored.
+
 ## Level shifters and ladder
 
 - **daub_lsup followed the rail up at power-up.** Symptom: with vdd absent, out_r followed a 1 us rail
@@ -239,6 +285,22 @@ named corner, on the schematic unless the entry says the comparator was drawn.
   between them it gives an unknown level, which Verilog takes as a second rising edge (0 to x, then x
   to 1). Fix: one threshold at vdd/2; the search then returns 5 at 260 mV with its edges 1 us apart.
 
+- **The rail-shift bench printed 4 mV for shifts of 0.3 mV** (railshift, fast, by hand). Cause: ngspice's
+  `compose ... values` read a list of negative numbers as one subtraction. Fix: the worst shift is kept
+  as the run goes, and each code's shift is printed in its lane.
+- **Convergence stops moved with every resize of the comparator** ("timestep too small": decision at
+  slow on atest and vbn; trip250 samples 7 at typ and 2 at fast on V_fb). The same runs finish with any
+  of several tolerances. Kept: the decision deck at trtol 2 and 20 ns steps, trip250 with KLU as in the
+  trip bench (the trip moves by under 0.01 mV).
+
+- **Ramp lag read as hysteresis** (decision bench, code 5, typ: 3.7 mV at 2 mV/us, 2.2 mV at 1 mV/us and
+  1.4 mV at 0.5 mV/us), although halving 2 mV/us moved the thresholds by under 1 mV. Decisions placed 5 mV
+  past such thresholds sat nearer 6.5 mV past the static ones. Fix: the decision bench's threshold
+  ramps run at 1 mV/us.
+- **A comparison in a control block failed silently.** `let good = (a < b) and ...` gave "RHS invalid"
+  and a later test passed, because ngspice's `let` reads `<` and `>` as redirection. Fix: `lt` and `gt`,
+  with the flag preset to failure.
+
 ## Model and sequencer
 
 - **The model's Schmitt trigger switched up to 9 ns early** (model's own deglitcher deck, during the
@@ -252,6 +314,17 @@ named corner, on the schematic unless the entry says the comparator was drawn.
   (model sweeps, by `signoff sim` and the sweep script). Cause: the transistors' recovery from a fail
   is shorter on a drooped rail (397 ns at 2.2 V against 455 ns at 3.3 V, typ). Fix: the rise's t0
   follows the rail, fitted from a second rail level.
+
+- **The d_cosim bench returned no code** ("the sequencer did not finish"; the log warned "mismatched
+  XSPICE/co-simulator input counts: 4/0"). Cause: ngspice lowercases the deck, the quoted `sim_args` path
+  too, and a run folder with a capital letter pointed it at no file, so d_cosim ran with no ports. Fix:
+  the Icarus image is named relative to the run folder.
+- **An `alter` of a code pin inside a `foreach` did nothing** (transistor search bench). Cause: ngspice
+  read `$k[` as an index into a variable. Fix: the device form `alter vca$k pwl = [...]`, and a check that
+  the code pins hold the trial code before each flag is read.
+- **The search took eight clocks.** Cause: `flag` was treated as asynchronous and passed through two
+  flops. Fix: one flop takes each decision at the edge after its trial code, and `flag` is constrained as
+  an 800 ns input delay (four clocks, rtl bench).
 
 ## Power-on reset
 
@@ -399,3 +472,10 @@ named corner, on the schematic unless the entry says the comparator was drawn.
   near the rail for a microsecond, while vp2 is still above the rail and both feeds are off; the
   mechanism is not found. Reverted to the twin straight into d1 (the design of b90d04a), which meets
   every row; the 6.0 mV at slow, 1.8 V stands against the 25 mV limit.
+- **The clamp PMOS in its own n-well broke two rules** (daub_cmp, NW.e1, TGO.a: the n-well tie inside
+  the device's ThickGateOx). Fix: an hv device's tie is placed 0.45 um outside its ThickGateOx.
+- **The comparator's load row broke LU.a** (P+ active more than 20 um from an n-well tie) once the loads
+  were 7.5 um long. Fix: a tie after every second load.
+- **The 6.4 um timer capacitors broke M5.b and TM1.b** in a cap row whose slots are 5.2 um. Fix: a slot is
+  never narrower than its capacitor.
+
