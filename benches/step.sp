@@ -30,7 +30,9 @@ Rat   atest 0 10Meg
 * 20 ns steps: delay 260.47 against 260.37 ns with 5 ns steps at fast, 3.3 V, in 85 % of the time.
 * reltol stays 1e-4: at 1e-3 a mismatch sample at fast, 1.8 V stopped at 6.8 us ("timestep too small"
 * on vref).
-.options trtol=1
+* abstol 0.1 pA: at 1 pA a mismatch sample at fast, 1.8 V stopped at 8.35 us ("timestep too small" on
+* vfb) as the flag rose after the step from the rail at code 0; trtol 3 also ran it.
+.options trtol=1 abstol=1e-13
 * No KLU: with it ngspice stopped at fast, 3.3 V, as the flag rose ("timestep too small").
 .control
 save v(vfb) v(flag) v(vdd)

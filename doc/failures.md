@@ -292,6 +292,11 @@ named corner, on the schematic unless the entry says the comparator was drawn.
   slow on atest and vbn; trip250 samples 7 at typ and 2 at fast on V_fb). The same runs finish with any
   of several tolerances. Kept: the decision deck at trtol 2 and 20 ns steps, trip250 with KLU as in the
   trip bench (the trip moves by under 0.01 mV).
+- **A step mismatch sample stopped at fast, 1.8 V** ("timestep too small" on V_fb at 8.35 us, sample 2,
+  as the flag rose after the step from the rail at code 0; signoff run of daub.toml on the working tree of
+  e6d4eb3). The same deck finished with trtol 3, with a 10 ns step ceiling or with abstol 0.1 pA; no
+  circuit cause was found. Kept: abstol 0.1 pA in the step bench. The 20 fast samples then gave 290-397
+  ns and the six nominal runs 310-367 ns (`signoff sim` of step, extracted comparator).
 
 - **Ramp lag read as hysteresis** (decision bench, code 5, typ: 3.7 mV at 2 mV/us, 2.2 mV at 1 mV/us and
   1.4 mV at 0.5 mV/us), although halving 2 mV/us moved the thresholds by under 1 mV. Decisions placed 5 mV
@@ -478,4 +483,3 @@ named corner, on the schematic unless the entry says the comparator was drawn.
   were 7.5 um long. Fix: a tie after every second load.
 - **The 6.4 um timer capacitors broke M5.b and TM1.b** in a cap row whose slots are 5.2 um. Fix: a slot is
   never narrower than its capacitor.
-
