@@ -17,7 +17,7 @@ covers it. No limit was eased for any fix.
 Severity is graded as follows: a blocker fails a locked row at a corner the specification names; a
 major finding fails a row, or leaves a row that cannot show the case; a minor finding costs margin only.
 
-Status figures come from the CI run named in section 5. In that run the comparator (daub_cmp) and the
+Status figures come from the CI run named in section 6. In that run the comparator (daub_cmp) and the
 test switch (daub_tsw) are simulated from their drawn and extracted layouts, with wiring capacitance,
 and every other block from its schematic. A figure tagged schematic comes from an earlier run on
 schematics alone, named where it is given.
@@ -44,7 +44,7 @@ The following table lists the findings of the first review of the plan.
      - Vg held at vss while disabled, a boost of the reference branch in a window after enable.
      - enable bench (six monitors, codes 0 and 15, both rails, 1 ms disabled); power bench disabled
        windows; rows enable_valid, ifb, idle_*.
-     - Handled: enable_valid 494-695 ns over the corners and rails; ifb 161.5 nA (97 nA before the d1 clamp); idle currents 2.09, 58.6 and 0.80 nA at fast.
+     - Handled: enable_valid 477-632 ns over the corners and rails; ifb 164.8 nA (97 nA before the d1 clamp); idle currents 2.19, 58.5 and 0.79 nA at fast.
    * - DR-2
      - Typical, 3.3 V, 50 kOhm, enable at the pulse onset: the deglitcher is released while the
        unbiased comparator reads fail, a flag pulse of about 0.5 us.
@@ -52,7 +52,7 @@ The following table lists the findings of the first review of the plan.
      - M1's drain and ok_r held at OK while disabled; the deglitcher armed by rdy from the rail side.
      - enable bench case with V_fb falling from the rail as en rises; blk_dg startup_glitch; row
        dg_startup.
-     - Handled: no false flag in the falling cases at any corner in the nominal runs; dg_startup 0; under mismatch at fast, 1.8 V, 10 samples valid at 581-686 ns (the false flags of earlier runs came from rail-good, section 4).
+     - Handled: no false flag in the falling cases at any corner in the nominal runs; dg_startup 0; under mismatch at fast, 1.8 V, 10 samples valid at 452-643 ns (the false flags of earlier runs came from rail-good, section 4).
    * - DR-3
      - 50 kOhm channel with en at the onset: a 400 ns clock from the crossing fails a compliant design,
        and a run with no crossing proves nothing.
@@ -69,21 +69,21 @@ The following table lists the findings of the first review of the plan.
        rppd; the comparator's own bandwidth averages the carrier.
      - blk_dg with single pulses and carrier trains; blk_dg_times under mismatch; rows dg_ignore,
        dg_assert, dg_ignore_mc, dg_assert_mc, step_delay.
-     - Handled: dg_ignore 50 ns, dg_assert 106.4 ns (slow); under mismatch 50.0 ns and 116.3 ns; step_delay 258-299 ns.
+     - Handled: dg_ignore 50 ns, dg_assert 106.4 ns (slow); under mismatch 50.0 ns and 116.3 ns; step_delay 310-367 ns.
    * - DR-5
      - Typical, 3.3 V, a search decision at +10 mV: M1's drain climbs about 2 V with 25-36 nA, 1.4-2.2 us
        against the 1 us clock.
      - major
      - The second stage compares M1's drain with Vg, so the drain moves about 0.2 V near the trip.
      - search bench (1 MHz through the test switch, codes 5/6 and 13/14); blk_cmp 10 mV steps.
-     - Handled: the search returns 5 and 13 at every corner; the OK-going 10 mV decision takes 414-487 ns (blk_cmp dly_rise10), with d1 clamped on the fail side (section 4).
+     - Handled: the search returns 5 and 13 at every corner; a decision at 5 mV takes 601-662 ns to OK and 672-690 ns to fail (decision bench, section 5).
    * - DR-6
      - Code 0 at 3.3 V against code 15 at 1.8 V: M1's drain-source voltage differs from M2's by up to
        1.4 V, about 13 mV of offset.
      - major
      - At the trip point both drains sit at Vg, so channel-length modulation cancels.
      - trip bench at both rails; rows trip_error, dnl, monotonic.
-     - Handled: trip_error 1.7-6.0 mV over both rails and corners (6.0 mV at slow, 1.8 V on the high codes, section 4); dnl 0.061 LSB.
+     - Handled: trip_error 1.86-3.80 mV over both rails and corners; dnl 0.036 LSB.
    * - DR-7
      - 260 and 420 mV sit 10 mV from codes 5/6 and 13/14, so a 15 mV error can return 4 or 12; a model
        fitted at 50 mV misses slow decisions.
@@ -92,9 +92,9 @@ The following table lists the findings of the first review of the plan.
        model fits delay against overdrive.
      - trip figures trip5 to trip14; search rows; model rows model_trip250 and model_step; seq rows
        (CI run of ca33589).
-     - Handled: codes 5, 6, 13 and 14 within 2.0 mV at typ, 3.3 V, and 3.7 mV at typ, 1.8 V; the
-       transistor search and the sequencer around the model both return 5 and 13 at every corner; the
-       model fits the delay at 50, 20 and 10 mV on both edges (dtrip250 0.60-1.92 mV, step within 3.1 ns).
+     - Handled: codes 5, 6, 13 and 14 with the hysteresis take 1.56 mV of the 10 mV at typ (decision_margin);
+       the transistor search and the sequencer around the model both return 5 and 13 at every corner; the
+       model fits the delay at 50, 20 and 10 mV on both edges (dtrip250 0.34-1.38 mV, step within 9.7 ns).
    * - DR-8
      - Typical, enabled, vrail 3.3 V to 0 V or to 1.2 V: the down-shifter's latch holds ok high with no
        drive, and the comparator is out of range between 0.9 and 1.8 V.
@@ -111,13 +111,13 @@ The following table lists the findings of the first review of the plan.
      - daub_lsup forces its outputs off below about 0.7 V of vdd; an hv isolation switch between M2 and
        the ladder; latches started wrong by .ic in blk_lsup.
      - supplies bench phases 1, 5 and 6; rows supplies_errors, supplies_vth; blk_lsup.
-     - Handled: supplies_errors 0, supplies_vth 0.0015 mV; with its input held high, the up-shifter turns off 2.58 us after vdd steps to 0 at ss_cold, 1.8 V (blk_lsup in the crossings run of b90d04a, outside CI, schematic, whose .ic starts its latches wrong; no row sets a time).
+     - Handled: supplies_errors 0, supplies_vth 0.0048 mV; with its input held high, the up-shifter turns off 2.58 us after vdd steps to 0 at ss_cold, 1.8 V (blk_lsup in the crossings run of b90d04a, outside CI, schematic, whose .ic starts its latches wrong; no row sets a time).
    * - DR-10
      - Any corner, V_fb falling at 5 mV/us: the comparator's lag of 7-10 mV is read as trip error.
      - major
      - A ramp whose halved rate moves the trip by 1 mV or less.
      - trip bench's half-rate twin at code 5; row trip_ramp_lag.
-     - Handled: ramp_lag 0.54-0.69 mV.
+     - Handled: ramp_lag 0.62-0.71 mV.
 
 The second review of the plan found one more case, listed below.
 
@@ -165,7 +165,7 @@ fix (DR-11a to DR-16a), the amended fix is the one built.
        first stage; an hv lockout with an always-on pull-up that holds por_n low below about 0.6 V.
      - por bench, 30 samples at typical on both ramps in CI; rows por_release_mc, por_reassert_mc,
        por_release, por_reassert, por_current.
-     - Handled at typ in CI: 30 samples on each ramp release at 0.901-0.958 V and re-assert at 0.827 V or above; por_current 0.98 uA. The slow and fast mismatch runs were not made for this commit (section 5).
+     - Handled: 30 samples on each ramp at typ release at 0.901-0.958 V and re-assert at 0.827 V or above; on the 10 us ramps at slow and fast they release at 0.885-0.984 V and re-assert at 0.804 V or above (rows por_release_mc_corners, por_reassert_mc_corners); por_current 0.98 uA.
    * - DR-12, DR-12a
      - A 2-sigma draw in the second stage's 0.3/1.2 um mirror moves step delay at fast, 3.3 V, from 353
        to 391 ns; the enable path's six small mirrors add about 245 ns by root sum of squares.
@@ -173,7 +173,7 @@ fix (DR-11a to DR-16a), the amended fix is the one built.
      - Mirrors, tail, boost and timer slaves lengthened (4-8 um), their gate capacitance in the nominal.
      - step and enable_short benches, 10 samples at fast on both rails; rows step_delay_mc,
        enable_valid_mc.
-     - Handled: step, 10 samples at fast on each rail, worst 353.9 ns; enable, 10 samples at fast, 1.8 V, 581-686 ns. Earlier runs missed on enable (7 of 10 samples, worst 1776 ns), through rail-good, not the mirrors (section 4).
+     - Handled, with 3 ns of margin on step: step, 10 samples at fast on each rail, worst 397.2 ns at 1.8 V; enable, 10 samples at fast, 1.8 V, 452-643 ns. Earlier runs missed on enable (7 of 10 samples, worst 1776 ns), through rail-good, not the mirrors (section 4).
    * - DR-13, DR-13a
      - At slow the rectifier held the rail near 3.2 V, so the least-headroom case was never run; at
        1.8 V the scorer would count rail-good's own flag as wrong.
@@ -186,10 +186,10 @@ fix (DR-11a to DR-16a), the amended fix is the one built.
      - A 25 nA stand-in loaded the ladder's tap where the comparator draws about 100 nA and its boost
        more: up to 6 mV at slow, code 15.
      - major
-     - The ladder bench loads each tap with daub_cmp itself; a 135 kOhm string of 8.4 um rppd units
-       and 4 um selectors.
+     - The ladder bench loads each tap with daub_cmp itself; the string first at 135 kOhm, then at
+       450 kOhm once the comparator's tap current was cut (DR-18).
      - blk_ladder at every corner; row ladder_error.
-     - Handled: ladder_error 3.75 mV worst (slow), with daub_cmp on each tap.
+     - Handled: ladder_error 3.50 mV worst (slow), with daub_cmp on each tap.
    * - DR-15, DR-15a
      - Eight hv PMOS diodes carry 54 fA near 1.6 V at slow, below the simulator's own shunts, so the
        rail-good tap had no DC solution; widening them cannot span the corners.
@@ -198,7 +198,7 @@ fix (DR-11a to DR-16a), the amended fix is the one built.
        precharge at enable; replicas read the stack current in the drawn cell.
      - blk_cmp operating points at 1.6 and 3.3 V with a 6 pA leak on the tap; blk_rg under mismatch;
        rows cmp_rg_stack, cmp_rg_power, cmp_rg_mc.
-     - Handled: stack current 83.9 pA at slow, 1.6 V; feed 285-407 nW at 3.3 V (on vp since section 4's finding); tap moves by a few mV with the 6 pA leak; 20 mismatch samples without error.
+     - Handled: stack current 83.9 pA at slow, 1.6 V; feed 285-407 nW at 3.3 V (on vp since section 4's finding); tap moves by a few mV with the 6 pA leak; 20 mismatch samples at each of typ, slow and fast without error.
    * - DR-16, DR-16a
      - Code 5, 3.3 V, V_fb 1 mV past the trip: the decision takes about 1 us and draws up to 80 uA, 57 uW
        over 1 us at fast against 9 uW. Limiting current after the second stage would cost step delay.
@@ -206,7 +206,7 @@ fix (DR-11a to DR-16a), the amended fix is the one built.
      - A latching second stage (cross-coupled loads 1.5 times the diodes), a limited o4 inverter and
        NOR pull-up, the fail side mirrored at half.
      - cross bench at every corner; rows cross_power, step_delay.
-     - Open: 11.50 uW at fast, 9.07 uW at typ, 5.59 uW at slow, against steady 8.84, 7.04 and 4.37 uW; step_delay is met. At fast the row leaves 0.2 pJ a decision, and the deglitcher's 0.66 pF alone takes 1.15 pJ; three attempts are recorded in the failures log. Listed as cross_power.
+     - Open at fast: 9.25 uW at fast, 7.48 uW at typ, 4.06 uW at slow (11.50, 9.07 and 5.59 uW before DR-18's repair); step_delay is met. The attempts are recorded in the failures log and the pending list. Listed as cross_power.
 
 4. Findings on the drawn comparator
 -----------------------------------
@@ -231,7 +231,7 @@ kind of reading was applied to the drawn cell. The following table lists what it
      - Compacted routing, resized second-stage tail, timer pull-ups and timing capacitors, rail-good
        trim and mirror for the drawn nodes.
      - every bench on the extracted comparator; rows step_delay, cmp_delay, cmp_ready, supplies_errors.
-     - Handled: step 258-299 ns, comparator fall 159-173 ns, ready 364-427 ns.
+     - Handled: step 310-367 ns, comparator fall 186-194 ns, ready 298-366 ns.
    * - OK-going decision
      - At 10 mV of overdrive the drawn comparator needed about 1 us to return to OK, because M1's drain
        fell about 0.6 V on the fail side and o3, o4 and the NOR then took 440 ns more.
@@ -240,7 +240,7 @@ kind of reading was applied to the drawn cell. The following table lists what it
        feed on d1 so the trip is not moved); o3's pull-up at four times the na side, the o4 limit and
        the NOR's pull-up doubled.
      - search bench at every corner; blk_cmp dly_rise10_ns; rows search_260_typ, search_420_typ.
-     - Handled: search 5 and 13 at every corner; dly_rise10 414-487 ns.
+     - Handled: search 5 and 13 at every corner; decision_ok 601-662 ns at 5 mV.
    * - Rail-good at enable
      - Fast, 1.8 V rail, under mismatch: ok_r fell 1.3-1.8 us after enable with the comparator's own
        output at OK, because vp2, the stack feed's gate line, took a microsecond to come down from
@@ -248,7 +248,7 @@ kind of reading was applied to the drawn cell. The following table lists what it
      - major
      - The stack feed on vp, which the window boosts, at 0.5/3 um (115 nA).
      - enable_short, 10 samples at fast, 1.8 V; blk_cmp rail-good figures; row enable_valid_mc.
-     - Handled: 581-686 ns; rail-good on a 1.5 V drop 362-1086 ns after the rail passes 1.6 V.
+     - Handled: 452-643 ns.
    * - Clamp twin at 1.8 V
      - Slow, 1.8 V, codes 12 to 15: the clamp's gate node would sit above the rail, so its feed into
        Vg falls while the twin still feeds d1, and the trip moves about 3 mV low (6.0 mV worst).
@@ -258,8 +258,8 @@ kind of reading was applied to the drawn cell. The following table lists what it
        (1349 ns) and was taken out again.
      - trip bench at both rails, row trip_error; enable_short samples, row enable_valid_mc (CI run of
        0c2e65a).
-     - Met with margin: trip_error 6.0 mV against 25 mV (CI run of b90d04a); codes 5, 6, 13 and 14
-       within 3.7 mV at typ.
+     - Met with margin: trip_error 3.80 mV against 25 mV on the redesigned comparator (6.0 mV in the CI
+       run of b90d04a).
    * - Bias line in the layout
      - Adding the clamp moved vbn's spine beside enb_r's (6.5 fF), and the enable edge slowed every
        timer: ready 619 ns at typ.
@@ -267,7 +267,7 @@ kind of reading was applied to the drawn cell. The following table lists what it
      - The new devices placed so that vbn's columns keep their place; vbn and d1 keep an empty column
        on each side of their spines.
      - blk_cmp at every corner; row cmp_ready.
-     - Handled: ready 364-427 ns.
+     - Handled: ready 298-366 ns.
 
 5. Findings on the extracted monitor and on the plan's next steps
 ----------------------------------------------------------------
@@ -296,7 +296,7 @@ show it.
        trial code; flag is an 800 ns input delay in the flow, not a false path.
      - rtl bench (search_clocks), flow, seq and search benches at every corner; rows search_clocks,
        logic_bench, slack_slow, slack_fast, seq_*, search_*.
-     - {DR17}
+     - Handled: search_clocks 4 (Icarus); the sequencer around the model and the transistor search return 5 and 13 at every corner; flow 0 violations, slack 0.376 ns at slow and 0.097 ns at fast with the 5 % derate and flag at an 800 ns input delay; the planted logic fault is caught.
    * - DR-18
      - Typ, 3.3 V, V_fb swept through the trip at 0.3 mV/us: 9.07 uW over the worst 1 us (steady
        7.2 uW, 2.7 uW of it in a 135 kOhm string set by the comparator's 100 nA tap current).
@@ -304,7 +304,7 @@ show it.
      - The reference side at a third of the sense side's current at equal density, the d1 clamp's
        current kept off the tap, a 450 kOhm string at 1.33 uA.
      - power and cross benches at every corner; rows power_enabled, cross_power.
-     - {DR18}
+     - Handled at typ: power_enabled 5.95 uW (target 6), cross_power 7.48 uW (target 8); cross_power 9.25 uW at fast stays open (4.06 uW at slow); ladder_error 3.36-3.50 mV with daub_cmp on each tap.
    * - DR-19
      - The ready timer's node had no capacitor and its 17 fF of wiring set the ready time (426 ns at
        slow against 450 ns); q, q2 and r1 rested on 12-20 fF of wiring.
@@ -312,19 +312,19 @@ show it.
      - A cmim of three times or more its drawn wiring on each timer node (tb, q, t2, q2, tr, r1), the
        timer currents raised to keep the times.
      - blk_cmp and the enable benches on the drawn cell; rows cmp_ready, enable_valid, enable_valid_mc.
-     - {DR19}
+     - Handled: cmp_ready 298-366 ns; enable_valid 477-632 ns; enable_valid_mc 452-643 ns at fast, 1.8 V. The drawn capacitors are 4.2-6.4 um cmim squares; their ratio to each node's extracted wiring was not printed by a bench.
    * - DR-20
      - signoff refused blk_rg with the six crossing corners in one list, though each corner alone runs.
      - minor
      - `make crossings` runs blk_rg one corner at a time and records its figures.
      - crossings record; the narrowed pending row crossings_rg.
-     - {DR20}
+     - Handled: rail-good errors 0 at all six crossing corners, run one corner at a time (crossings record, extracted comparator of b90d04a; not rerun on the redesigned comparator). Rail-good under mismatch now also runs in CI at slow and fast (row cmp_rg_mc_corners, 20 samples each, errors 0).
    * - DR-21
      - The CI-time row came from machines running other simulations.
      - minor
      - CI timed with nothing else running; each configuration's time and the processor time recorded.
      - the README's CI times.
-     - {DR21}
+     - Open: `signoff run` of daub.toml alone took 30 min 12 s with nothing else running; the clean-clone time is in the README and the row ci_time stays pending.
    * - DR-22
      - Typ, V_fb 260 mV: the last decisions leave 10 mV less the trip error of codes 5, 6, 13 and 14 and
        less the hysteresis; with 5 mV left a first stage slewing as 1/overdrive would miss the clock.
@@ -333,7 +333,7 @@ show it.
        plus the hysteresis held within 5 mV at typ. The comparator's clamps, latch and routing were
        reworked for it (failures log).
      - decision bench at every corner; rows decision_fail, decision_ok, decision_margin.
-     - {DR22}
+     - Handled: decision_fail 672-690 ns, decision_ok 601-662 ns against 800 ns; decision_margin 1.56 mV (codes 5, 6, 13 and 14 with the hysteresis, typ).
    * - DR-23
      - Codes 7 and 8, rail 1.8 to 3.3 V: a plain vbn sink on the tap cannot follow the reference
        current, which rises 15-30 nA with the rail, and on a 600 kOhm string the trip moves 2.6-6 mV.
@@ -341,7 +341,7 @@ show it.
      - No sink: the reference current cut at its source (one unit of the sense side's three), so the
        rail's share of it is a third as large.
      - railshift bench at slow and fast, all 16 codes on both rails; rows rail_shift, tap_current.
-     - {DR23}
+     - Handled: rail_shift 1.47 mV at slow and 0.62 mV at fast (limit 3 mV); tap_current 32.9 and 31.9 nA.
    * - DR-24
      - Bank: eight slices on codes 7 and 8 each leave 10 nA of the same sign in a shared string; at
        140-150 kOhm of mutual resistance every tap moves 12-13 mV.
@@ -371,10 +371,11 @@ show it.
 6. Run
 ------
 
-The status figures come from the CI run of commit b90d04a (`bash .ci/run` on a clean clone, signoff
-1.6c, ngspice 45), in which daub_cmp and daub_tsw were simulated from their extracted layouts and every
-other block from its schematic. Figures quoted as by hand come from the same commit's benches run
-singly with `signoff sim` or ngspice on a copy of their run folders.
+The status figures come from the CI run of commit eed6181 (`bash .ci/run` on a clean clone with an empty
+HOME, signoff 1.6c, ngspice 45), in which daub_cmp and daub_tsw were simulated from their extracted
+layouts and every other block from its schematic. Figures quoted as by hand come from benches run singly
+with `signoff sim` or ngspice on a copy of their run folders. Figures of earlier commits are named where
+they are given.
 
-Not run for this commit: the POR's 30 mismatch samples at slow and fast (the locked rows hold the
-typical corner) and noise. The crossings of the ranges on this commit are in `crossings/results.md`.
+Not run for this commit: noise in transient, the crossings of the ranges (`crossings/results.md` holds
+those of b90d04a and 67054ed, before the comparator was redesigned) and the model sweeps.

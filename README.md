@@ -28,7 +28,7 @@ low rdy as a failure once the enable's start-up blank is over.
 
 ## Results
 
-Figures from the CI run of commit ca33589 on 2026-12-21 (`bash .ci/run` on a clean clone with an empty
+Figures from the CI run of commit eed6181 on 2026-12-22 (`bash .ci/run` on a clean clone with an empty
 HOME: `signoff run` on each configuration, signoff 1.6c, ngspice 45, the kit's tt/ss/ff corners). The
 comparator (daub_cmp) and the test switch (daub_tsw) were simulated from their **extracted** layouts
 (device sizes and wiring capacitance, no wire resistance) and every other block from its
@@ -41,44 +41,45 @@ and the layout.
 | row (specification) | limit | value | where | source | schematic |
 |---|---|---|---|---|---|
 | function_typ, channel: whole channel, wrong or late flags | 0 | 0 (1, 2, 1 expected) | every corner | extracted | 0 |
-| trip_error: worst of 16 codes | <= 25 mV | 6.04 mV | slow, vrail 1.8 V | extracted | 3.42 mV |
-| monotonic / dnl | >= 0 mV / <= 0.3 LSB | 18.79 mV / 0.061 LSB | typ, vrail 1.8 V | extracted | 19.76 mV / 0.018 LSB |
-| trip_sigma: 250 mV trip, 30 samples | <= 6 mV | 2.23 mV (3-sigma -7.8 mV) | typ | extracted | 1.84 mV |
-| step_delay: 50 mV past threshold | <= 400 ns | 298.8 ns | slow, vrail 1.8 V | extracted | 353 ns |
-| enable_valid: flag valid after enable | <= 1000 ns | 694.5 ns | slow, vrail 3.3 V | extracted | 877 ns |
-| idle_rail / idle_vdd / idle_vref | <= 100 nA each | 2.09 / 58.6 / 0.80 nA | fast, 70 C | extracted | 1.9 / 48.2 / 0.8 nA |
-| power_enabled | <= 9 uW | 7.20 uW | typ | extracted | 5.24 uW |
-| ifb: current from V_fb, any state | <= 200 nA | 161.5 nA | fast | extracted | 97.1 nA |
+| trip_error: worst of 16 codes | <= 25 mV | 3.80 mV | slow, vrail 1.8 V | extracted | 3.42 mV |
+| monotonic / dnl | >= 0 mV / <= 0.3 LSB | 19.28 mV / 0.036 LSB | slow, vrail 1.8 V | extracted | 19.76 mV / 0.018 LSB |
+| trip_sigma: 250 mV trip, 30 samples | <= 6 mV | 3.55 mV (3-sigma -12.4 mV) | typ | extracted | 1.84 mV |
+| step_delay: 50 mV past threshold | <= 400 ns | 367.4 ns | slow, vrail 1.8 V | extracted | 353 ns |
+| enable_valid: flag valid after enable | <= 1000 ns | 632.1 ns | slow, vrail 1.8 V | extracted | 877 ns |
+| idle_rail / idle_vdd / idle_vref | <= 100 nA each | 2.19 / 58.5 / 0.79 nA | fast, 70 C | extracted | 1.9 / 48.2 / 0.8 nA |
+| power_enabled | <= 9 uW | 5.95 uW | typ | extracted | 5.24 uW |
+| ifb: current from V_fb, any state | <= 200 nA | 164.8 nA | fast | extracted | 97.1 nA |
 | por_release / por_reassert: 10 us and 1 ms ramps | 0.80-1.05 V / >= 0.75 V | 0.884-0.974 V / 0.823 V | fast, slow | schematic | 0.896-0.995 / 0.787 V |
 | por_release_mc / por_reassert_mc: 30 samples a ramp | 0.80-1.05 V / >= 0.75 V | 0.901-0.958 V / 0.827 V | typ | schematic | |
-| model_trip250: model against transistors | <= 5 mV | 1.92 mV | slow | model | |
+| model_trip250: model against transistors | <= 5 mV | 1.38 mV | slow | model | |
 | seq_260 / seq_420: sequencer around the model | 5 / 13 at typ, +-1 elsewhere | 5 / 13 at every corner | all | model | |
 | logic_bench / logic_reset | 0 / 0 | 0 / 0 | Icarus | RTL | |
-| flow_violations / slack_slow / slack_fast (5 % derate) | 0 / >= 0 / >= 0 ns | 0 / 0.369 / 0.096 ns | stock flow | routed | |
-| area_cmp / area_tsw (stretch) | none | 11285 / 62.9 um2 | layout | drawn | |
+| flow_violations / slack_slow / slack_fast (5 % derate) | 0 / >= 0 / >= 0 ns | 0 / 0.376 / 0.097 ns | stock flow | routed | |
+| area_cmp / area_tsw (stretch) | none | 18780 / 62.9 um2 | layout | drawn | |
 
 The project's own rows, from the same run, are met but one: cross_power, the power over any 1 us
-window while V_fb sits 1-2 mV past the trip, is **11.50 uW at fast** (9.07 uW at typ) against 9 uW,
-with three attempts recorded in `signoff/pending`. The datasheet, `doc/datasheet.md`, gives every
-row with its figure and source, the timing, production test, layout, model, noise and known
-limitations. Design failures are in `doc/failures.md`, and each design-review finding with the run that
-covers it in `doc/design_review.rst`.
+window while V_fb sits 1-2 mV past the trip, is **9.25 uW at fast** against 9 uW (7.48 uW at typ, under
+its 8 uW target), with its attempts recorded in `signoff/pending`. Rows of the project's own with little
+margin: step_delay_mc 397.2 ns against 400 ns (fast, 1.8 V, 10 samples), cmp_delay 193.7 ns against
+200 ns (fast). The search takes four clocks (search_clocks 4), and a decision at 5 mV of overdrive
+reaches flag within 690 ns (decision_fail; 662 ns to OK). The datasheet, `doc/datasheet.md`, gives the
+timing, production test, layout, model, noise and known limitations; its figures come from earlier runs
+where it names them. Design failures are in `doc/failures.md`, and each design-review finding with the
+run that covers it in `doc/design_review.rst`.
 
-Verdicts of that run: `signoff/daub.toml` SIGNOFF OPEN (58 of 59 spec items met; the one failure,
+Verdicts of that run: `signoff/daub.toml` SIGNOFF OPEN (67 of 68 spec items met; the one failure,
 cross_power, is on the pending list; the three planted faults of that configuration caught),
 `signoff/daub_cmp.toml` SIGNOFF PASS and `signoff/daub_tsw.toml` SIGNOFF PASS (DRC 0, LVS match, PEX for
-each drawn cell; the planted layout fault caught), and the project's 79 pytest and 23 Tcl tests passed.
-CI time on this machine (8 cores; for the first 25 minutes three other simulations shared it):
-`signoff/daub.toml` 3630 s, `signoff/daub_cmp.toml` 139 s, `signoff/daub_tsw.toml` 17 s, the whole of
-`.ci/run` 3813 s. This is above the 45 minutes aimed at; the landed run of 612c8f4 took 3207 s. The ten
-enable mismatch samples, the 26 step runs and the six 1 ms enable runs take the most time, and looser
-tolerances in them stopped some runs (`doc/failures.md`).
+each drawn cell; the planted layout fault caught), and the project's 79 pytest and 28 Tcl tests passed.
+The lock was not compared in that clone, which has no shared lock beside it. CI time on this machine
+(8 cores, nothing else running): `signoff/daub.toml` 1779 s, `signoff/daub_cmp.toml` 66 s,
+`signoff/daub_tsw.toml` 6 s, the whole of `.ci/run` 1865 s, with 12,170 s of processor time. Both are
+above what is aimed at (30 minutes, about 10,000 s), and the row ci_time stays pending.
 
-The crossings of the ranges (six corners beyond CI's) were run by `make crossings` on commit b90d04a,
-whose comparator is the final one, and are recorded in `crossings/results.md`. Every row was met at
-every crossing but por_current, a typical-corner row, at the hot crossings (1.09-1.24 uA).
+The crossings of the ranges (six corners beyond CI's) were run by `make crossings` on commit b90d04a
+and are recorded in `crossings/results.md`; they have not been run on the redesigned comparator.
 
-| daub_cmp (11285 um2) | daub_tsw (62.9 um2) |
+| daub_cmp (18780 um2) | daub_tsw (62.9 um2) |
 |---|---|
 | ![daub_cmp](doc/plots/daub_cmp.png) | ![daub_tsw](doc/plots/daub_tsw.png) |
 
@@ -136,9 +137,9 @@ test switch drawn and extracted, the Verilog-A model fitted at each corner, the 
 benches and flow, and four planted faults (a deglitcher resistor of twice its length, a comparator
 layout without the vias of its substrate ties, a ladder unit at ten times its length, and a sequencer
 decision kept on the wrong flag level). What is not met stands in `signoff/pending`, printed by CI:
-cross_power, Vg's settling budget after enable, and the rail-good crossing bench that signoff refuses.
-The verdict is therefore not `SIGNOFF PASS`: nothing here is signed off. Known limitations, including
-the sequencer's eight clocks for four decisions and the CI time, are in section 10 of the datasheet.
+cross_power at fast, Vg's settling budget after enable, the rail-good crossing bench that signoff
+refuses in a list of corners, and the CI time. The verdict is therefore not `SIGNOFF PASS`: nothing here
+is signed off. Known limitations are in section 10 of the datasheet.
 
 Interfaces worth knowing: daub_dg has the ports `vdd vss ok rdy en flag` (it counts a low rdy
 after the enable's start-up blank as a failure, so a lost rail flags); daub_cmp has a tenth port, `vref`,

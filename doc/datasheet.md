@@ -75,39 +75,42 @@ transistors, typical at 0 and 70 C) were run once outside CI (`make crossings`, 
 ## 5 Electrical characteristics
 
 The rows of the specification are given below with the worst value over the corners (and over the
-rails or ramps where a row sweeps them), from the CI run of ca33589 (extracted).
+rails or ramps where a row sweeps them), from the CI run of eed6181 (extracted).
 
 | row | limit | worst | where | least - greatest |
 |---|---|---|---|---|
-| trip_error: trip point against 150 + 20k mV, worst of 16 codes | <= 25 mV | 6.04 mV | slow, vrail 1.8 V | 1.69 - 6.04 mV |
-| monotonic: smallest step between adjacent codes | >= 0 | 18.79 mV | typ, vrail 1.8 V | 18.79 - 19.91 mV |
-| dnl | <= 0.3 LSB | 0.061 LSB | typ, vrail 1.8 V | |
-| trip_sigma: 250 mV trip, 30 mismatch samples | <= 6 mV | 2.23 mV | typ | |
-| trip_3sigma (stretch) | within 15 mV | -7.80 mV | typ | -7.80 - 5.59 mV |
-| idle_rail / idle_vdd / idle_vref: enable low, POR excluded | <= 100 nA each | 2.09 / 58.6 / 0.80 nA | fast, 70 C | |
-| power_enabled: ladder and POR included, worst V_fb state | <= 9 uW | 7.20 uW | typ, vrail 3.3 V | |
-| ifb: current from V_fb, any state | <= 200 nA | 161.5 nA | fast | 155.0 - 161.5 nA |
+| trip_error: trip point against 150 + 20k mV, worst of 16 codes | <= 25 mV | 3.80 mV | slow, vrail 1.8 V | 1.86 - 3.80 mV |
+| monotonic: smallest step between adjacent codes | >= 0 | 19.28 mV | slow, vrail 1.8 V | 19.28 - 19.87 mV |
+| dnl | <= 0.3 LSB | 0.036 LSB | slow, vrail 1.8 V | |
+| trip_sigma: 250 mV trip, 30 mismatch samples | <= 6 mV | 3.55 mV | typ | |
+| trip_3sigma (stretch) | within 15 mV | -12.43 mV | typ | -12.43 - 8.88 mV |
+| idle_rail / idle_vdd / idle_vref: enable low, POR excluded | <= 100 nA each | 2.19 / 58.5 / 0.79 nA | fast, 70 C | |
+| power_enabled: ladder and POR included, worst V_fb state | <= 9 uW | 5.95 uW | typ, vrail 3.3 V | |
+| ifb: current from V_fb, any state | <= 200 nA | 164.8 nA | fast | 160.1 - 164.8 nA |
 | por_release: 10 us and 1 ms ramps | 0.80 - 1.05 V | | | 0.884 - 0.974 V |
 | por_reassert | >= 0.75 V | 0.823 V | fast, 10 us | 0.823 - 0.897 V |
 | por_release_mc: 30 samples a ramp | 0.80 - 1.05 V | | typ | 0.901 - 0.958 V |
 | por_reassert_mc: 30 samples a ramp | >= 0.75 V | 0.827 V | typ | 0.827 - 0.887 V |
+| por_release_mc_corners / por_reassert_mc_corners: 30 samples, 10 us ramps (own rows) | 0.80 - 1.05 V / >= 0.75 V | 0.804 V | slow, fast | 0.885 - 0.984 V / 0.804 - 0.867 V |
 | function_typ, channel: wrong or late flags on the whole channel | 0 | 0 | every corner | |
 
 Rows of the project's own on the same blocks follow, from the same run.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| ladder_error: taps with daub_cmp on them | <= 5 mV | 3.75 mV | slow |
-| ladder_vdd_absent / ladder_brownout: vth above vdd + 0.1 V | <= 100 / 800 mV | 0.0008 / 0.14 mV | fast |
+| ladder_error: taps with daub_cmp on them | <= 5 mV | 3.50 mV | slow |
+| ladder_vdd_absent / ladder_brownout: vth above vdd + 0.1 V | <= 100 / 800 mV | 0.0042 / 0.16 mV | fast |
 | tsw_leak: test switch off, at vrail | <= 5 nA | 0.088 nA | fast |
 | cmp_rg_stack / cmp_rg_power: rail-good stack | >= 60 pA / <= 500 nW | 83.9 pA / 406.5 nW | slow / fast |
-| cmp_rg_mc: rail-good, 20 samples | 0 errors | 0 | typ |
+| cmp_rg_mc, cmp_rg_mc_corners: rail-good, 20 samples a corner | 0 errors | 0 | typ, slow, fast |
 | por_current: POR supply once released | <= 1 uA | 0.98 uA | typ |
 | supplies_errors, rail_collapse_flag: supplies in any order | 0 | 0 | every corner |
-| cross_power: any 1 us window at a slow decision | <= 9 uW | **11.50 uW** (9.07 at typ), open | fast |
+| cross_power: any 1 us window at a slow decision | <= 9 uW | **9.25 uW** (7.48 at typ), open | fast |
+| rail_shift: trip shift of any code, 1.8 to 3.3 V rail | <= 3 mV | 1.47 mV | slow |
+| tap_current: comparator into the tap, code 7, 3.3 V | <= 40 nA | 32.9 nA | slow |
 
 The trip error against code at the three corners and both rails, and the mismatch samples of the
-250 mV trip and of the POR thresholds, are plotted below (`make plots` on the CI run of ca33589,
+250 mV trip and of the POR thresholds, are plotted below (`make plots` on the CI run of eed6181,
 extracted).
 
 ![trip error against code](plots/trip_code.png)
@@ -115,13 +118,13 @@ extracted).
 ![mismatch samples](plots/mismatch.png)
 
 Input-referred noise of the comparator at the code 5 trip, from `.noise` with KLU off, integrated from 1
-Hz to the first stage's -3 dB point (bench `noise`, stretch row cmp_noise, CI run of ca33589,
-extracted): 56.2 uV rms at typ, 52.8 uV at slow and 59.6 uV at fast, over bandwidths of 319, 323 and 307
-kHz. The density at 10 kHz is 107.5, 101.8 and 118.6 nV/sqrt(Hz). The kit's rppd and rhigh resistors
+Hz to the first stage's -3 dB point (bench `noise`, stretch row cmp_noise, CI run of eed6181,
+extracted): 49.4 uV rms at typ, 37.3 uV at slow and 52.9 uV at fast, over bandwidths of 89, 50 and 81
+kHz. The density at 10 kHz is 155.9, 145.8 and 174.6 nV/sqrt(Hz). The kit's rppd and rhigh resistors
 make thermal noise in `.noise` (a lone resistor of each matched 4kTR in a scratch deck outside CI).
 ngspice's devices are silent in transient, so what this means for a decision near the trip is an
-estimate: about 60 uV rms of threshold jitter is 1/300 of the 20 mV step and adds well under 0.1 % in
-quadrature to the 2.2 mV mismatch sigma, so only a V_fb within a few tenths of a millivolt of the trip
+estimate: about 50 uV rms of threshold jitter is 1/400 of the 20 mV step and adds well under 0.1 % in
+quadrature to the 3.6 mV mismatch sigma, so only a V_fb within a few tenths of a millivolt of the trip
 can be decided by noise.
 
 ## 6 Timing
@@ -130,20 +133,20 @@ The timing rows are given below, from the same run (extracted).
 
 | row | limit | worst | where | least - greatest |
 |---|---|---|---|---|
-| step_delay: flag after a step 50 mV past vth, from vth + 50 mV and from vrail | <= 400 ns | 298.8 ns | slow, vrail 1.8 V | 258.3 - 298.8 ns |
-| enable_valid: flag valid after enable, after 1 ms disabled | <= 1 us | 694.5 ns | slow, vrail 3.3 V | 494.1 - 694.5 ns |
-| step_delay_mc: 10 samples at fast, each rail (own row) | <= 400 ns | 354.0 ns | vrail 1.8 V | 232.5 - 354.0 ns |
-| enable_valid_mc: 10 samples at fast, 20 us disabled (own row) | <= 1 us | 685.8 ns | vrail 1.8 V | 580.7 - 685.8 ns |
-| cmp_delay: comparator alone, fall from vrail to vth - 50 mV (own row) | <= 200 ns | 172.5 ns | fast | 158.5 - 172.5 ns |
-| cmp_ready: comparator alone, rdy_r after en_r (own row) | <= 450 ns | 426.5 ns | slow | 364.4 - 426.5 ns |
+| step_delay: flag after a step 50 mV past vth, from vth + 50 mV and from vrail | <= 400 ns | 367.4 ns | slow, vrail 1.8 V | 310.4 - 367.4 ns |
+| enable_valid: flag valid after enable, after 1 ms disabled | <= 1 us | 632.1 ns | slow, vrail 1.8 V | 477.3 - 632.1 ns |
+| step_delay_mc: 10 samples at fast, each rail (own row) | <= 400 ns | 397.2 ns | vrail 1.8 V | 290.4 - 397.2 ns |
+| enable_valid_mc: 10 samples at fast, 20 us disabled (own row) | <= 1 us | 643.0 ns | vrail 1.8 V | 451.9 - 643.0 ns |
+| cmp_delay: comparator alone, fall from vrail to vth - 50 mV (own row) | <= 200 ns | 193.7 ns | fast | 186.2 - 193.7 ns |
+| cmp_ready: comparator alone, rdy_r after en_r (own row) | <= 450 ns | 366.0 ns | slow | 297.6 - 366.0 ns |
 | dg_ignore / dg_assert: deglitcher (own rows) | >= 40 / <= 120 ns | 50 / 106.4 ns | fast / slow | |
 | dg_ignore_mc / dg_assert_mc: 30 samples (own rows) | >= 40 / <= 120 ns | 49.97 / 116.3 ns | fast / slow | |
 | dg_blank: start-up blank with rdy absent (own row) | 1.5 - 10 us | | | 2.08 - 5.67 us |
-| trip_ramp_lag: trip bench's ramp static (own row) | <= 1 mV | 0.69 mV | fast, vrail 1.8 V | |
+| trip_ramp_lag: trip bench's ramp static (own row) | <= 1 mV | 0.71 mV | slow, vrail 1.8 V | |
 
 The whole channel at the three corners (a 50 uA, 20 us pulse from a drooping, half-wave-rectified
 13.56 MHz rail into 50 and 30 kOhm electrodes; bench `channel`) is plotted below, and the POR on its two
-ramps at typ (bench `por`, schematic) after it, both by `make plots` on the CI run of ca33589.
+ramps at typ (bench `por`, schematic) after it, both by `make plots` on the CI run of eed6181.
 
 ![whole channel](plots/channel.png)
 
@@ -159,8 +162,10 @@ edge that sets a trial code is followed by the edge that samples `flag` into one
 edge, sets the next trial code (the decided bits and the next bit on trial). There is no synchroniser.
 The path from the code register through the ladder's selector, the comparator, the down-shifter and the
 deglitcher to `flag` is a timed path, constrained as an input delay of 800 ns on `flag` against the
-1000 ns clock. A decision 10 mV from the threshold took at most 489 ns in the comparator chain (model
-bench, CI run of ca33589, extracted), and the deglitcher adds at most 107 ns. With V_fb within about
+1000 ns clock. A decision 5 mV past the measured thresholds, from the opposite settled state, reaches
+`flag` from the code pins within 690 ns to fail and 662 ns to OK at every corner, ladder, comparator
+chain and deglitcher together (decision bench, rows decision_fail and decision_ok, CI run of eed6181,
+extracted); the sequencer's search takes four clocks (row search_clocks). With V_fb within about
 3 mV of a trip point the flop can take `flag` while it changes, and either answer gives a code within one
 of the true code. The result is then shifted out, most significant bit first. The ports are listed below.
 
@@ -226,7 +231,9 @@ The comparator and the test switch are drawn from the kit's KLayout PCells by `l
 common-centroid over two rows (M1 and M2 units interleaved, dummies at the row ends, the +12 % unit at
 the centre), and the rail-good capacitor array is common-centroid with its trim unit at the centre.
 Both cells have zero DRC errors and an LVS match in the analog configurations `signoff/daub_cmp.toml`
-and `signoff/daub_tsw.toml` (ca33589). The areas are 11285 um2 (daub_cmp) and 62.9 um2 (daub_tsw).
+and `signoff/daub_tsw.toml` (CI run of eed6181). The areas are 18780 um2 (daub_cmp) and 62.9 um2
+(daub_tsw). Each timer node of the comparator (ready timer, q, q2, r1 and their slaves' nodes) carries
+a drawn cmim of 4.2-6.4 um a side.
 Extraction gives capacitance only (no wire resistance). The other blocks are not drawn.
 
 | daub_cmp | daub_tsw |
@@ -259,8 +266,11 @@ past the trip on both edges and from the rail, the deglitcher, the test switch a
 runs the whole monitor at code 5, transistors and model on one deck. The agreement and the main fitted
 parameters are given below.
 
-The figures are from the model bench in the CI run of ca33589 (comparator and test switch extracted,
-the model fitted at each corner).
+The figures in the two tables below are from the model bench in the CI run of ca33589 (comparator and
+test switch extracted, the model fitted at each corner), on the comparator before its reference side was
+cut to a third of the sense current; they have not been rewritten for the redesigned comparator. On it,
+in the CI run of eed6181, the model meets model_trip250 at 0.46, 1.38 and 0.34 mV and model_step within
+9.6, 3.8 and 9.7 ns at typ, slow and fast.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
@@ -313,40 +323,40 @@ The items below are open, each with its best figure; they stand in `signoff/pend
 prints.
 
 - **Power of a slow decision** (row cross_power of the project's own, at most 9 uW over any 1 us window
-  with V_fb held 1-2 mV past the trip): 11.5 uW at fast and 9.07 uW at typ (CI run of ca33589,
-  extracted). The steady power at fast is already 8.84 uW, and a fail decision adds about 1.15 pJ in
-  the deglitcher's 0.66 pF. Three attempts are recorded; it is out of reach at fast without a lower
-  steady power. The specification's own power row (9 uW at typ, 3.3 V, steady states) is met.
-- **Vg settling after enable** misses a 250 ns budget of the project's own (1.52, 1.90 and 1.76 us at
-  fast, slow and typ to settle within 2 mV; blk_cmp, CI run of ca33589, extracted), which does not move
+  with V_fb held 1-2 mV past the trip): 9.25 uW at fast, 7.48 uW at typ and 4.06 uW at slow (CI run of
+  eed6181, extracted); 11.5 uW at fast before the reference branch was cut to a third of the sense
+  current (CI run of ca33589). Its attempts are recorded in the pending list; typ meets its 8 uW target.
+  The specification's own power row (9 uW at typ, 3.3 V, steady states) is met at 5.95 uW.
+- **Vg settling after enable** misses a 250 ns budget of the project's own (1.25, 1.14 and 1.58 us at
+  typ, slow and fast to settle within 2 mV; blk_cmp, CI run of eed6181, extracted), which does not move
   the trip; the enable rows are met nominally and under mismatch.
-- **Rail-good at the crossings**: signoff refuses the rail-good mismatch bench at the crossing corners,
-  so rail-good under mismatch is run at typ in CI only.
-- **Search timing**: the sequencer takes eight clocks for its four decisions (section 7), against the
-  specification's four, because its flag is read through a two-flop synchroniser.
-- **CI time**: 3813 s for the whole of `.ci/run` on 8 cores in the CI run of ca33589, partly shared,
-  and 3207 s in the landed run of 612c8f4 (section 12), above the 45 minutes aimed at.
-- **Trip error at slow, 1.8 V on the high codes**: 6.04 mV against 25 mV (CI run of ca33589, extracted).
-  A twin feed through a diode, which took it to 3.43 mV, slowed the flag after enable to 1349 ns in one
-  mismatch sample (CI run of 0c2e65a, extracted) and was taken out.
+- **Rail-good at the crossings**: signoff refuses the rail-good bench in the crossings configuration's
+  list of corners; `make crossings` runs it one corner at a time. Rail-good under mismatch runs in CI at
+  typ, slow and fast.
+- **CI time**: `signoff run` of `signoff/daub.toml` alone takes about 30 minutes on 8 cores (section
+  12), so the whole of `.ci/run` is above the 30 minutes aimed at.
+- **Thin timing margins** (met): step_delay_mc 397.2 ns against 400 ns (fast, 1.8 V, one of 10
+  samples) and cmp_delay 193.7 ns against 200 ns (fast), both on the redesigned comparator, whose
+  reference side runs at a third of the sense current (CI run of eed6181, extracted).
 
-Not run: the POR's mismatch samples at slow and fast, wire resistance in the extraction, and noise in
-transient (section 5 gives the small-signal estimate). Only the comparator and the test switch are
-drawn.
+Not run for this commit: wire resistance in the extraction, noise in transient (section 5 gives the
+small-signal estimate), the crossings of the ranges (section 11) and the model sweeps (section 9). Only
+the comparator and the test switch are drawn.
 
 ## 11 Crossings of the ranges
 
 Each block's own bench and the step and por benches were run once at six corners beyond CI's by `make
-crossings` on commit b90d04a (the same comparator as the final one; the step bench then ran with 5 ns
-steps, against 20 ns now, which moves its figure by about 0.1 ns). Every row was met at every crossing
-except por_current, a typical-corner row, at the hot crossings (1.09 to 1.24 uA against 1 uA). The
-figures are recorded in `crossings/results.md`.
+crossings` on commit b90d04a, and rail-good's bench one corner at a time on 67054ed. Every row was met at
+every crossing except por_current, a typical-corner row, at the hot crossings (1.09 to 1.24 uA against
+1 uA). The comparator has been redesigned since (reference side at a third of the sense current, ladder
+string at 450 kOhm), and the crossings have not been run on it. The figures are recorded in
+`crossings/results.md`.
 
 ## 12 Verification
 
 Every row above is judged by `signoff run` on the configurations in `signoff/`, which `.ci/run` calls
-on a clean clone. In the CI run of ca33589, `signoff/daub.toml` (every row of the specification and the
-project's own) ended SIGNOFF OPEN with 58 of 59 items met, the one failure (cross_power) being on the
+on a clean clone. In the CI run of eed6181, `signoff/daub.toml` (every row of the specification and the
+project's own) ended SIGNOFF OPEN with 67 of 68 items met, the one failure (cross_power) being on the
 pending list, and its three planted faults caught: the deglitcher's resistor at twice its length (row
 dg_assert), a sequencer decision kept on the wrong flag level (row logic_bench) and a ladder unit at ten
 times its length (row model_trip_abs). `signoff/daub_cmp.toml` and `signoff/daub_tsw.toml` (DRC, LVS,
@@ -356,12 +366,10 @@ below.
 
 | configuration | time (s) |
 |---|---|
-| `signoff/daub.toml` | 3630 |
-| `signoff/daub_cmp.toml` | 139 |
-| `signoff/daub_tsw.toml` | 17 |
-| the whole of `.ci/run` | 3813 |
+| `signoff/daub.toml` | 1779 |
+| `signoff/daub_cmp.toml` | 66 |
+| `signoff/daub_tsw.toml` | 6 |
+| the whole of `.ci/run` | 1865 |
 
-The machine has 8 cores, and for the first 25 minutes of that run three other simulations shared it.
-This is above the 45 minutes aimed at (the landed run of 612c8f4, with the same benches but the step
-bench's 5 ns steps, took 3207 s). The ten enable mismatch samples, the 26 step runs and the six 1 ms
-enable runs take the most processor time, and looser tolerances in them stopped some runs.
+The machine has 8 cores and ran nothing else. The run took 12,170 s of processor time. Both figures are
+above what is aimed at (30 minutes, about 10,000 s of processor time).
