@@ -20,7 +20,7 @@ MODEL_RUNS := build/signoff/daub.sim.model/spec/model
 
 CROSSINGS        := crossings/daub_crossings.toml
 CROSSING_BENCHES := blk_cmp blk_ladder blk_ls blk_lsup blk_tsw blk_dg blk_sink step por
-CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs tt_cold tt_hot
+CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs ss_hot tt_cold tt_hot
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/tmp \
            PYTHONPYCACHEPREFIX=$(CURDIR)/build/tmp klayout -zz

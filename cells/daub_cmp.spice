@@ -18,10 +18,15 @@ XNPB  vp   vbn  nb2  vss   sg13_hv_nmos w=1.4u l=4u      ; vp boost in the windo
 XNPBE nb2  bst  vss  vss   sg13_hv_nmos w=1u   l=0.5u
 
 * second line vp2 for the sources that need no matching
+* The enable edge lifts vp2 above the rail through its switches and en_r's wiring, and the 26 nA
+* slave alone needs about 2 us to bring it down, while vcg, vgh and d1's twin go unfed. The boost
+* takes it below its level within the window, and the diode returns it from below.
 XV2N  v2x  vbn  vss  vss   sg13_hv_nmos w=0.3u l=8u      ; 26 nA
 XV2E  vp2  en_r v2x  vss   sg13_hv_nmos w=0.5u l=0.5u
 XV2D  vp2  vp2  vrail vrail sg13_hv_pmos w=0.3u l=1u
 XV2H  vp2  en_r vrail vrail sg13_hv_pmos w=0.3u l=0.5u
+XV2B  vp2  vbn  nv2  vss   sg13_hv_nmos w=1u   l=2u      ; vp2 boost in the window, 387 nA
+XV2BE nv2  bst  vss  vss   sg13_hv_nmos w=1u   l=0.5u
 
 * ---- switch gate vcg ----
 * Two long NMOS diodes put vcg at 1.19 V (fast) to 1.53 V (slow), so the series switches still
@@ -31,7 +36,7 @@ XPCG  vcg  vp2  vrail vrail sg13_hv_pmos w=0.3u l=1u     ; 25 nA
 XNCG1 vcg  vcg  ncg  vss   sg13_hv_nmos w=0.5u l=4u
 XNCG2 ncg  ncg  vss  vss   sg13_hv_nmos w=0.5u l=4u
 XNCGL vcg  enb_r vss vss   sg13_hv_nmos w=0.3u l=0.5u
-XGBC  vcg  gbd  vrail vrail sg13_hv_pmos w=1u l=0.5u     ; charges vcg's wiring in the window
+XGBC  vcg  gbd  vrail vrail sg13_hv_pmos w=2u l=0.5u     ; 4x: vcg up within the window at fast, 1.8 V
 
 * ---- common-gate pair ----
 * The reference side runs at a third of the sense side's current at equal density, so the tap carries
@@ -53,6 +58,14 @@ XM1E  d1   vg   s1   vss   sg13_hv_nmos w=1.65u l=2u
 XM1F  d1   vg   s1   vss   sg13_hv_nmos w=1.65u l=2u
 XMS1  vfb  vcg  s0   vss   sg13_hv_nmos w=3u l=0.5u ng=3 ; clips M1's source below vcg
 XMQ   s0   q2   s1   vss   sg13_hv_nmos w=3u l=0.5u ng=3 ; M1 idle until q2
+
+* s0 sink: with V_fb at the rail it holds s0 a Vgs below vcg (about 0.75 V) instead of letting it
+* creep up to vcg, so a fall from the rail swings M1's source half as far and kicks Vg less. After
+* enable it also brings s0 down from the level that vcg's boost left. The diode cuts it off with
+* V_fb near the trip points, where it would only add to the current drawn from V_fb.
+XSKD  s0   s0   sk2  vss   sg13_hv_nmos w=0.5u l=0.5u
+XSKE  sk2  en_r sk1  vss   sg13_hv_nmos w=0.5u l=0.5u
+XSK   sk1  vbn  vss  vss   sg13_hv_nmos w=0.6u l=8u      ; 52 nA
 * The series switches run at 37 nA/um: at fast, 1.8 V and code 15 a switch at twice that density
 * left vthi floating up with Vg in one mismatch sample, and the flag stuck at fail.
 XMS2  vth  vcg  vtq  vss   sg13_hv_nmos w=1u l=0.5u      ; isolation, one finger of MS1's three
@@ -80,21 +93,27 @@ XGHT  d1   vp2  vrail vrail sg13_hv_pmos w=0.9u l=6u ng=3 ; three times XGHP
 XGH   vgh  vgh  vg   vss   sg13_hv_nmos w=2u l=0.5u      ; vgh = Vg + Vgs, wide: vgh clears a 1.8 V rail
 XFCP  fcs  vp   vrail vrail sg13_hv_pmos w=0.3u l=4u     ; clamp limit, about 60 nA
 XFC   fcs  vgh  d1   vss   sg13_hv_nmos w=1u l=0.5u      ; half of XGH's W/L
-XGBV  vgh  gbd  vrail vrail sg13_hv_pmos w=0.3u l=0.5u   ; lifts vgh in the window
+XGBV  vgh  gbd  vrail vrail sg13_hv_pmos w=1u l=0.5u     ; lifts vgh past its level in the window
 
 * Vg boost in the window; M2 takes the excess
+* At fast and a 1.8 V rail the window leaves about 80 ns once gbd has settled, and at code 15 Vg has
+* to climb 1 V in it. XGBO at five times XGBD gets it there under mismatch; a Vg left short is lifted
+* by its load alone, which takes up to a microsecond. vgh is lifted past its level for the same
+* reason: from above it falls back through XGH within about 100 ns, from below its feed alone takes
+* microseconds.
 XGBN  gbd  vbn  gb1  vss   sg13_hv_nmos w=1u l=2u        ; 387 nA
 XGBE  gb1  bst  vss  vss   sg13_hv_nmos w=2u   l=0.5u
 XGBD  gbd  gbd  vrail vrail sg13_hv_pmos w=0.5u l=0.5u
 XGBH  gbd  bst  vrail vrail sg13_hv_pmos w=0.3u l=0.5u
-XGBO  vg   gbd  vrail vrail sg13_hv_pmos w=1.5u l=0.5u
+XGBO  vg   gbd  vrail vrail sg13_hv_pmos w=2.5u l=0.5u    ; 1.9 uA
 
 * ---- second stage: d1 against Vg, latching load ----
 * The cross-coupled loads are 1.1 times the diodes: the tail current still snaps to one side and o3
 * slews at full current, however slowly d1 crosses, while the latch's threshold stays within the
-* few tens of mV that d1 moves for a 5 mV decision. The inputs are small to keep d1 light.
-XMA   na   d1   cs   vss   sg13_hv_nmos w=0.6u l=1u
-XMB   nb   vg   cs   vss   sg13_hv_nmos w=0.6u l=1u
+* few tens of mV that d1 moves for a 5 mV decision. The inputs are wide and short, so that their
+* common source keeps the tail out of triode as d1 crosses Vg at 0.7 V (code 0).
+XMA   na   d1   cs   vss   sg13_hv_nmos w=2u l=0.5u
+XMB   nb   vg   cs   vss   sg13_hv_nmos w=2u l=0.5u
 XNT   nt1  vbn  vss  vss   sg13_hv_nmos w=2.25u l=4u     ; tail 0.42 uA: the fall from the rail
 XNTE  cs   en_r nt1  vss   sg13_hv_nmos w=1u l=0.5u
 XPA   na   na   vrail vrail sg13_hv_pmos w=0.5u l=0.5u
@@ -103,10 +122,12 @@ XPB   nb   nb   vrail vrail sg13_hv_pmos w=0.5u l=0.5u
 XPBX  nb   na   vrail vrail sg13_hv_pmos w=0.55u l=0.5u
 
 * output: o3 pulled up by four times the na side and down by four times the nb side; high = OK. The
-* nb side mirrors at two thirds into nm, so the fail state costs 0.13 uA rather than 0.2 uA.
+* nb side mirrors at two thirds into nm, so the fail state costs 0.13 uA rather than 0.2 uA. XNMB
+* keeps a few nA in nm, so that nm starts near its threshold, not at 0 V, when the latch flips.
 XPAO  o3   na   vrail vrail sg13_hv_pmos w=2u l=0.5u      ; 4x: outruns XNMO, held on by o3's rise
 XPBO  nm   nb   vrail vrail sg13_hv_pmos w=0.5u l=0.75u
 XNM   nm   nm   vss  vss   sg13_hv_nmos w=0.5u l=0.5u
+XNMB  nm   vp2  vrail vrail sg13_hv_pmos w=0.3u l=12u    ; nm prebias, half of XGHP
 XNMO  o3   nm   vss  vss   sg13_hv_nmos w=3u l=0.5u
 XO3H  o3   en_r vrail vrail sg13_hv_pmos w=0.3u l=0.5u
 

@@ -22,16 +22,17 @@ DUMMY = "D_N:1.65u:2u:1"
 # six M1 units and two M2 units at the same centre, the +12 % trim M2C at the end of row 3. The
 # rail-good array is common-centroid over the last three cap rows, with its trim unit at the centre.
 ROWS = [
-    ("n", ["XNB", "XNBE", "XNPB", "XNPBE", "XV2N", "XV2E", "XNCG1", "XNCG2", "XNCGL"]),
+    ("n", ["XNB", "XNBE", "XNPB", "XNPBE", "XV2N", "XV2E", "XV2B", "XV2BE", "XNCG1", "XNCG2",
+           "XNCGL"]),
     ("p", ["XPDA", "XPL1A", "T", "XPL2", "XPL1B", "T", "XPL1C", "XD1H", "XGHT", "T", "XGHP", "XPDB"]),
     ("n", [DUMMY, "XM1A", "XM1B", "XM2A", "XM1C", DUMMY]),
     ("n", [DUMMY, "XM1D", "XM2B", "XM1E", "XM1F", "XM2C", DUMMY]),
     ("w", ["XCLA", "XTW"]),
     ("n", ["XGBE", "XGBN", "XNTE", "XNT", "XMA", "XMB", "XGH", "XFC", "XNM", "XNMO", "XI4N", "XI4L",
            "XO4L", "XOKN1", "XOKN2"]),
-    ("p", ["XGBV", "XFCP", "XGBO", "T", "XPA", "XPAX", "XPBX", "XPB", "XPBO", "XPAO", "XO3H", "XI4P",
-           "XOKL", "XOKB", "XOKP1", "XOKP2"]),
-    ("n", ["XCLS", "XMS1", "XMQ", "XMS2", "XMQR", "XTWS", "XVGL"]),
+    ("p", ["XGBV", "XFCP", "XGBO", "T", "XPA", "XPAX", "XPBX", "XPB", "XPBO", "XNMB", "T", "XPAO",
+           "XO3H", "XI4P", "XOKL", "XOKB", "XOKP1", "XOKP2"]),
+    ("n", ["XCLS", "XMS1", "XMQ", "XSKD", "XSKE", "XSK", "XMS2", "XMQR", "XTWS", "XVGL"]),
     ("n", ["XRSN", "XENN", "XTBN", "XTBE", "XQN", "XBN1", "XBN2", "T", "XT2N", "XT2E", "XQ2N", "XTRN",
            "XTRE", "XRN1", "XRI3N", "XRI4N"]),
     ("p", ["XPVH", "XV2D", "XV2H", "XPCG", "XGBC", "XGBD", "XGBH", "XENP", "T", "XTBP", "XQP", "XBP1",
@@ -47,16 +48,17 @@ ROWS = [
 
 # ---- tracks: the nets of the channel above each row, bottom to top ----
 TRACKS = [
-    ["nb1", "vbn", "vss", "vp", "en_r", "nb2", "bst", "v2x", "vp2", "vcg", "ncg", "enb_r"],
+    ["nb1", "vbn", "vss", "vp", "en_r", "nb2", "bst", "v2x", "vp2", "nv2", "vcg", "ncg", "enb_r"],
     ["d1", "vp", "vrail", "vg", "en_r", "vp2", "vgh"],
     ["d1", "vss", "vg", "vthi", "s1"],
     ["d1", "vss", "vg", "vthi", "s1"],
     ["xcl", "vthi", "d1", "xtw", "vg"],
     ["d1", "vss", "vg", "na", "vbn", "nb", "cs", "en_r", "nm", "vcg", "o3", "enb_r", "o4", "bad", "i4",
      "nt1", "ok_r", "gbd", "gb1", "bst", "vgh", "fcs"],
-    ["vrail", "vg", "en_r", "na", "gbd", "nb", "vp", "o3", "okl", "nm", "bad", "o4", "ok1", "ok_r",
-     "vgh", "fcs"],
-    ["xcl", "en_r", "vss", "vfb", "vcg", "s0", "q2", "s1", "vth", "vtq", "vthi", "xtw", "vg", "enb_r"],
+    ["vrail", "vg", "en_r", "na", "gbd", "nb", "vp", "vp2", "o3", "okl", "nm", "bad", "o4", "ok1",
+     "ok_r", "vgh", "fcs"],
+    ["xcl", "en_r", "vss", "vfb", "vcg", "s0", "q2", "s1", "sk2", "sk1", "vbn", "vth", "vtq", "vthi",
+     "xtw", "vg", "enb_r"],
     ["st", "enb_r", "vss", "ena", "tb", "vbn", "tb1", "q", "bst", "t2x", "t2", "q2", "tr1", "tr", "r1",
      "r2", "rdy_r"],
     ["vp", "en_r", "vp2", "vcg", "gbd", "ena", "enb_r", "vrail", "tb", "q", "bs1", "bst", "t2", "q2",
