@@ -21,6 +21,9 @@ Xd    vrail vdd vdd_por vfb atest en_s lo_s hi_s lo_s hi_s lo_s flag porn daub_f
 Rat   atest 0 10Meg
 * power into DAUB from every pin (vref's current flows out of its 0.6 V source)
 Bp    pw 0 V = -(v(vrail)*i(vrail) + v(vdd)*i(vdd) + v(vdd_por)*i(vpor) + 0.6*i(v.xd.xvref.vref) + v(vfb)*i(vfbs))
+* trtol 1: at the default 7 the run at fast stopped at 0.89 us as the supplies ramped ("timestep
+* too small" on the POR's pnp).
+.options trtol=1
 .control
 tran 5n 85u 0 50n
 * a transient that stops early (timestep too small) leaves no figure
