@@ -28,7 +28,7 @@ low rdy as a failure once the enable's start-up blank is over.
 
 ## Results
 
-Figures from the CI run of commit eed6181 on 2026-12-22 (`bash .ci/run` on a clean clone with an empty
+Figures from the CI run of commit 1ec0cd5 on 2026-12-23 (`bash .ci/run` on a clean clone with an empty
 HOME: `signoff run` on each configuration, signoff 1.6c, ngspice 45, the kit's tt/ss/ff corners). The
 comparator (daub_cmp) and the test switch (daub_tsw) were simulated from their **extracted** layouts
 (device sizes and wiring capacitance, no wire resistance) and every other block from its
@@ -41,28 +41,29 @@ and the layout.
 | row (specification) | limit | value | where | source | schematic |
 |---|---|---|---|---|---|
 | function_typ, channel: whole channel, wrong or late flags | 0 | 0 (1, 2, 1 expected) | every corner | extracted | 0 |
-| trip_error: worst of 16 codes | <= 25 mV | 3.80 mV | slow, vrail 1.8 V | extracted | 3.42 mV |
-| monotonic / dnl | >= 0 mV / <= 0.3 LSB | 19.28 mV / 0.036 LSB | slow, vrail 1.8 V | extracted | 19.76 mV / 0.018 LSB |
-| trip_sigma: 250 mV trip, 30 samples | <= 6 mV | 3.55 mV (3-sigma -12.4 mV) | typ | extracted | 1.84 mV |
-| step_delay: 50 mV past threshold | <= 400 ns | 367.4 ns | slow, vrail 1.8 V | extracted | 353 ns |
-| enable_valid: flag valid after enable | <= 1000 ns | 632.1 ns | slow, vrail 1.8 V | extracted | 877 ns |
-| idle_rail / idle_vdd / idle_vref | <= 100 nA each | 2.19 / 58.5 / 0.79 nA | fast, 70 C | extracted | 1.9 / 48.2 / 0.8 nA |
-| power_enabled | <= 9 uW | 5.95 uW | typ | extracted | 5.24 uW |
+| trip_error: worst of 16 codes | <= 25 mV | 3.71 mV | slow, vrail 1.8 V | extracted | 3.42 mV |
+| monotonic / dnl | >= 0 mV / <= 0.3 LSB | 19.25 mV / 0.037 LSB | slow, vrail 1.8 V | extracted | 19.76 mV / 0.018 LSB |
+| trip_sigma: 250 mV trip, 30 samples | <= 6 mV | 2.67 mV (3-sigma -9.9 mV) | typ | extracted | 1.84 mV |
+| step_delay: 50 mV past threshold, first falls after enable too | <= 400 ns | 299.1 ns | slow, vrail 1.8 V | extracted | 353 ns |
+| enable_valid: flag valid after enable | <= 1000 ns | 626.4 ns | slow, vrail 1.8 V | extracted | 877 ns |
+| idle_rail / idle_vdd / idle_vref | <= 100 nA each | 2.27 / 58.5 / 0.79 nA | fast, 70 C | extracted | 1.9 / 48.2 / 0.8 nA |
+| power_enabled | <= 9 uW | 6.04 uW | typ | extracted | 5.24 uW |
 | ifb: current from V_fb, any state | <= 200 nA | 164.8 nA | fast | extracted | 97.1 nA |
 | por_release / por_reassert: 10 us and 1 ms ramps | 0.80-1.05 V / >= 0.75 V | 0.884-0.974 V / 0.823 V | fast, slow | schematic | 0.896-0.995 / 0.787 V |
 | por_release_mc / por_reassert_mc: 30 samples a ramp | 0.80-1.05 V / >= 0.75 V | 0.901-0.958 V / 0.827 V | typ | schematic | |
-| model_trip250: model against transistors | <= 5 mV | 1.38 mV | slow | model | |
+| model_trip250: model against transistors | <= 5 mV | 1.39 mV | slow | model | |
 | seq_260 / seq_420: sequencer around the model | 5 / 13 at typ, +-1 elsewhere | 5 / 13 at every corner | all | model | |
 | logic_bench / logic_reset | 0 / 0 | 0 / 0 | Icarus | RTL | |
 | flow_violations / slack_slow / slack_fast (5 % derate) | 0 / >= 0 / >= 0 ns | 0 / 0.376 / 0.097 ns | stock flow | routed | |
-| area_cmp / area_tsw (stretch) | none | 18780 / 62.9 um2 | layout | drawn | |
+| area_cmp / area_tsw (stretch) | none | 19162 / 62.9 um2 | layout | drawn | |
 
 The project's own rows, from the same run, are met but one: cross_power, the power over any 1 us
-window while V_fb sits 1-2 mV past the trip, is **9.25 uW at fast** against 9 uW (7.48 uW at typ, under
-its 8 uW target), with its attempts recorded in `signoff/pending`. Rows of the project's own with little
-margin: step_delay_mc 397.2 ns against 400 ns (fast, 1.8 V, 10 samples), cmp_delay 193.7 ns against
-200 ns (fast). The search takes four clocks (search_clocks 4), and a decision at 5 mV of overdrive
-reaches flag within 690 ns (decision_fail; 662 ns to OK). The datasheet, `doc/datasheet.md`, gives the
+window while V_fb sits 1-2 mV past the trip, is **9.36 uW at fast** against 9 uW (7.63 uW at typ, under
+its 8 uW target), with its attempts recorded in `signoff/pending`. step_delay_mc is 305.6 ns (fast,
+1.8 V, 10 samples). Rows of the project's own with little margin: dg_assert_mc 116.3 ns against 120 ns
+(slow, 30 samples), decision_fail 754 ns against 800 ns (slow). The search takes four clocks
+(search_clocks 4), and a decision at 5 mV of overdrive reaches flag within 754 ns (decision_fail; 677 ns
+to OK). The datasheet, `doc/datasheet.md`, gives the
 timing, production test, layout, model, noise and known limitations; its figures come from earlier runs
 where it names them. Design failures are in `doc/failures.md`, and each design-review finding with the
 run that covers it in `doc/design_review.rst`.
@@ -71,15 +72,16 @@ Verdicts of that run: `signoff/daub.toml` SIGNOFF OPEN (67 of 68 spec items met;
 cross_power, is on the pending list; the three planted faults of that configuration caught),
 `signoff/daub_cmp.toml` SIGNOFF PASS and `signoff/daub_tsw.toml` SIGNOFF PASS (DRC 0, LVS match, PEX for
 each drawn cell; the planted layout fault caught), and the project's 79 pytest and 28 Tcl tests passed.
-The lock was not compared in that clone, which has no shared lock beside it. CI time on this machine
-(8 cores, nothing else running): `signoff/daub.toml` 1779 s, `signoff/daub_cmp.toml` 66 s,
-`signoff/daub_tsw.toml` 6 s, the whole of `.ci/run` 1865 s, with 12,170 s of processor time. Both are
+The lock was compared and passed. CI time on this machine (8 cores, nothing else running):
+`signoff/daub.toml` 3193 s, `signoff/daub_cmp.toml` 110 s, `signoff/daub_tsw.toml` 9 s, the whole of
+`.ci/run` 3335 s, with 22,200 s of processor time. Both are
 above what is aimed at (30 minutes, about 10,000 s), and the row ci_time stays pending.
 
-The crossings of the ranges (six corners beyond CI's) were run by `make crossings` on commit b90d04a
-and are recorded in `crossings/results.md`; they have not been run on the redesigned comparator.
+The crossings of the ranges (seven corners beyond CI's) were run by `make crossings` on commit ff8eb84,
+the same circuit, and are recorded in `crossings/results.md`: every row met but por_current, a
+typical-corner row, at the hot crossings; step delay 248-324 ns.
 
-| daub_cmp (18780 um2) | daub_tsw (62.9 um2) |
+| daub_cmp (19162 um2) | daub_tsw (62.9 um2) |
 |---|---|
 | ![daub_cmp](doc/plots/daub_cmp.png) | ![daub_tsw](doc/plots/daub_tsw.png) |
 
@@ -98,7 +100,7 @@ While working:
 - `make layout`, `make model`, `make rtl`, `make flow`: the drawn cells' GDS, the compiled model, the
   sequencer's Icarus benches, the sequencer through the stock OpenROAD flow.
 - `make plots [RUNS=build/signoff/daub]`: the layout PNGs and the datasheet's plots from a signoff run.
-- Outside CI: `make crossings` (each block's shortest bench at six corners beyond CI's, recorded in
+- Outside CI: `make crossings` (each block's shortest bench at seven corners beyond CI's, recorded in
   `crossings/results.md`) and `make model-sweeps` (the model on a 1 ms pulse train and over all 16
   codes at each corner, written to `build/model/sweeps.txt` and recorded in the datasheet).
 

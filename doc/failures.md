@@ -80,7 +80,8 @@ named corner, on the schematic unless the entry says the comparator was drawn.
   carries less than a short one of the same W/L. Fix: widths re-tuned: 326 ns.
 - **Open: Vg settles later after enable** (blk_cmp t_vg_ns 385, 353 and 1116 ns at typ, slow and fast on
   the schematic; 1762, 1895 and 1521 ns on the drawn comparator with the d1 clamp, CI run of b90d04a;
-  budget 250 ns). Cause: the drain-switched vbn slaves kick vbn by up to +46 mV at enable, and the timer
+  873, 620 and 940 ns with the vp2 boost and the stronger window boosts, CI run of 1ec0cd5; budget
+  250 ns). Cause: the drain-switched vbn slaves kick vbn by up to +46 mV at enable, and the timer
   slaves dip it by 12-17 mV as their nodes reach 0 and they enter triode; Vg follows, common to M1 and
   M2, and vcg's slow decay after its boost moves Vg and vthi alike. Neither moves the trip, and the
   enable rows are met. Attempts: the Vg boost doubled (one sample, tail unchanged); the vp boost doubled
@@ -135,6 +136,48 @@ named corner, on the schematic unless the entry says the comparator was drawn.
   the loads drove Vg past its level at code 15: a false fail for 1.18 us after enable (enable, slow,
   1.8 V), enable_valid_mc up to 2347 ns and two wrong flags on the whole channel at typ (drawn). Fix: the
   master and its two diodes restored.
+- **A fall of V_fb from the rail soon after enable, and at 70 C, missed 400 ns** (step bench with first
+  falls 1 and 40 us after an enable with V_fb at the rail, comparator of 47f05c6, drawn: code 0 at typ,
+  3.3 V in 430.8 ns 1 us after enable and 338.5 ns 40 us after; code 15 at fast in 1.07 us 1 us after
+  enable and code 0 at tt, 70 C in 408 ns when settled, by hand). The step and comparator benches had
+  made every fall from the rail 1.5 us after a fail decision. Four causes added up. The enable edge
+  lifted vp2 0.36 V above the rail, and its 26 nA slave took about 2 us to bring it down, so vcg
+  sagged (to 0.88 V at fast, which pinched the series switches at code 15), vgh and d1's twin went
+  unfed, and s0 stayed where vcg's boost had left it. With V_fb at the rail s0 crept up to vcg, so a
+  fall swung M1's source by 1.24 V and kicked Vg down 68 mV, most of the 50 mV overdrive. The second
+  stage's 0.6/1 um inputs put their common source at 45-65 mV as d1 crossed Vg at code 0, with the
+  tail in triode. nm rose from below 0 V before o3 could fall. Fix: a vp2 boost in the window, a
+  diode-limited 52 nA sink on s0 (0.75 V, kick 45 mV), the inputs at 2/0.5 um and a few nA of prebias
+  in nm: step_delay 253-299 ns over the corners and rails, the code-0 fall 1 us after enable within
+  1.1 ns of the one 40 us after, or sooner (CI runs of ff8eb84 and 1ec0cd5, drawn). Tried and dropped: o3's pull-up at half (5 ns faster, OK edge 100 ns slower),
+  inputs at 5/0.5 um (slower than 2/0.5 um), vcg's boost at half to cut s0's start (vcg at 0.9 V
+  300 ns after enable at ss, 70 C, 1.8 V, and code 15 read fail with V_fb at the rail).
+- **Those fixes spread the code-15 enable at fast, 1.8 V under mismatch** (enable_short, 10 samples: up
+  to 1102 ns against 1 us; a one-lane copy with V_fb 50 mV below the code-15 trip, 20 samples: 407 to
+  1646 ns, against 409 to 719 ns on 47f05c6; without the s0 sink up to 1080 ns, without the vp2 boost up
+  to 1276 ns). Cause: at fast the window leaves about 80 ns once gbd has settled, and at code 15 Vg has
+  to climb 1 V in it. A weak draw of the boost mirror left Vg a few hundred mV short, and its load
+  alone then lifts it at about 0.2 V/us. Fix: the Vg boost at five times XGBD, vcg's at four times and
+  vgh's lift at 1 um: 407-438 ns in the 20 samples (drawn, by signoff sim).
+- **The decision bench's code-5 thresholds were read before the comparator had settled** (decision,
+  slow: fail threshold 249.13 mV about 7 us after enable, 250.23 mV settled; hysteresis 3.2 against
+  2.1 mV). Cause: vp2's slow fall after enable (above) held the trip about 1 mV low for several
+  microseconds, and the code-5 ramp runs 2.5-27 us after enable, so its 5 mV decision had 6.1 mV of
+  overdrive. With vp2 boosted the reading is the settled one, and decision_fail at slow rose from 681
+  to 749.5 ns against 800 ns (by signoff sim, drawn); codes 6, 13 and 14, read later, did not move.
+- **CI failed on the power bench at fast** (CI run of ff8eb84: "timestep too small" on the POR's pnp
+  at 0.89 us as the supplies ramped, so ifb had no value at fast). Cause: the bench ran at ngspice's
+  default trtol of 7, which the other whole-monitor benches had already left; the comparator's new
+  devices moved the steps enough to trip it. Fix: trtol 1, as in those benches; power and ifb at typ
+  and slow unchanged to the printed digit.
+- **The comparator's fixes doubled CI's processor time** (CI run of ff8eb84: 3985 s, 26,850 s of
+  processor time, against 1865 s and 12,170 s on eed6181). Causes: the step bench ran 120.5 us with
+  two falls 40 us after enable and its mismatch row ran on both rails, and the boosts after enable add
+  about 26 % more time points to every bench that enables the monitor (short enable bench at fast,
+  1.8 V: 2278 against 1802 points, all in the microsecond after enable). Fix: the code-15 fall 40 us
+  after enable dropped (within 1.8 ns of code 15's fall after a fail in all 26 runs) and the step
+  mismatch row on 1.8 V alone (each sample slower there): 3335 s and 22,200 s (CI run of 1ec0cd5).
+  Still above the aim; listed as ci_time.
 
 ## Level shifters and ladder
 
