@@ -15,7 +15,7 @@ Vtst  tst_s 0 0
 * V_fb sits at the rail from power-up and across every enable. Enabled at 2 us with code 0, then
 * code 5 from 12.5 us and code 15 from 20.5 us; disabled and enabled again at 30.5 us (code 15)
 * and 35.5 us (code 0), each time with V_fb at the rail before en rises.
-* No code-15 fall 40 us after enable: in the 26 runs of step_delay and step_delay_mc it came within
+* No code-15 fall 40 us after enable: in the 26 step runs of the CI run of ff8eb84 it came within
 * 1.8 ns of code 15's fall from the rail after a fail, 41-58 ns under code 0's.
 Ven   en_s  0 pwl(0 0 2u 0 2.005u {vdd} 28.5u {vdd} 28.505u 0 30.5u 0 30.505u {vdd}
 + 33.5u {vdd} 33.505u 0 35.5u 0 35.505u {vdd})

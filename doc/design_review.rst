@@ -368,13 +368,13 @@ show it.
      - the bank's regulation bench (eight loops over 22 us of carrier), timed before it joins CI.
      - Open: the bank is not built.
    * - DR-27
-     - V_fb at the rail across enable, code 0, a fall 1 us after enable: 431 ns at typ, 3.3 V; code
-       15 at fast 1.07 us.
+     - V_fb at the rail across enable, a fall 1 us after enable: code 0 in 431 ns at typ, 3.3 V;
+       code 15 in 1.07 us at fast (47f05c6, by hand).
      - major
      - A vp2 boost in the window, a diode-limited sink on s0, 2/0.5 um second-stage inputs, a prebias
        on nm, stronger window boosts.
      - step bench's first falls 1 and 40 us after enable; rows step_delay, step_delay_mc.
-     - Handled: step_delay 253-299 ns, step_delay_mc 237-306 ns; crossings 248-324 ns.
+     - Handled: step_delay 253-299 ns, step_delay_mc 237-306 ns; 248-324 ns at the seven crossings (ff8eb84).
 
 6. Run
 ------

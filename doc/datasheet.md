@@ -339,8 +339,8 @@ prints.
   The specification's own power row (9 uW at typ, 3.3 V, steady states) is met at 6.04 uW.
 - **Vg settling after enable** misses a 250 ns budget of the project's own (0.87, 0.62 and 0.94 us at
   typ, slow and fast to settle within 2 mV; blk_cmp, CI run of 1ec0cd5, extracted), which does not move
-  the trip; the enable rows are met nominally and under mismatch, and a fall from the rail 1 us after
-  enable is flagged as fast as a settled one (section 6).
+  the trip; the enable rows are met nominally and under mismatch, and a code-0 fall from the rail 1 us
+  after enable is flagged within 1.1 ns of one 40 us after, or sooner (section 6).
 - **Rail-good at the crossings**: signoff refuses the rail-good bench in the crossings configuration's
   list of corners; `make crossings` runs it one corner at a time. Rail-good under mismatch runs in CI at
   typ, slow and fast.
@@ -385,7 +385,7 @@ below.
 
 The machine has 8 cores and ran nothing else. The run took 22,200 s of processor time. Both figures are
 above what is aimed at (30 minutes, about 10,000 s of processor time). The comparator's boosts after
-enable put about 26 % more time points in every bench that enables it (the short enable bench at fast,
-1.8 V: 2278 points against 1802 on 47f05c6), and the step bench runs 76.5 us with its first falls after
-enable. The CI run of ff8eb84, with a 120.5 us step bench and its mismatch row on both rails, took
+enable put 26 % more time points in the short enable bench at fast, 1.8 V (2278 against 1802 on
+47f05c6, all of them in the microsecond after enable; ngspice on copies of the two run folders, by
+hand; no other bench was counted), and the step bench runs 76.5 us with its first falls after enable. The CI run of ff8eb84, with a 120.5 us step bench and its mismatch row on both rails, took
 3985 s and 26,850 s of processor time.

@@ -167,14 +167,14 @@ named corner, on the schematic unless the entry says the comparator was drawn.
   to 749.5 ns against 800 ns (by signoff sim, drawn); codes 6, 13 and 14, read later, did not move.
 - **CI failed on the power bench at fast** (CI run of ff8eb84: "timestep too small" on the POR's pnp
   at 0.89 us as the supplies ramped, so ifb had no value at fast). Cause: the bench ran at ngspice's
-  default trtol of 7, which the other whole-monitor benches had already left; the comparator's new
-  devices moved the steps enough to trip it. Fix: trtol 1, as in those benches; power and ifb at typ
+  default trtol of 7, which the other whole-monitor benches had left for the same stop on the POR's
+  pnp; it had run with the comparator of eed6181 and stopped with that of ff8eb84. Fix: trtol 1, as in those benches; power and ifb at typ
   and slow unchanged to the printed digit.
 - **The comparator's fixes doubled CI's processor time** (CI run of ff8eb84: 3985 s, 26,850 s of
   processor time, against 1865 s and 12,170 s on eed6181). Causes: the step bench ran 120.5 us with
   two falls 40 us after enable and its mismatch row ran on both rails, and the boosts after enable add
-  about 26 % more time points to every bench that enables the monitor (short enable bench at fast,
-  1.8 V: 2278 against 1802 points, all in the microsecond after enable). Fix: the code-15 fall 40 us
+  time points (short enable bench at fast, 1.8 V: 2278 against 1802, 26 % more, all in the microsecond
+  after enable; counted by hand on that bench alone). Fix: the code-15 fall 40 us
   after enable dropped (within 1.8 ns of code 15's fall after a fail in all 26 runs) and the step
   mismatch row on 1.8 V alone (each sample slower there): 3335 s and 22,200 s (CI run of 1ec0cd5).
   Still above the aim; listed as ci_time.
