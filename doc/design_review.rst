@@ -270,7 +270,7 @@ kind of reading was applied to the drawn cell. The following table lists what it
      - Handled: ready 284-360 ns.
 
 5. Findings on the extracted monitor and on the plan's next steps
-----------------------------------------------------------------
+-----------------------------------------------------------------
 
 The monitor with the comparator and test switch drawn was read again, and cases it did not hold were
 run (DR-17 to DR-21). A fresh reader then worked cases through the plan's four-clock search, its power
@@ -375,6 +375,13 @@ show it.
        on nm, stronger window boosts.
      - step bench's first falls 1 and 40 us after enable; rows step_delay, step_delay_mc.
      - Handled: step_delay 253-299 ns, step_delay_mc 237-306 ns; 248-324 ns at the seven crossings (ff8eb84).
+   * - DR-28
+     - 5 mV decisions from codes two away, soon after enable or after long holds can exceed the
+       clock; the documents gave one time.
+     - minor
+     - Bench conditions stated; flag sampled a clock later.
+     - rows decision_fail, decision_ok.
+     - Handled in the documents.
 
 6. Run
 ------
@@ -386,4 +393,5 @@ with `signoff sim` or ngspice on a copy of their run folders. Figures of earlier
 they are given.
 
 Not run for this commit: noise in transient, the crossings of the ranges (`crossings/results.md` holds
-those of ff8eb84, the same circuit with one more fall in its step bench) and the model sweeps.
+those of ff8eb84, the same circuit with one more fall in its step bench), the model sweeps and
+decision times from code sequences other than the decision bench's.

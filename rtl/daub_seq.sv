@@ -65,7 +65,7 @@ module daub_seq (
 
         // flag answers the code set at the previous edge and is timed as an input. Only the
         // trial's own bit takes it (code, or result on the last decision); a flag caught while
-        // it changes, with V_fb within about 3 mV of the trip, gives a code within one.
+        // it changes, with V_fb near the trip, gives a code within one.
         SEARCH:
           if (trial[0]) begin
             en           <= 1'b0;

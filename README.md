@@ -61,11 +61,14 @@ The project's own rows, from the same run, are met but one: cross_power, the pow
 window while V_fb sits 1-2 mV past the trip, is **9.36 uW at fast** against 9 uW (7.63 uW at typ, under
 its 8 uW target), with its attempts recorded in `signoff/pending`. step_delay_mc is 305.6 ns (fast,
 1.8 V, 10 samples). Rows of the project's own with little margin: dg_assert_mc 116.3 ns against 120 ns
-(slow, 30 samples), decision_fail 754 ns against 800 ns (slow). The search takes four clocks
-(search_clocks 4), and a decision at 5 mV of overdrive reaches flag within 754 ns (decision_fail; 677 ns
-to OK). The datasheet, `doc/datasheet.md`, gives the
-timing, production test, layout, model, noise and known limitations; its figures come from earlier runs
-where it names them. Design failures are in `doc/failures.md`, and each design-review finding with the
+(slow, 30 samples), and decision_fail 754 ns against 800 ns (slow): a decision 5 mV past the
+thresholds, from the adjacent code held for 3 us more than 100 us after enable, reaches flag within
+754 ns to fail and 677 ns to OK at typ, slow and fast (decision_fail, decision_ok). From a code two or
+more away, within a few microseconds of enable, or after a longer hold in the opposite state, a 5 mV
+decision can take longer than the 1 us clock; no bench times these sequences. The search takes four
+clocks (search_clocks 4); on transistors it returns 5 and 13 at 260 and 420 mV at typ, slow and fast
+(search_260, search_420). The datasheet, `doc/datasheet.md`, gives the timing, production test,
+layout, model, noise and known limitations; its figures come from earlier runs where it names them. Design failures are in `doc/failures.md`, and each design-review finding with the
 run that covers it in `doc/design_review.rst`.
 
 Verdicts of that run: `signoff/daub.toml` SIGNOFF OPEN (67 of 68 spec items met; the one failure,

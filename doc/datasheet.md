@@ -171,20 +171,26 @@ decision a clock. A flag of 1 means V_fb is below the trial threshold, so the bi
 edge that sets a trial code is followed by the edge that samples `flag` into one flop and, at the same
 edge, sets the next trial code (the decided bits and the next bit on trial). There is no synchroniser.
 The path from the code register through the ladder's selector, the comparator, the down-shifter and the
-deglitcher to `flag` is a timed path, constrained as an input delay of 800 ns on `flag` against the
-1000 ns clock. A decision 5 mV past the measured thresholds, from the opposite settled state, reaches
-`flag` from the code pins within 754 ns to fail and 677 ns to OK at every corner, ladder, comparator
-chain and deglitcher together (decision bench, rows decision_fail and decision_ok, CI run of 1ec0cd5,
-extracted comparator); the sequencer's search takes four clocks (row search_clocks). With V_fb within about
-3 mV of a trip point the flop can take `flag` while it changes, and either answer gives a code within one
-of the true code. The result is then shifted out, most significant bit first. The ports are listed below.
+deglitcher to `flag` is a timed path. Its timing constraint in the flow is an input delay of 800 ns on
+`flag` against the 1000 ns clock; a decision near a trip can reach `flag` later. A decision 5 mV past
+the measured thresholds, from the adjacent code held for 3 us more than 100 us after enable, reaches
+`flag` from the code pins within 754 ns to fail and 677 ns to OK at typ, slow and fast, ladder,
+comparator chain and deglitcher together (decision bench, rows decision_fail and decision_ok, CI run of
+1ec0cd5, extracted comparator). From a code two or more away, within a few microseconds of enable, or
+after a longer hold in the opposite state, a 5 mV decision can take longer than the 1 us clock; no
+bench of the project times these sequences. The sequencer's search takes four clocks (row
+search_clocks); its decisions come 3 to 6 us after enable, some after a trial two or four codes away; the
+transistor search at 260 and 420 mV returns codes 5 and 13 at typ, slow and fast (rows search_260 and
+search_420, same run). With V_fb near a trip point the flop can take `flag` while it changes, and either
+answer gives a code within one of the true code. The result is then shifted out, most significant bit
+first. The ports are listed below.
 
 | port | direction | width | function |
 |---|---|---|---|
 | clk | in | 1 | 1 MHz clock, rising edge |
 | rst_n | in | 1 | asynchronous reset, active low |
 | start | in | 1 | taken at a rising edge while idle |
-| flag | in | 1 | DAUB's flag, valid 800 ns after the edge that set the code |
+| flag | in | 1 | DAUB's flag, sampled one clock after the edge that set the code |
 | en, test | out | 1 | to DAUB |
 | code | out | 4 | to DAUB's code3..code0 |
 | busy, done | out | 1 | search and shift-out running; result ready |
@@ -351,8 +357,8 @@ prints.
 
 Not run for this commit: wire resistance in the extraction, noise in transient (section 5 gives the
 small-signal estimate), the crossings of the ranges on its shorter step bench (section 11 gives those of
-ff8eb84, the same circuit) and the model sweeps (section 9). Only the comparator and the test switch are
-drawn.
+ff8eb84, the same circuit), the model sweeps (section 9) and decision times from code sequences other
+than the decision bench's (section 7). Only the comparator and the test switch are drawn.
 
 ## 11 Crossings of the ranges
 
