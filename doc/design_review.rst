@@ -76,7 +76,7 @@ The following table lists the findings of the first review of the plan.
      - major
      - The second stage compares M1's drain with Vg, so the drain moves about 0.2 V near the trip.
      - search bench (1 MHz through the test switch, codes 5/6 and 13/14); blk_cmp 10 mV steps.
-     - Handled: the search returns 5 and 13 at every corner; a decision at 5 mV takes 609-677 ns to OK and 683-754 ns to fail (decision bench, section 5).
+     - Handled: the search returns 5 and 13 at every corner; a decision at 5 mV from the adjacent code takes 609-677 ns to OK and 683-754 ns to fail (decision bench, section 5).
    * - DR-6
      - Code 0 at 3.3 V against code 15 at 1.8 V: M1's drain-source voltage differs from M2's by up to
        1.4 V, about 13 mV of offset.
@@ -94,7 +94,7 @@ The following table lists the findings of the first review of the plan.
        (CI run of ca33589).
      - Handled: codes 5, 6, 13 and 14 with the hysteresis take 1.37 mV of the 10 mV at typ (decision_margin);
        the transistor search and the sequencer around the model both return 5 and 13 at every corner; the
-       model fits the delay at 50, 20 and 10 mV on both edges (dtrip250 0.34-1.38 mV, step within 9.7 ns).
+       model fits the delay at 50, 20 and 10 mV on both edges (dtrip250 0.22-1.39 mV, step within 6.9 ns).
    * - DR-8
      - Typical, enabled, vrail 3.3 V to 0 V or to 1.2 V: the down-shifter's latch holds ok high with no
        drive, and the comparator is out of range between 0.9 and 1.8 V.
@@ -324,7 +324,7 @@ show it.
      - minor
      - CI timed with nothing else running; each configuration's time and the processor time recorded.
      - the README's CI times.
-     - Open: `signoff run` of daub.toml alone took 3193 s with nothing else running, and the whole of `.ci/run` 3335 s and 22,200 s of processor time; the row ci_time stays pending.
+     - Open: `signoff run` of daub.toml alone took 3193 s with nothing else running, and the whole of `.ci/run` 3335 s and 22,200 s of processor time (3458 s, 3602 s and 23,980 s in the CI run of 7eb0cbd, documents only since); the row ci_time stays pending.
    * - DR-22
      - Typ, V_fb 260 mV: the last decisions leave 10 mV less the trip error of codes 5, 6, 13 and 14 and
        less the hysteresis; with 5 mV left a first stage slewing as 1/overdrive would miss the clock.

@@ -57,19 +57,20 @@ and the layout.
 | flow_violations / slack_slow / slack_fast (5 % derate) | 0 / >= 0 / >= 0 ns | 0 / 0.376 / 0.097 ns | stock flow | routed | |
 | area_cmp / area_tsw (stretch) | none | 19162 / 62.9 um2 | layout | drawn | |
 
-The project's own rows, from the same run, are met but one: cross_power, the power over any 1 us
-window while V_fb sits 1-2 mV past the trip, is **9.36 uW at fast** against 9 uW (7.63 uW at typ, under
-its 8 uW target), with its attempts recorded in `signoff/pending`. step_delay_mc is 305.6 ns (fast,
-1.8 V, 10 samples). Rows of the project's own with little margin: dg_assert_mc 116.3 ns against 120 ns
-(slow, 30 samples), and decision_fail 754 ns against 800 ns (slow): a decision 5 mV past the
-thresholds, from the adjacent code held for 3 us more than 100 us after enable, reaches flag within
-754 ns to fail and 677 ns to OK at typ, slow and fast (decision_fail, decision_ok). From a code two or
-more away, within a few microseconds of enable, or after a longer hold in the opposite state, a 5 mV
-decision can take longer than the 1 us clock; no bench times these sequences. The search takes four
-clocks (search_clocks 4); on transistors it returns 5 and 13 at 260 and 420 mV at typ, slow and fast
-(search_260, search_420). The datasheet, `doc/datasheet.md`, gives the timing, production test,
-layout, model, noise and known limitations; its figures come from earlier runs where it names them. Design failures are in `doc/failures.md`, and each design-review finding with the
-run that covers it in `doc/design_review.rst`.
+The project's own rows, from the same run, are met but one: cross_power, the power over any 1 us window
+while V_fb sits 1-2 mV past the trip, is **9.36 uW at fast** against 9 uW (7.63 uW at typ, under its 8
+uW target), with its attempts recorded in `signoff/pending`. step_delay_mc is 305.6 ns against 400 ns
+(fast, 1.8 V, 10 samples). Rows of the project's own with little margin: dg_assert_mc 116.3 ns against
+120 ns (slow, 30 samples), and decision_fail 754 ns against 800 ns (slow): a decision 5 mV past the
+thresholds, from the adjacent code held for 3 us more than 100 us after enable, reaches flag within 754
+ns to fail and 677 ns to OK at typ, slow and fast (decision_fail, decision_ok). From a code two or more
+away, within a few microseconds of enable, or after a longer hold in the opposite state, a 5 mV decision
+can take longer than the 1 us clock; no bench times these sequences. The search takes four clocks
+(search_clocks 4); on transistors it returns 5 and 13 at 260 and 420 mV at typ, slow and fast
+(search_260, search_420). The datasheet, `doc/datasheet.md`, gives the timing, production test, layout,
+model, noise and known limitations; its figures come from earlier runs where it names them. Design
+failures are in `doc/failures.md`, and each design-review finding with the run that covers it in
+`doc/design_review.rst`.
 
 Verdicts of that run: `signoff/daub.toml` SIGNOFF OPEN (67 of 68 spec items met; the one failure,
 cross_power, is on the pending list; the three planted faults of that configuration caught),
@@ -77,8 +78,9 @@ cross_power, is on the pending list; the three planted faults of that configurat
 each drawn cell; the planted layout fault caught), and the project's 79 pytest and 28 Tcl tests passed.
 The lock was compared and passed. CI time on this machine (8 cores, nothing else running):
 `signoff/daub.toml` 3193 s, `signoff/daub_cmp.toml` 110 s, `signoff/daub_tsw.toml` 9 s, the whole of
-`.ci/run` 3335 s, with 22,200 s of processor time. Both are
-above what is aimed at (30 minutes, about 10,000 s), and the row ci_time stays pending.
+`.ci/run` 3335 s, with 22,200 s of processor time; the CI run of 7eb0cbd (the same circuit and benches,
+documents changed) took 3458 s, 3602 s and 23,980 s. Both are above what is aimed at (30 minutes, about
+10,000 s), and the row ci_time stays pending.
 
 The crossings of the ranges (seven corners beyond CI's) were run by `make crossings` on commit ff8eb84,
 the same circuit, and are recorded in `crossings/results.md`: every row met but por_current, a

@@ -350,8 +350,9 @@ prints.
 - **Rail-good at the crossings**: signoff refuses the rail-good bench in the crossings configuration's
   list of corners; `make crossings` runs it one corner at a time. Rail-good under mismatch runs in CI at
   typ, slow and fast.
-- **CI time**: `signoff run` of `signoff/daub.toml` alone takes 53 minutes on 8 cores and 22,200 s of
-  processor time (section 12), against 30 minutes and about 10,000 s aimed at.
+- **CI time**: `signoff run` of `signoff/daub.toml` alone takes 53 to 58 minutes on 8 cores, and the
+  whole of `.ci/run` 22,200 to 23,980 s of processor time (CI runs of 1ec0cd5 and 7eb0cbd, section 12),
+  against 30 minutes and about 10,000 s aimed at.
 - **Thin timing margins** (met): dg_assert_mc 116.3 ns against 120 ns (slow, one of 30 samples) and
   decision_fail 754 ns against 800 ns (slow, code 5), CI run of 1ec0cd5 (extracted comparator).
 
@@ -393,5 +394,8 @@ The machine has 8 cores and ran nothing else. The run took 22,200 s of processor
 above what is aimed at (30 minutes, about 10,000 s of processor time). The comparator's boosts after
 enable put 26 % more time points in the short enable bench at fast, 1.8 V (2278 against 1802 on
 47f05c6, all of them in the microsecond after enable; ngspice on copies of the two run folders, by
-hand; no other bench was counted), and the step bench runs 76.5 us with its first falls after enable. The CI run of ff8eb84, with a 120.5 us step bench and its mismatch row on both rails, took
-3985 s and 26,850 s of processor time.
+hand; no other bench was counted), and the step bench runs 76.5 us with its first falls after enable.
+The CI run of ff8eb84, with a 120.5 us step bench and its mismatch row on both rails, took 3985 s and
+26,850 s of processor time. The CI run of 7eb0cbd, the same circuit and benches as 1ec0cd5 with
+documents changed, took 3458, 110 and 10 s for the three configurations, 3602 s in all and 23,980 s of
+processor time.

@@ -149,9 +149,10 @@ named corner, on the schematic unless the entry says the comparator was drawn.
   tail in triode. nm rose from below 0 V before o3 could fall. Fix: a vp2 boost in the window, a
   diode-limited 52 nA sink on s0 (0.75 V, kick 45 mV), the inputs at 2/0.5 um and a few nA of prebias
   in nm: step_delay 253-299 ns over the corners and rails, the code-0 fall 1 us after enable within
-  1.1 ns of the one 40 us after, or sooner (CI runs of ff8eb84 and 1ec0cd5, drawn). Tried and dropped: o3's pull-up at half (5 ns faster, OK edge 100 ns slower),
-  inputs at 5/0.5 um (slower than 2/0.5 um), vcg's boost at half to cut s0's start (vcg at 0.9 V
-  300 ns after enable at ss, 70 C, 1.8 V, and code 15 read fail with V_fb at the rail).
+  1.1 ns of the one 40 us after, or sooner (CI runs of ff8eb84 and 1ec0cd5, drawn). Tried and dropped:
+  o3's pull-up at half (5 ns faster, OK edge 100 ns slower), inputs at 5/0.5 um (slower than 2/0.5 um),
+  vcg's boost at half to cut s0's start (vcg at 0.9 V 300 ns after enable at ss, 70 C, 1.8 V, and code
+  15 read fail with V_fb at the rail).
 - **Those fixes spread the code-15 enable at fast, 1.8 V under mismatch** (enable_short, 10 samples: up
   to 1102 ns against 1 us; a one-lane copy with V_fb 50 mV below the code-15 trip, 20 samples: 407 to
   1646 ns, against 409 to 719 ns on 47f05c6; without the s0 sink up to 1080 ns, without the vp2 boost up
@@ -168,8 +169,8 @@ named corner, on the schematic unless the entry says the comparator was drawn.
 - **CI failed on the power bench at fast** (CI run of ff8eb84: "timestep too small" on the POR's pnp
   at 0.89 us as the supplies ramped, so ifb had no value at fast). Cause: the bench ran at ngspice's
   default trtol of 7, which the other whole-monitor benches had left for the same stop on the POR's
-  pnp; it had run with the comparator of eed6181 and stopped with that of ff8eb84. Fix: trtol 1, as in those benches; power and ifb at typ
-  and slow unchanged to the printed digit.
+  pnp; it had run with the comparator of eed6181 and stopped with that of ff8eb84. Fix: trtol 1, as in
+  those benches; power and ifb at typ and slow unchanged to the printed digit.
 - **The comparator's fixes doubled CI's processor time** (CI run of ff8eb84: 3985 s, 26,850 s of
   processor time, against 1865 s and 12,170 s on eed6181). Causes: the step bench ran 120.5 us with
   two falls 40 us after enable and its mismatch row ran on both rails, and the boosts after enable add
