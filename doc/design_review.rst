@@ -52,7 +52,7 @@ The following table lists the findings of the first review of the plan.
      - M1's drain and ok_r held at OK while disabled; the deglitcher armed by rdy from the rail side.
      - enable bench case with V_fb falling from the rail as en rises; blk_dg startup_glitch; row
        dg_startup.
-     - Handled: no false flag in the falling cases at any corner in the nominal runs; dg_startup 0; under mismatch at fast, 1.8 V, 10 samples valid at 461-576 ns (the false flags of earlier runs came from rail-good, section 4).
+     - Handled: no false flag in the falling cases at any corner in the nominal runs; dg_startup 0; under mismatch at fast, 1.8 V, 10 samples valid at 438-917 ns (the false flags of earlier runs came from rail-good, section 4).
    * - DR-3
      - 50 kOhm channel with en at the onset: a 400 ns clock from the crossing fails a compliant design,
        and a run with no crossing proves nothing.
@@ -94,7 +94,7 @@ The following table lists the findings of the first review of the plan.
        (CI run of ca33589).
      - Handled: codes 5, 6, 13 and 14 with the hysteresis take 1.37 mV of the 10 mV at typ (decision_margin);
        the transistor search and the sequencer around the model both return 5 and 13 at every corner; the
-       model fits the delay at 50, 20 and 10 mV on both edges (dtrip250 0.22-1.39 mV, step within 6.9 ns).
+       model fits the delay at 50, 20 and 10 mV on both edges (dtrip250 0.22-1.39 mV, step within 7.3 ns).
    * - DR-8
      - Typical, enabled, vrail 3.3 V to 0 V or to 1.2 V: the down-shifter's latch holds ok high with no
        drive, and the comparator is out of range between 0.9 and 1.8 V.
@@ -173,7 +173,7 @@ fix (DR-11a to DR-16a), the amended fix is the one built.
      - Mirrors, tail, boost and timer slaves lengthened (4-8 um), their gate capacitance in the nominal.
      - step and enable_short benches, 10 samples at fast on both rails; rows step_delay_mc,
        enable_valid_mc.
-     - Handled: step, 10 samples at fast, 1.8 V, worst 305.6 ns (on 3.3 V each sample was faster, CI run of ff8eb84); enable, 10 samples at fast, 1.8 V, 461-576 ns. Earlier runs missed on enable (7 of 10 samples, worst 1776 ns), through rail-good, not the mirrors (section 4).
+     - Handled: step, 10 samples at fast, 1.8 V, worst 300.6 ns (on 3.3 V each sample was faster in the CI run of ff8eb84); enable, 10 samples at fast, 1.8 V, 438-917 ns (nine at 438-633 ns, one at 917 ns). Earlier runs missed on enable (7 of 10 samples, worst 1776 ns), through rail-good, not the mirrors (section 4).
    * - DR-13, DR-13a
      - At slow the rectifier held the rail near 3.2 V, so the least-headroom case was never run; at
        1.8 V the scorer would count rail-good's own flag as wrong.
@@ -206,7 +206,7 @@ fix (DR-11a to DR-16a), the amended fix is the one built.
      - A latching second stage (cross-coupled loads 1.5 times the diodes), a limited o4 inverter and
        NOR pull-up, the fail side mirrored at half.
      - cross bench at every corner; rows cross_power, step_delay.
-     - Open at fast: 9.36 uW at fast, 7.63 uW at typ, 4.04 uW at slow (9.25, 7.48 and 4.06 uW before DR-27's repair; 11.50, 9.07 and 5.59 uW before DR-18's); step_delay is met. The attempts are recorded in the failures log and the pending list. Listed as cross_power.
+     - Open at fast: 9.36 uW at fast, 7.71 uW at typ, 4.05 uW at slow (9.25, 7.48 and 4.06 uW before DR-27's repair; 11.50, 9.07 and 5.59 uW before DR-18's); step_delay is met. The attempts are recorded in the failures log and the pending list. Listed as cross_power.
 
 4. Findings on the drawn comparator
 -----------------------------------
@@ -248,7 +248,7 @@ kind of reading was applied to the drawn cell. The following table lists what it
      - major
      - The stack feed on vp, which the window boosts, at 0.5/3 um (115 nA).
      - enable_short, 10 samples at fast, 1.8 V; blk_cmp rail-good figures; row enable_valid_mc.
-     - Handled: 461-576 ns.
+     - Handled: 438-917 ns (nine samples at 438-633 ns, one at 917 ns).
    * - Clamp twin at 1.8 V
      - Slow, 1.8 V, codes 12 to 15: the clamp's gate node would sit above the rail, so its feed into
        Vg falls while the twin still feeds d1, and the trip moves about 3 mV low (6.0 mV worst).
@@ -258,7 +258,7 @@ kind of reading was applied to the drawn cell. The following table lists what it
        (1349 ns) and was taken out again.
      - trip bench at both rails, row trip_error; enable_short samples, row enable_valid_mc (CI run of
        0c2e65a).
-     - Met with margin: trip_error 3.80 mV against 25 mV on the redesigned comparator (6.0 mV in the CI
+     - Met with margin: trip_error 3.71 mV against 25 mV on the redesigned comparator (6.0 mV in the CI
        run of b90d04a).
    * - Bias line in the layout
      - Adding the clamp moved vbn's spine beside enb_r's (6.5 fF), and the enable edge slowed every
@@ -268,6 +268,15 @@ kind of reading was applied to the drawn cell. The following table lists what it
        on each side of their spines.
      - blk_cmp at every corner; row cmp_ready.
      - Handled: ready 284-360 ns.
+   * - Latch-up tie spacing
+     - The first row's N+ active (XV2N, XV2E) lay up to 21.5 um from a substrate tie, against the 20 um
+       of rule LU.b; the kit's KLayout deck, which judges each active shape whole, passed it.
+     - major
+     - A substrate tie between XNPBE and XV2N; each n row holds a tie within 20 um of every part of its
+       N+ active.
+     - signoff's DRC (the kit's deck); a point-sampling script on the GDS, outside the project and CI.
+     - Handled: 17.4 um worst in daub_cmp and 3.0 um in daub_tsw (GDS of a085ab0). No check in CI
+       measures the distance per part.
 
 5. Findings on the extracted monitor and on the plan's next steps
 -----------------------------------------------------------------
@@ -304,7 +313,7 @@ show it.
      - The reference side at a third of the sense side's current at equal density, the d1 clamp's
        current kept off the tap, a 450 kOhm string at 1.33 uA.
      - power and cross benches at every corner; rows power_enabled, cross_power.
-     - Handled at typ: power_enabled 6.04 uW (target 6), cross_power 7.63 uW (target 8); cross_power 9.36 uW at fast stays open (4.04 uW at slow); ladder_error 3.49-3.81 mV with daub_cmp on each tap.
+     - Handled at typ: power_enabled 6.04 uW (target 6), cross_power 7.71 uW (target 8); cross_power 9.36 uW at fast stays open (4.05 uW at slow); ladder_error 3.49-3.81 mV with daub_cmp on each tap.
    * - DR-19
      - The ready timer's node had no capacitor and its 17 fF of wiring set the ready time (426 ns at
        slow against 450 ns); q, q2 and r1 rested on 12-20 fF of wiring.
@@ -312,7 +321,7 @@ show it.
      - A cmim of three times or more its drawn wiring on each timer node (tb, q, t2, q2, tr, r1), the
        timer currents raised to keep the times.
      - blk_cmp and the enable benches on the drawn cell; rows cmp_ready, enable_valid, enable_valid_mc.
-     - Handled: cmp_ready 284-360 ns; enable_valid 412-626 ns; enable_valid_mc 461-576 ns at fast, 1.8 V. The drawn capacitors are 4.2-6.4 um cmim squares; their ratio to each node's extracted wiring was not printed by a bench.
+     - Handled: cmp_ready 284-360 ns; enable_valid 412-626 ns; enable_valid_mc 438-917 ns at fast, 1.8 V. The drawn capacitors are 4.2-6.4 um cmim squares; their ratio to each node's extracted wiring was not printed by a bench.
    * - DR-20
      - signoff refused blk_rg with the six crossing corners in one list, though each corner alone runs.
      - minor
@@ -324,7 +333,7 @@ show it.
      - minor
      - CI timed with nothing else running; each configuration's time and the processor time recorded.
      - the README's CI times.
-     - Open: `signoff run` of daub.toml alone took 3193 s with nothing else running, and the whole of `.ci/run` 3335 s and 22,200 s of processor time (3458 s, 3602 s and 23,980 s in the CI run of 7eb0cbd, documents only since); the row ci_time stays pending.
+     - Open: `signoff run` of daub.toml alone took 3623 s with nothing else running, and the whole of `.ci/run` 3804 s and 25,280 s of processor time (3193 s, 3335 s and 22,200 s in the CI run of 1ec0cd5, 3458 s, 3602 s and 23,980 s in that of 7eb0cbd, the same benches with one substrate tie fewer in the comparator's layout); the row ci_time stays pending.
    * - DR-22
      - Typ, V_fb 260 mV: the last decisions leave 10 mV less the trip error of codes 5, 6, 13 and 14 and
        less the hysteresis; with 5 mV left a first stage slewing as 1/overdrive would miss the clock.
@@ -374,7 +383,7 @@ show it.
      - A vp2 boost in the window, a diode-limited sink on s0, 2/0.5 um second-stage inputs, a prebias
        on nm, stronger window boosts.
      - step bench's first falls 1 and 40 us after enable; rows step_delay, step_delay_mc.
-     - Handled: step_delay 253-299 ns, step_delay_mc 237-306 ns; 248-324 ns at the seven crossings (ff8eb84).
+     - Handled: step_delay 253-299 ns, step_delay_mc 254-301 ns; 248-324 ns at the seven crossings (ff8eb84).
    * - DR-28
      - 5 mV decisions from codes two away, soon after enable or after long holds can exceed the
        clock; the documents gave one time.
@@ -386,12 +395,12 @@ show it.
 6. Run
 ------
 
-The status figures come from the CI run of commit 1ec0cd5 (`bash .ci/run` on a clean clone with an empty
+The status figures come from the CI run of commit a085ab0 (`bash .ci/run` on a clean clone with an empty
 HOME, signoff 1.6c, ngspice 45), in which daub_cmp and daub_tsw were simulated from their extracted
 layouts and every other block from its schematic. Figures quoted as by hand come from benches run singly
 with `signoff sim` or ngspice on a copy of their run folders. Figures of earlier commits are named where
 they are given.
 
 Not run for this commit: noise in transient, the crossings of the ranges (`crossings/results.md` holds
-those of ff8eb84, the same circuit with one more fall in its step bench), the model sweeps and
-decision times from code sequences other than the decision bench's.
+those of ff8eb84, whose comparator layout had one substrate tie fewer and whose step bench one more
+fall), the model sweeps and decision times from code sequences other than the decision bench's.

@@ -28,7 +28,7 @@ low rdy as a failure once the enable's start-up blank is over.
 
 ## Results
 
-Figures from the CI run of commit 1ec0cd5 on 2026-12-23 (`bash .ci/run` on a clean clone with an empty
+Figures from the CI run of commit a085ab0 on 2026-12-24 (`bash .ci/run` on a clean clone with an empty
 HOME: `signoff run` on each configuration, signoff 1.6c, ngspice 45, the kit's tt/ss/ff corners). The
 comparator (daub_cmp) and the test switch (daub_tsw) were simulated from their **extracted** layouts
 (device sizes and wiring capacitance, no wire resistance) and every other block from its
@@ -43,9 +43,9 @@ and the layout.
 | function_typ, channel: whole channel, wrong or late flags | 0 | 0 (1, 2, 1 expected) | every corner | extracted | 0 |
 | trip_error: worst of 16 codes | <= 25 mV | 3.71 mV | slow, vrail 1.8 V | extracted | 3.42 mV |
 | monotonic / dnl | >= 0 mV / <= 0.3 LSB | 19.25 mV / 0.037 LSB | slow, vrail 1.8 V | extracted | 19.76 mV / 0.018 LSB |
-| trip_sigma: 250 mV trip, 30 samples | <= 6 mV | 2.67 mV (3-sigma -9.9 mV) | typ | extracted | 1.84 mV |
-| step_delay: 50 mV past threshold, first falls after enable too | <= 400 ns | 299.1 ns | slow, vrail 1.8 V | extracted | 353 ns |
-| enable_valid: flag valid after enable | <= 1000 ns | 626.4 ns | slow, vrail 1.8 V | extracted | 877 ns |
+| trip_sigma: 250 mV trip, 30 samples | <= 6 mV | 2.81 mV (3-sigma -8.9 mV) | typ | extracted | 1.84 mV |
+| step_delay: 50 mV past threshold, first falls after enable too | <= 400 ns | 299.0 ns | slow, vrail 1.8 V | extracted | 353 ns |
+| enable_valid: flag valid after enable | <= 1000 ns | 626.3 ns | slow, vrail 1.8 V | extracted | 877 ns |
 | idle_rail / idle_vdd / idle_vref | <= 100 nA each | 2.27 / 58.5 / 0.79 nA | fast, 70 C | extracted | 1.9 / 48.2 / 0.8 nA |
 | power_enabled | <= 9 uW | 6.04 uW | typ | extracted | 5.24 uW |
 | ifb: current from V_fb, any state | <= 200 nA | 164.8 nA | fast | extracted | 97.1 nA |
@@ -58,10 +58,11 @@ and the layout.
 | area_cmp / area_tsw (stretch) | none | 19162 / 62.9 um2 | layout | drawn | |
 
 The project's own rows, from the same run, are met but one: cross_power, the power over any 1 us window
-while V_fb sits 1-2 mV past the trip, is **9.36 uW at fast** against 9 uW (7.63 uW at typ, under its 8
-uW target), with its attempts recorded in `signoff/pending`. step_delay_mc is 305.6 ns against 400 ns
+while V_fb sits 1-2 mV past the trip, is **9.36 uW at fast** against 9 uW (7.71 uW at typ, under its 8
+uW target), with its attempts recorded in `signoff/pending`. step_delay_mc is 300.6 ns against 400 ns
 (fast, 1.8 V, 10 samples). Rows of the project's own with little margin: dg_assert_mc 116.3 ns against
-120 ns (slow, 30 samples), and decision_fail 754 ns against 800 ns (slow): a decision 5 mV past the
+120 ns (slow, 30 samples), enable_valid_mc 917.4 ns against 1000 ns (fast, 1.8 V, one of 10 samples;
+the other nine 438-633 ns), and decision_fail 754 ns against 800 ns (slow): a decision 5 mV past the
 thresholds, from the adjacent code held for 3 us more than 100 us after enable, reaches flag within 754
 ns to fail and 677 ns to OK at typ, slow and fast (decision_fail, decision_ok). From a code two or more
 away, within a few microseconds of enable, or after a longer hold in the opposite state, a 5 mV decision
@@ -77,14 +78,15 @@ cross_power, is on the pending list; the three planted faults of that configurat
 `signoff/daub_cmp.toml` SIGNOFF PASS and `signoff/daub_tsw.toml` SIGNOFF PASS (DRC 0, LVS match, PEX for
 each drawn cell; the planted layout fault caught), and the project's 79 pytest and 28 Tcl tests passed.
 The lock was compared and passed. CI time on this machine (8 cores, nothing else running):
-`signoff/daub.toml` 3193 s, `signoff/daub_cmp.toml` 110 s, `signoff/daub_tsw.toml` 9 s, the whole of
-`.ci/run` 3335 s, with 22,200 s of processor time; the CI run of 7eb0cbd (the same circuit and benches,
-documents changed) took 3458 s, 3602 s and 23,980 s. Both are above what is aimed at (30 minutes, about
-10,000 s), and the row ci_time stays pending.
+`signoff/daub.toml` 3623 s, `signoff/daub_cmp.toml` 138 s, `signoff/daub_tsw.toml` 13 s, the whole of
+`.ci/run` 3804 s, with 25,280 s of processor time; the CI runs of 1ec0cd5 and 7eb0cbd (the same
+benches, one substrate tie fewer in the comparator's layout) took 3193 and 3458 s for
+`signoff/daub.toml`, 3335 and 3602 s in all, and 22,200 and 23,980 s of processor time. All are above
+what is aimed at (30 minutes, about 10,000 s), and the row ci_time stays pending.
 
 The crossings of the ranges (seven corners beyond CI's) were run by `make crossings` on commit ff8eb84,
-the same circuit, and are recorded in `crossings/results.md`: every row met but por_current, a
-typical-corner row, at the hot crossings; step delay 248-324 ns.
+whose comparator layout had one substrate tie fewer, and are recorded in `crossings/results.md`: every
+row met but por_current, a typical-corner row, at the hot crossings; step delay 248-324 ns.
 
 | daub_cmp (19162 um2) | daub_tsw (62.9 um2) |
 |---|---|

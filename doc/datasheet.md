@@ -75,7 +75,7 @@ transistors, typical at 0 and 70 C) were run once outside CI (`make crossings`, 
 ## 5 Electrical characteristics
 
 The rows of the specification are given below with the worst value over the corners (and over the
-rails or ramps where a row sweeps them), from the CI run of 1ec0cd5 (comparator and test switch
+rails or ramps where a row sweeps them), from the CI run of a085ab0 (comparator and test switch
 extracted, every other block from its schematic).
 
 | row | limit | worst | where | least - greatest |
@@ -83,8 +83,8 @@ extracted, every other block from its schematic).
 | trip_error: trip point against 150 + 20k mV, worst of 16 codes | <= 25 mV | 3.71 mV | slow, vrail 1.8 V | 1.72 - 3.71 mV |
 | monotonic: smallest step between adjacent codes | >= 0 | 19.25 mV | slow, vrail 1.8 V | 19.25 - 19.94 mV |
 | dnl | <= 0.3 LSB | 0.037 LSB | slow, vrail 1.8 V | |
-| trip_sigma: 250 mV trip, 30 mismatch samples | <= 6 mV | 2.67 mV | typ | |
-| trip_3sigma (stretch) | within 15 mV | -9.85 mV | typ | -9.85 - 6.16 mV |
+| trip_sigma: 250 mV trip, 30 mismatch samples | <= 6 mV | 2.81 mV | typ | |
+| trip_3sigma (stretch) | within 15 mV | -8.89 mV | typ | -8.89 - 7.95 mV |
 | idle_rail / idle_vdd / idle_vref: enable low, POR excluded | <= 100 nA each | 2.27 / 58.5 / 0.79 nA | fast, 70 C | |
 | power_enabled: ladder and POR included, worst V_fb state | <= 9 uW | 6.04 uW | typ, vrail 3.3 V | |
 | ifb: current from V_fb, any state | <= 200 nA | 164.8 nA | fast | 160.1 - 164.8 nA |
@@ -106,12 +106,12 @@ Rows of the project's own on the same blocks follow, from the same run.
 | cmp_rg_mc, cmp_rg_mc_corners: rail-good, 20 samples a corner | 0 errors | 0 | typ, slow, fast |
 | por_current: POR supply once released | <= 1 uA | 0.98 uA | typ |
 | supplies_errors, rail_collapse_flag: supplies in any order | 0 | 0 | every corner |
-| cross_power: any 1 us window at a slow decision | <= 9 uW | **9.36 uW** (7.63 at typ), open | fast |
+| cross_power: any 1 us window at a slow decision | <= 9 uW | **9.36 uW** (7.71 at typ), open | fast |
 | rail_shift: trip shift of any code, 1.8 to 3.3 V rail | <= 3 mV | 1.76 mV | slow |
 | tap_current: comparator into the tap, code 7, 3.3 V | <= 40 nA | 32.9 nA | slow |
 
 The trip error against code at the three corners and both rails, and the mismatch samples of the
-250 mV trip and of the POR thresholds, are plotted below (`make plots` on the CI run of 1ec0cd5,
+250 mV trip and of the POR thresholds, are plotted below (`make plots` on the CI run of a085ab0,
 extracted comparator).
 
 ![trip error against code](plots/trip_code.png)
@@ -119,13 +119,13 @@ extracted comparator).
 ![mismatch samples](plots/mismatch.png)
 
 Input-referred noise of the comparator at the code 5 trip, from `.noise` with KLU off, integrated from 1
-Hz to the first stage's -3 dB point (bench `noise`, stretch row cmp_noise, CI run of 1ec0cd5,
-extracted): 42.6 uV rms at typ, 21.9 uV at slow and 53.1 uV at fast, over bandwidths of 58.5, 1.1 and
-86.8 kHz. The density at 10 kHz is 155.9, 149.0 and 174.6 nV/sqrt(Hz). The kit's rppd and rhigh resistors
+Hz to the first stage's -3 dB point (bench `noise`, stretch row cmp_noise, CI run of a085ab0,
+extracted): 42.6 uV rms at typ, 49.2 uV at slow and 53.1 uV at fast, over bandwidths of 58.5, 103.3 and
+86.8 kHz. The density at 10 kHz is 155.9, 145.8 and 174.6 nV/sqrt(Hz). The kit's rppd and rhigh resistors
 make thermal noise in `.noise` (a lone resistor of each matched 4kTR in a scratch deck outside CI).
 ngspice's devices are silent in transient, so what this means for a decision near the trip is an
 estimate: about 50 uV rms of threshold jitter is 1/400 of the 20 mV step and adds well under 0.1 % in
-quadrature to the 2.7 mV mismatch sigma, so only a V_fb within a few tenths of a millivolt of the trip
+quadrature to the 2.8 mV mismatch sigma, so only a V_fb within a few tenths of a millivolt of the trip
 can be decided by noise.
 
 ## 6 Timing
@@ -134,11 +134,11 @@ The timing rows are given below, from the same run (extracted).
 
 | row | limit | worst | where | least - greatest |
 |---|---|---|---|---|
-| step_delay: flag after a step 50 mV past vth, from vth + 50 mV, from vrail and first after enable | <= 400 ns | 299.1 ns | slow, vrail 1.8 V | 252.8 - 299.1 ns |
-| enable_valid: flag valid after enable, after 1 ms disabled | <= 1 us | 626.4 ns | slow, vrail 1.8 V | 411.9 - 626.4 ns |
-| step_delay_mc: 10 samples at fast, vrail 1.8 V (own row) | <= 400 ns | 305.6 ns | vrail 1.8 V | 236.9 - 305.6 ns |
-| enable_valid_mc: 10 samples at fast, 20 us disabled (own row) | <= 1 us | 576.1 ns | vrail 1.8 V | 461.3 - 576.1 ns |
-| cmp_delay: comparator alone, fall from vrail to vth - 50 mV (own row) | <= 200 ns | 167.8 ns | fast | 154.6 - 167.8 ns |
+| step_delay: flag after a step 50 mV past vth, from vth + 50 mV, from vrail and first after enable | <= 400 ns | 299.0 ns | slow, vrail 1.8 V | 252.7 - 299.0 ns |
+| enable_valid: flag valid after enable, after 1 ms disabled | <= 1 us | 626.3 ns | slow, vrail 1.8 V | 411.8 - 626.3 ns |
+| step_delay_mc: 10 samples at fast, vrail 1.8 V (own row) | <= 400 ns | 300.6 ns | vrail 1.8 V | 254.3 - 300.6 ns |
+| enable_valid_mc: 10 samples at fast, 20 us disabled (own row) | <= 1 us | 917.4 ns | vrail 1.8 V | 437.8 - 917.4 ns |
+| cmp_delay: comparator alone, fall from vrail to vth - 50 mV (own row) | <= 200 ns | 167.7 ns | fast | 154.6 - 167.7 ns |
 | cmp_ready: comparator alone, rdy_r after en_r (own row) | <= 450 ns | 359.7 ns | slow | 283.8 - 359.7 ns |
 | dg_ignore / dg_assert: deglitcher (own rows) | >= 40 / <= 120 ns | 50 / 106.4 ns | fast / slow | |
 | dg_ignore_mc / dg_assert_mc: 30 samples (own rows) | >= 40 / <= 120 ns | 49.97 / 116.3 ns | fast / slow | |
@@ -149,14 +149,17 @@ The step bench holds V_fb at the rail from power-up and across every enable, as 
 pulses, and takes the worst of nine falls to vth - 50 mV with 10 ns edges: from vth + 50 mV and from the
 rail 1.5 us after a fail decision at codes 0, 5 and 15, and the first fall from the rail 1 us after an
 enable (codes 0 and 15) and 40 us after one (code 0). At typ, 3.3 V the code-0 fall 1 us after
-enable is flagged in 259.7 ns and the one 40 us after in 259.7 ns; at slow, 1.8 V, in 295.7 and 299.1
-ns (CI run of 1ec0cd5, extracted comparator). In each of the 26 runs of the two step rows in the CI
-run of ff8eb84 (its mismatch row on both rails), the code-0 fall 1 us after enable was flagged within
-1.1 ns of the one 40 us after, or sooner.
+enable is flagged in 259.7 ns and the one 40 us after in 259.6 ns; at slow, 1.8 V, in 295.6 and 299.0
+ns (CI run of a085ab0, extracted comparator). In each of the 16 runs of the two step rows in that run
+(six corners and rails, and ten mismatch samples at fast, 1.8 V), the code-0 fall 1 us after enable
+was flagged within 0.6 ns of the one 40 us after, or sooner.
+The mismatch samples are seeded, and each seed's draws fall on the devices in the order of the
+extracted netlist, which a change of layout reorders. In this run the ten enable samples spread from
+437.8 to 917.4 ns, nine of them under 633 ns.
 
 The whole channel at the three corners (a 50 uA, 20 us pulse from a drooping, half-wave-rectified
 13.56 MHz rail into 50 and 30 kOhm electrodes; bench `channel`) is plotted below, and the POR on its two
-ramps at typ (bench `por`, schematic) after it, both by `make plots` on the CI run of 1ec0cd5.
+ramps at typ (bench `por`, schematic) after it, both by `make plots` on the CI run of a085ab0.
 
 ![whole channel](plots/channel.png)
 
@@ -176,7 +179,7 @@ deglitcher to `flag` is a timed path. Its timing constraint in the flow is an in
 the measured thresholds, from the adjacent code held for 3 us more than 100 us after enable, reaches
 `flag` from the code pins within 754 ns to fail and 677 ns to OK at typ, slow and fast, ladder,
 comparator chain and deglitcher together (decision bench, rows decision_fail and decision_ok, CI run of
-1ec0cd5, extracted comparator). From a code two or more away, within a few microseconds of enable, or
+a085ab0, extracted comparator). From a code two or more away, within a few microseconds of enable, or
 after a longer hold in the opposite state, a 5 mV decision can take longer than the 1 us clock; no
 bench of the project times these sequences. The sequencer's search takes four clocks (row
 search_clocks); its decisions come 3 to 6 us after enable, some after a trial two or four codes away; the
@@ -245,11 +248,14 @@ out. The worst setup path starts at `flag` (199.4 ns of slack at slow).
 The comparator and the test switch are drawn from the kit's KLayout PCells by `layout/daub_cmp.py` and
 `layout/daub_tsw.py`, with wires from a hand-written table of nets and tracks. The sensing pair is
 common-centroid over two rows (M1 and M2 units interleaved, dummies at the row ends, the +12 % unit at
-the centre), and the rail-good capacitor array is common-centroid with its trim unit at the centre.
-Both cells have zero DRC errors and an LVS match in the analog configurations `signoff/daub_cmp.toml`
-and `signoff/daub_tsw.toml` (CI run of 1ec0cd5). The areas are 19162 um2 (daub_cmp) and 62.9 um2
-(daub_tsw). Each timer node of the comparator (ready timer, q, q2, r1 and their slaves' nodes) carries
-a drawn cmim of 4.2-6.4 um a side.
+the centre), and the rail-good capacitor array is common-centroid with its trim unit at the centre. Both
+cells have zero DRC errors and an LVS match in the analog configurations `signoff/daub_cmp.toml` and
+`signoff/daub_tsw.toml` (CI run of a085ab0). The areas are 19162 um2 (daub_cmp) and 62.9 um2 (daub_tsw).
+Every part of their N+ active outside n-well lies within 17.4 um (daub_cmp) and 3.0 um (daub_tsw) of a
+substrate tie, against the 20 um of latch-up rule LU.b, measured on the GDS of a085ab0 by a
+point-sampling script outside the project; the kit's KLayout deck, which signoff's DRC runs, checks LU.b
+per active shape, not per part of it. Each timer node of the comparator (ready timer, q, q2, r1 and
+their slaves' nodes) carries a drawn cmim of 4.2-6.4 um a side.
 Extraction gives capacitance only (no wire resistance). The other blocks are not drawn.
 
 | daub_cmp | daub_tsw |
@@ -282,20 +288,20 @@ past the trip on both edges and from the rail, the deglitcher, the test switch a
 runs the whole monitor at code 5, transistors and model on one deck. The agreement and the main fitted
 parameters are given below.
 
-The figures in the two tables below are from the model bench in the CI run of 1ec0cd5 (comparator and
+The figures in the two tables below are from the model bench in the CI run of a085ab0 (comparator and
 test switch extracted, the model fitted at each corner). The model meets model_trip250 at 0.31, 1.39
-and 0.22 mV and model_step within 6.2, 6.9 and 5.9 ns at typ, slow and fast.
+and 0.22 mV and model_step within 6.0, 7.3 and 5.8 ns at typ, slow and fast.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
 | dtrip250_mv: model against transistors (row model_trip250, at most 5 mV) | 0.31 | 1.39 | 0.22 |
 | 250 mV trip, model / transistors (mV) | 248.1 / 248.4 | 248.1 / 249.5 | 247.7 / 248.0 |
-| step delay, model / transistors (ns; row model_step, within 50 ns) | 237.6 / 231.4 | 272.7 / 265.8 | 227.4 / 221.5 |
+| step delay, model / transistors (ns; row model_step, within 50 ns) | 237.5 / 231.5 | 272.7 / 265.4 | 227.3 / 221.5 |
 | lad_offset (mV), lad_gain | 0.05, 1.0000 | 0.00, 0.9998 | 0.47, 0.9996 |
 | cmp_offset (mV), ramp lag on 2 mV/us (mV) | 1.24, 3.08 | 1.44, 3.15 | 0.65, 3.18 |
-| fall: t0 (ns), k (ns V) | 73.1, 2.16 | 74.2, 2.26 | 82.2, 2.28 |
-| rise: t0 (ns), k (ns V), t0 against the rail (ns/V) | 452.3, 0.01, 14.2 | 411.4, 0.01, 25.6 | 439.9, 0.09, 35.6 |
-| t_ready, t_blank (ns) | 319, 3570 | 399, 5679 | 290, 2084 |
+| fall: t0 (ns), k (ns V) | 73.1, 2.15 | 74.2, 2.26 | 82.2, 2.28 |
+| rise: t0 (ns), k (ns V), t0 against the rail (ns/V) | 452.2, 0.01, 14.2 | 411.4, 0.01, 25.6 | 439.9, 0.09, 35.7 |
+| t_ready, t_blank (ns) | 319, 3570 | 398, 5679 | 290, 2084 |
 | dg_delay, tau_charge, tau_clear (ns) | 12.2, 46.3, 2.0 | 22.0, 55.5, 4.1 | 7.2, 38.3, 1.3 |
 | th_high, th_low (fraction of vdd) | 0.737, 0.433 | 0.785, 0.389 | 0.711, 0.457 |
 | r_up, r_down (kOhm) | 7.1, 4.6 | 8.0, 6.5 | 6.7, 4.0 |
@@ -311,10 +317,10 @@ fast.
 
 | overdrive | fall typ / slow / fast (ns) | rise typ / slow / fast (ns) |
 |---|---|---|
-| 50 mV | 114.6 / 118.5 / 124.5 | 514.3 / 471.2 / 512.7 |
-| 20 mV | 175.9 / 178.9 / 191.9 | 472.2 / 560.1 / 424.4 |
-| 10 mV | 238.0 / 246.7 / 254.1 | 395.7 / 328.1 / 450.6 |
-| from or to the rail | 159.0 / 159.5 / 167.8 | 452.3 / 411.4 / 439.9 |
+| 50 mV | 114.6 / 118.5 / 124.5 | 514.3 / 471.1 / 512.7 |
+| 20 mV | 175.8 / 178.9 / 191.8 | 472.2 / 560.0 / 424.4 |
+| 10 mV | 237.9 / 246.7 / 254.1 | 395.7 / 328.0 / 450.6 |
+| from or to the rail | 158.9 / 159.5 / 167.7 | 452.2 / 411.4 / 440.0 |
 
 The model carries what is too long for CI: `make model-sweeps` runs it on a 1 ms train of 20 us pulses
 on the whole channel and over the trips of all 16 codes at each corner. The results below are from
@@ -338,33 +344,35 @@ The items below are open, each with its best figure; they stand in `signoff/pend
 prints.
 
 - **Power of a slow decision** (row cross_power of the project's own, at most 9 uW over any 1 us window
-  with V_fb held 1-2 mV past the trip): 9.36 uW at fast, 7.63 uW at typ and 4.04 uW at slow (CI run of
-  1ec0cd5, extracted); 9.25 uW at fast before the comparator's changes for a fall from the rail after
+  with V_fb held 1-2 mV past the trip): 9.36 uW at fast, 7.71 uW at typ and 4.05 uW at slow (CI run of
+  a085ab0, extracted); 9.25 uW at fast before the comparator's changes for a fall from the rail after
   enable (CI run of eed6181), 11.5 uW before the reference branch was cut to a third of the sense
   current (CI run of ca33589). Its attempts are recorded in the pending list; typ meets its 8 uW target.
   The specification's own power row (9 uW at typ, 3.3 V, steady states) is met at 6.04 uW.
 - **Vg settling after enable** misses a 250 ns budget of the project's own (0.87, 0.62 and 0.94 us at
-  typ, slow and fast to settle within 2 mV; blk_cmp, CI run of 1ec0cd5, extracted), which does not move
+  typ, slow and fast to settle within 2 mV; blk_cmp, CI run of a085ab0, extracted), which does not move
   the trip; the enable rows are met nominally and under mismatch, and a code-0 fall from the rail 1 us
-  after enable is flagged within 1.1 ns of one 40 us after, or sooner (section 6).
+  after enable is flagged within 0.6 ns of one 40 us after, or sooner (section 6).
 - **Rail-good at the crossings**: signoff refuses the rail-good bench in the crossings configuration's
   list of corners; `make crossings` runs it one corner at a time. Rail-good under mismatch runs in CI at
   typ, slow and fast.
-- **CI time**: `signoff run` of `signoff/daub.toml` alone takes 53 to 58 minutes on 8 cores, and the
-  whole of `.ci/run` 22,200 to 23,980 s of processor time (CI runs of 1ec0cd5 and 7eb0cbd, section 12),
-  against 30 minutes and about 10,000 s aimed at.
-- **Thin timing margins** (met): dg_assert_mc 116.3 ns against 120 ns (slow, one of 30 samples) and
-  decision_fail 754 ns against 800 ns (slow, code 5), CI run of 1ec0cd5 (extracted comparator).
+- **CI time**: `signoff run` of `signoff/daub.toml` alone takes 53 to 61 minutes on 8 cores, and the
+  whole of `.ci/run` 22,200 to 25,280 s of processor time (CI runs of 1ec0cd5, 7eb0cbd and a085ab0,
+  section 12), against 30 minutes and about 10,000 s aimed at.
+- **Thin timing margins** (met): dg_assert_mc 116.3 ns against 120 ns (slow, one of 30 samples),
+  enable_valid_mc 917.4 ns against 1 us (fast, 1.8 V, one of 10 samples; the other nine 438-633 ns) and
+  decision_fail 754 ns against 800 ns (slow, code 5), CI run of a085ab0 (extracted comparator).
 
 Not run for this commit: wire resistance in the extraction, noise in transient (section 5 gives the
-small-signal estimate), the crossings of the ranges on its shorter step bench (section 11 gives those of
-ff8eb84, the same circuit), the model sweeps (section 9) and decision times from code sequences other
+small-signal estimate), the crossings of the ranges (section 11 gives those of ff8eb84, whose
+comparator layout had one substrate tie fewer and whose step bench one more fall), the model sweeps (section 9) and decision times from code sequences other
 than the decision bench's (section 7). Only the comparator and the test switch are drawn.
 
 ## 11 Crossings of the ranges
 
 Each block's own bench and the step and por benches were run once at seven corners beyond CI's by
-`make crossings` on commit ff8eb84 (extracted comparator and test switch), rail-good's bench one corner
+`make crossings` on commit ff8eb84 (extracted comparator and test switch; the comparator's layout had
+one substrate tie fewer), rail-good's bench one corner
 at a time in the same command. Every row was met at every crossing except por_current, a
 typical-corner row, at the hot crossings. The step delay, with its first falls after enable, was
 248-324 ns, the worst at ss, 1.08 V, 70 C on the 1.8 V rail. The step bench of that commit had one more
@@ -374,7 +382,7 @@ fall (code 15, 40 us after enable) than CI's now has. The figures are recorded i
 ## 12 Verification
 
 Every row above is judged by `signoff run` on the configurations in `signoff/`, which `.ci/run` calls
-on a clean clone. In the CI run of 1ec0cd5, `signoff/daub.toml` (every row of the specification and the
+on a clean clone. In the CI run of a085ab0, `signoff/daub.toml` (every row of the specification and the
 project's own) ended SIGNOFF OPEN with 67 of 68 items met, the one failure (cross_power) being on the
 pending list, and its three planted faults caught: the deglitcher's resistor at twice its length (row
 dg_assert), a sequencer decision kept on the wrong flag level (row logic_bench) and a ladder unit at ten
@@ -385,17 +393,17 @@ below.
 
 | configuration | time (s) |
 |---|---|
-| `signoff/daub.toml` | 3193 |
-| `signoff/daub_cmp.toml` | 110 |
-| `signoff/daub_tsw.toml` | 9 |
-| the whole of `.ci/run` | 3335 |
+| `signoff/daub.toml` | 3623 |
+| `signoff/daub_cmp.toml` | 138 |
+| `signoff/daub_tsw.toml` | 13 |
+| the whole of `.ci/run` | 3804 |
 
-The machine has 8 cores and ran nothing else. The run took 22,200 s of processor time. Both figures are
+The machine has 8 cores and ran nothing else. The run took 25,280 s of processor time. Both figures are
 above what is aimed at (30 minutes, about 10,000 s of processor time). The comparator's boosts after
 enable put 26 % more time points in the short enable bench at fast, 1.8 V (2278 against 1802 on
 47f05c6, all of them in the microsecond after enable; ngspice on copies of the two run folders, by
 hand; no other bench was counted), and the step bench runs 76.5 us with its first falls after enable.
 The CI run of ff8eb84, with a 120.5 us step bench and its mismatch row on both rails, took 3985 s and
-26,850 s of processor time. The CI run of 7eb0cbd, the same circuit and benches as 1ec0cd5 with
-documents changed, took 3458, 110 and 10 s for the three configurations, 3602 s in all and 23,980 s of
-processor time.
+26,850 s of processor time. The CI runs of 1ec0cd5 and 7eb0cbd, the same benches with one substrate
+tie fewer in the comparator's layout, took 3193 and 3458, 110 and 110, and 9 and 10 s for the three
+configurations, 3335 and 3602 s in all, and 22,200 and 23,980 s of processor time.
