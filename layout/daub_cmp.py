@@ -18,10 +18,11 @@ DUMMY = "D_N:1.65u:2u:1"
 # ---- rows, bottom to top: (well, devices left to right) ----
 # Wells: n (hv NMOS), p (hv PMOS in one n-well at vrail), w (each PMOS in its own n-well, tied to its
 # bulk), c (cmim in slots of 5.2 um). T is a tie between runs of devices; an n row holds one within
-# 20 um of every part of its N+ active (LU.b). D_N is a dummy unit of the
-# sensing pair, D_N:w:l:ng one of another size. The sensing pair is common-centroid over rows 2 and 3:
-# six M1 units and two M2 units at the same centre, the +12 % trim M2C at the end of row 3. The
-# rail-good array is common-centroid over the last three cap rows, with its trim unit at the centre.
+# 20 um of every part of its N+ active (LU.b). D_N is a dummy unit of the sensing pair, D_N:w:l:ng one
+# of another size. The sensing pair is common-centroid over rows 2 and 3: six M1 units and two M2 units at
+# the same centre, the +12 % trim M2C at the end of row 3. The rail-good array is common-centroid over
+# the last three cap rows, with its trim unit at the centre.
+
 ROWS = [
     ("n", ["XNB", "XNBE", "XNPB", "XNPBE", "T", "XV2N", "XV2E", "XV2B", "XV2BE", "XNCG1", "XNCG2",
            "XNCGL"]),

@@ -121,12 +121,13 @@ extracted comparator).
 Input-referred noise of the comparator at the code 5 trip, from `.noise` with KLU off, integrated from 1
 Hz to the first stage's -3 dB point (bench `noise`, stretch row cmp_noise, CI run of a085ab0,
 extracted): 42.6 uV rms at typ, 49.2 uV at slow and 53.1 uV at fast, over bandwidths of 58.5, 103.3 and
-86.8 kHz. The density at 10 kHz is 155.9, 145.8 and 174.6 nV/sqrt(Hz). The kit's rppd and rhigh resistors
-make thermal noise in `.noise` (a lone resistor of each matched 4kTR in a scratch deck outside CI).
-ngspice's devices are silent in transient, so what this means for a decision near the trip is an
-estimate: about 50 uV rms of threshold jitter is 1/400 of the 20 mV step and adds well under 0.1 % in
-quadrature to the 2.8 mV mismatch sigma, so only a V_fb within a few tenths of a millivolt of the trip
-can be decided by noise.
+86.8 kHz. The density at 10 kHz is 155.9, 145.8 and 174.6 nV/sqrt(Hz). The slow figure is not steady
+from layout to layout: the CI run of 1ec0cd5, one substrate tie fewer, gave 21.9 uV over 1.1 kHz there;
+the cause was not looked into. The kit's rppd and rhigh resistors make thermal noise in `.noise` (a lone
+resistor of each matched 4kTR in a scratch deck outside CI). ngspice's devices are silent in transient,
+so what this means for a decision near the trip is an estimate: about 50 uV rms of threshold jitter is
+1/400 of the 20 mV step and adds well under 0.1 % in quadrature to the 2.8 mV mismatch sigma, so only a
+V_fb within a few tenths of a millivolt of the trip can be decided by noise.
 
 ## 6 Timing
 
@@ -148,14 +149,14 @@ The timing rows are given below, from the same run (extracted).
 The step bench holds V_fb at the rail from power-up and across every enable, as between stimulation
 pulses, and takes the worst of nine falls to vth - 50 mV with 10 ns edges: from vth + 50 mV and from the
 rail 1.5 us after a fail decision at codes 0, 5 and 15, and the first fall from the rail 1 us after an
-enable (codes 0 and 15) and 40 us after one (code 0). At typ, 3.3 V the code-0 fall 1 us after
-enable is flagged in 259.7 ns and the one 40 us after in 259.6 ns; at slow, 1.8 V, in 295.6 and 299.0
-ns (CI run of a085ab0, extracted comparator). In each of the 16 runs of the two step rows in that run
-(six corners and rails, and ten mismatch samples at fast, 1.8 V), the code-0 fall 1 us after enable
-was flagged within 0.6 ns of the one 40 us after, or sooner.
-The mismatch samples are seeded, and each seed's draws fall on the devices in the order of the
-extracted netlist, which a change of layout reorders. In this run the ten enable samples spread from
-437.8 to 917.4 ns, nine of them under 633 ns.
+enable (codes 0 and 15) and 40 us after one (code 0). At typ, 3.3 V the code-0 fall 1 us after enable is
+flagged in 259.7 ns and the one 40 us after in 259.6 ns; at slow, 1.8 V, in 295.6 and 299.0 ns (CI run
+of a085ab0, extracted comparator). In each of the 16 runs of the two step rows in that run (six corners
+and rails, and ten mismatch samples at fast, 1.8 V), the code-0 fall 1 us after enable was flagged
+within 0.6 ns of the one 40 us after, or sooner. The mismatch samples are seeded, and the kit's models
+draw each device's mismatch (agauss) as ngspice expands the netlist, so the draws fall on the devices in
+the extracted netlist's order, which a change of layout reorders. In this run the ten enable samples
+spread from 437.8 to 917.4 ns, nine of them under 633 ns.
 
 The whole channel at the three corners (a 50 uA, 20 us pulse from a drooping, half-wave-rectified
 13.56 MHz rail into 50 and 30 kOhm electrodes; bench `channel`) is plotted below, and the POR on its two

@@ -527,8 +527,9 @@ named corner, on the schematic unless the entry says the comparator was drawn.
   were 7.5 um long. Fix: a tie after every second load.
 - **The 6.4 um timer capacitors broke M5.b and TM1.b** in a cap row whose slots are 5.2 um. Fix: a slot is
   never narrower than its capacitor.
-- **The comparator's first row broke LU.b** (daub_cmp: parts of the N+ active of XV2N and XV2E up to
-  21.5 um from a substrate tie, a marker at (32.217, 0.25); the kit's KLayout deck passed it, since it
-  flags only an active that no tie's 20 um region touches). Cause: the row's eleven devices, 51 um of
-  them, had ties only at their ends. Fix: a tie between XNPBE and XV2N; the farthest part of any N+
-  active is then 17.4 um from a tie (a point-sampling script on the GDS, outside the project).
+- **The comparator's first row broke LU.b** (daub_cmp, GDS of 55a4fea: parts of the N+ active of XV2N
+  and XV2E up to 21.5 um from a substrate tie, a marker at (32.217, 0.25); the kit's KLayout deck passed
+  it, since it flags only an active that no tie's 20 um region touches). Cause: the row's eleven
+  devices, 51 um of them, had ties only at their ends. Fix: a tie between XNPBE and XV2N; the farthest
+  part of any N+ active is then 17.4 um from a tie (GDS of a085ab0; a point-sampling script on the GDS,
+  outside the project).
